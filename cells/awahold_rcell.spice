@@ -1,0 +1,16 @@
+* ==============================================================================
+* awahold_rcell.spice : replica bitcell with a tied state
+* ==============================================================================
+* TIE at VDDA holds Q low, so the cell pulls BL down whenever WL is high.
+* TIE at VSS holds Q high, so the cell only loads WL and BL.
+
+.subckt awahold_rcell BL WL TIE VDDA VSS
+
+* half latch, input tied
+XPUL Q   TIE VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u
+XPDL Q   TIE VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u
+
+* access
+XPGL BL  WL  Q    VSS  sg13_lv_nmos w=0.28u l=0.13u
+
+.ends awahold_rcell
