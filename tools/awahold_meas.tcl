@@ -1,0 +1,340 @@
+# ==============================================================================
+# awahold_meas.tcl : waveform measurements for the macro benches
+# ==============================================================================
+
+namespace eval ::awahold::meas {
+    namespace export read_table column crossings value_at window_mean window_min \
+        scoreboard access_times
+}
+
+# ------------------------------------------------------------------------------
+# Tables written by ngspice wrdata (wr_singlescale, wr_vecnames)
+# ------------------------------------------------------------------------------
+
+proc ::awahold::meas::read_table {path} {
+    if {![file readable $path]} {
+        error "no waveform table at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set lines [split [string trim $text] "\n"]
+    if {[llength $lines] < 3} {
+        error "$path holds fewer than two rows of data"
+    }
+    set names {}
+    foreach name [string tolower [string trim [lindex $lines 0]]] {
+        regsub {^v\((.*)\)$} $name {\1} name
+        lappend names $name
+    }
+    if {[lindex $names 0] ne "time"} {
+        error "$path has no header line starting with time"
+    }
+    set width [llength $names]
+    set columns [lrepeat $width {}]
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set values [string trim $line]
+        if {[llength $values] != $width} {
+            error "$path line $row has [llength $values] fields, not $width"
+        }
+        set index 0
+        foreach value $values {
+            if {![regexp {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                error "$path line $row: '$value' is not a number"
+            }
+            lset columns $index end+1 $value
+            incr index
+        }
+    }
+    set table [dict create]
+    foreach name $names column $columns {
+        dict set table $name $column
+    }
+    set times [dict get $table time]
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        if {[lindex $times $i] < [lindex $times [expr {$i - 1}]]} {
+            error "$path: time runs backwards at row [expr {$i + 1}]"
+        }
+    }
+    return $table
+}
+
+proc ::awahold::meas::column {table name} {
+    set key [string tolower $name]
+    if {![dict exists $table $key]} {
+        error "the waveform table has no column $name"
+    }
+    return [dict get $table $key]
+}
+
+# ------------------------------------------------------------------------------
+# Crossings and sampling
+# ------------------------------------------------------------------------------
+
+# Times at which values cross level in direction rise or fall, interpolated.
+proc ::awahold::meas::crossings {times values level direction} {
+    if {$direction ni {rise fall}} {
+        error "direction must be rise or fall, not $direction"
+    }
+    set found {}
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set up   [expr {$previous < $level && $value >= $level}]
+        set down [expr {$previous > $level && $value <= $level}]
+        if {($direction eq "rise" && $up) || ($direction eq "fall" && $down)} {
+            set share [expr {($level - $previous) / double($value - $previous)}]
+            lappend found [expr {$previous_time + $share * ($time - $previous_time)}]
+        }
+        set previous_time $time
+        set previous $value
+    }
+    return $found
+}
+
+proc ::awahold::meas::value_at {times values time} {
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    if {$time < $first || $time > $last} {
+        error "time $time lies outside the waveform ($first to $last)"
+    }
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# Mean of a waveform over [from, to], by the trapezoid rule on its own points.
+proc ::awahold::meas::window_mean {times values from to} {
+    if {$to <= $from} {
+        error "empty window $from to $to"
+    }
+    set edges [list $from [value_at $times $values $from]]
+    set area 0.0
+    set last_time $from
+    set last_value [lindex $edges 1]
+    foreach time $times value $values {
+        if {$time <= $from} {
+            continue
+        }
+        if {$time >= $to} {
+            break
+        }
+        set area [expr {$area + 0.5 * ($value + $last_value) * ($time - $last_time)}]
+        set last_time $time
+        set last_value $value
+    }
+    set end_value [value_at $times $values $to]
+    set area [expr {$area + 0.5 * ($end_value + $last_value) * ($to - $last_time)}]
+    return [expr {$area / ($to - $from)}]
+}
+
+proc ::awahold::meas::window_min {times values from to} {
+    set lowest [value_at $times $values $from]
+    foreach time $times value $values {
+        if {$time > $from && $time < $to && $value < $lowest} {
+            set lowest $value
+        }
+    }
+    return [expr {min($lowest, [value_at $times $values $to])}]
+}
+
+# ------------------------------------------------------------------------------
+# Macro scoreboard
+# ------------------------------------------------------------------------------
+# The table holds the macro's pins as the bench names them (clk ce we a0..a3,
+# d0..d15, q0..q15, ret) and vio, the logic level of the drivers. Every rising
+# CLK edge with CE high is a write or a read, decoded from the pins; each read
+# is compared with the last data written to its word, sampled on Q at the next
+# rising edge (or one period later for the last read). options: bits, words,
+# splits (list of {bl blb} column pairs), sae, vdda, vret.
+
+proc ::awahold::meas::scoreboard {table args} {
+    set options [dict merge {bits 16 address_bits 4 splits {} sae "" vdda "" vret ""} $args]
+    set bits [dict get $options bits]
+    set address_bits [dict get $options address_bits]
+
+    set times [column $table time]
+    set vio [column $table vio]
+    set level [expr {0.5 * [lindex $vio end]}]
+    set clock [column $table clk]
+    set edges [crossings $times $clock $level rise]
+    if {[llength $edges] < 2} {
+        error "the clock has fewer than two rising edges"
+    }
+    set period [expr {([lindex $edges end] - [lindex $edges 0]) / ([llength $edges] - 1)}]
+    foreach edge [lrange $edges 1 end] previous [lrange $edges 0 end-1] {
+        set period [expr {min($period, $edge - $previous)}]
+    }
+
+    set memory [dict create]
+    set bits_ok 0
+    set bits_read 0
+    set reads 0
+    set writes 0
+    set split_min ""
+    set vdda_min ""
+    set end_time [lindex $times end]
+
+    set count [llength $edges]
+    for {set index 0} {$index < $count} {incr index} {
+        set edge [lindex $edges $index]
+        if {[value_at $times [column $table ce] $edge] < $level} {
+            continue
+        }
+        set address 0
+        for {set bit 0} {$bit < $address_bits} {incr bit} {
+            if {[value_at $times [column $table a$bit] $edge] > $level} {
+                incr address [expr {1 << $bit}]
+            }
+        }
+        set next_edge [expr {$index + 1 < $count ? [lindex $edges [expr {$index + 1}]] : $edge + $period}]
+        if {[dict get $options vdda] ne ""} {
+            set stop [expr {min($next_edge, $end_time)}]
+            set low [window_min $times [column $table [dict get $options vdda]] $edge $stop]
+            if {$vdda_min eq "" || $low < $vdda_min} {
+                set vdda_min $low
+            }
+        }
+        if {[value_at $times [column $table we] $edge] > $level} {
+            set word {}
+            for {set bit 0} {$bit < $bits} {incr bit} {
+                lappend word [expr {[value_at $times [column $table d$bit] $edge] > $level}]
+            }
+            dict set memory $address $word
+            incr writes
+            continue
+        }
+
+        incr reads
+        set sample [expr {min($next_edge, $end_time)}]
+        if {[dict exists $memory $address]} {
+            set expected [dict get $memory $address]
+            for {set bit 0} {$bit < $bits} {incr bit} {
+                set read [expr {[value_at $times [column $table q$bit] $sample] > $level}]
+                incr bits_read
+                if {$read == [lindex $expected $bit]} {
+                    incr bits_ok
+                }
+            }
+        }
+        if {[dict get $options sae] ne "" && [llength [dict get $options splits]]} {
+            set sae_rise [crossings $times [column $table [dict get $options sae]] $level rise]
+            set fired {}
+            foreach time $sae_rise {
+                if {$time > $edge && $time < $sample} {
+                    set fired $time
+                    break
+                }
+            }
+            if {$fired eq ""} {
+                error "no sense enable after the read at [format %.3g $edge] s"
+            }
+            foreach pair [dict get $options splits] {
+                lassign $pair bl blb
+                set split [expr {abs([value_at $times [column $table $bl] $fired] - [value_at $times [column $table $blb] $fired])}]
+                if {$split_min eq "" || $split < $split_min} {
+                    set split_min $split
+                }
+            }
+        }
+    }
+    return [dict create bits_ok $bits_ok bits_read $bits_read reads $reads writes $writes \
+                split_min $split_min vdda_min $vdda_min period $period]
+}
+
+# ------------------------------------------------------------------------------
+# Retention check
+# ------------------------------------------------------------------------------
+# VDDA just before each falling RET edge, against the retention rail.
+
+proc ::awahold::meas::retention_settle {table vdda vret {before 1e-9}} {
+    set times [column $table time]
+    set level [expr {0.5 * [lindex [column $table vio] end]}]
+    set falls [crossings $times [column $table ret] $level fall]
+    set rises [crossings $times [column $table ret] $level rise]
+    if {![llength $rises] || ![llength $falls]} {
+        error "RET never rose and fell"
+    }
+    set worst ""
+    set held ""
+    foreach fall $falls {
+        set time [expr {$fall - $before}]
+        set rail [value_at $times [column $table $vdda] $time]
+        set error [expr {abs($rail - [value_at $times [column $table $vret] $time])}]
+        if {$worst eq "" || $error > $worst} {
+            set worst $error
+            set held $rail
+        }
+    }
+    return [dict create error $worst vdda $held]
+}
+
+# ------------------------------------------------------------------------------
+# Access time
+# ------------------------------------------------------------------------------
+# For each clock edge in edges: the latest 50 % crossing of the outputs after
+# it and before the next edge. Every listed output must cross, in either
+# direction, after every edge, so a stale Q is never timed.
+
+proc ::awahold::meas::access_times {table edges outputs} {
+    set times [column $table time]
+    set level [expr {0.5 * [lindex [column $table vio] end]}]
+    set clock_edges [crossings $times [column $table clk] $level rise]
+    set found {}
+    foreach wanted $edges {
+        set edge ""
+        foreach time $clock_edges {
+            if {abs($time - $wanted) < 1e-9} {
+                set edge $time
+            }
+        }
+        if {$edge eq ""} {
+            error "no clock edge near [format %.4g $wanted] s"
+        }
+        set stop [lindex $times end]
+        foreach time $clock_edges {
+            if {$time > $edge + 1e-12} {
+                set stop $time
+                break
+            }
+        }
+        set latest ""
+        foreach output $outputs {
+            set values [column $table $output]
+            set moved ""
+            foreach direction {rise fall} {
+                foreach time [crossings $times $values $level $direction] {
+                    if {$time > $edge && $time < $stop && ($moved eq "" || $time > $moved)} {
+                        set moved $time
+                    }
+                }
+            }
+            if {$moved eq ""} {
+                error "$output did not move after the clock edge at [format %.4g $edge] s"
+            }
+            if {$latest eq "" || $moved > $latest} {
+                set latest $moved
+            }
+        }
+        lappend found [expr {$latest - $edge}]
+    }
+    return $found
+}

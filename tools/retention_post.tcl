@@ -1,0 +1,28 @@
+#!/usr/bin/env tclsh
+# ==============================================================================
+# retention_post.tcl : bits read back after a hold at VRET
+# ==============================================================================
+
+source [file join [file dirname [file normalize [info script]]] awahold_meas.tcl]
+namespace import ::awahold::meas::*
+
+set path [expr {[llength $argv] ? [lindex $argv 0] : [file join $env(SIGNOFF_DIR) retention.dat]}]
+set table [read_table $path]
+
+set pairs {}
+for {set c 0} {$c < 16} {incr c} {
+    lappend pairs [list xdut.bl$c xdut.blb$c]
+}
+set board [scoreboard $table splits $pairs sae xdut.sae vdda xdut.vdda]
+set settle [::awahold::meas::retention_settle $table xdut.vdda vret]
+
+# A hold that never reached the retention rail proves nothing, so it scores 0.
+set settled [expr {[dict get $settle error] <= 5e-3}]
+set bits_ok [expr {$settled ? [dict get $board bits_ok] : 0}]
+
+puts [format "bits_ok = %d" $bits_ok]
+puts [format "bits_read = %d" [dict get $board bits_read]]
+puts [format "vdda_settled = %d" $settled]
+puts [format "vdda_hold_mv = %.2f" [expr {1e3 * [dict get $settle vdda]}]]
+puts [format "split_min_mv = %.1f" [expr {1e3 * [dict get $board split_min]}]]
+puts [format "vdda_min_mv = %.1f" [expr {1e3 * [dict get $board vdda_min]}]]
