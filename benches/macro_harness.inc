@@ -2,7 +2,8 @@
 * macro_harness.inc : awahold with buffered inputs and real supplies
 * ==============================================================================
 * Each bench sets the sources *_src and the Q loads. Drivers and loads run from
-* vio, so the current of VSUP is the macro's own.
+* vio, so the current of VSUP is the macro's own. No net is named vdd or vret:
+* ngspice turns such a name into the parameter on a long instance line.
 
 .include $ROOT/cells/awahold.spice
 .include $ROOT/cells/awahold_array.spice
@@ -10,9 +11,9 @@
 
 * supplies through their source impedance
 VSUP  vdd_src  0 {vdd}
-RSUP  vdd_src  vdd  0.5
+RSUP  vdd_src  vdd_pin  0.5
 VRSUP vret_src 0 {vret}
-RRSUP vret_src vret 20
+RRSUP vret_src vret_pin 20
 VIO   vio      0 {vdd}
 
 * input drivers
@@ -55,4 +56,4 @@ XDUT clk ce we a0 a1 a2 a3
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ vdd vret 0 awahold
++ vdd_pin vret_pin 0 awahold

@@ -7,10 +7,10 @@
 .subckt awahold_rcell BL WL TIE VDDA VSS
 
 * half latch, input tied
-XPUL Q   TIE VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u
-XPDL Q   TIE VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u
+XPUL Q   TIE VDDA VDDA sg13_lv_pmos w=0.15u l=0.70u   $ as the bitcell
+XPDL Q   TIE VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u   $ as the bitcell, so read current tracks
 
 * access
-XPGL BL  WL  Q    VSS  sg13_lv_nmos w=0.28u l=0.13u
+XPGL BL  WL  Q    VSS  sg13_lv_nmos w=0.20u l=0.13u   $ as the bitcell, so read current tracks
 
 .ends awahold_rcell

@@ -338,3 +338,36 @@ proc ::awahold::meas::access_times {table edges outputs} {
     }
     return $found
 }
+
+# ------------------------------------------------------------------------------
+# Cell splits
+# ------------------------------------------------------------------------------
+# Lines "row column volts", one for each cell; count is how many must be there.
+
+proc ::awahold::meas::smallest_split {path count} {
+    if {![file readable $path]} {
+        error "no cell split list at $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    set seen [dict create]
+    set smallest ""
+    foreach line $lines {
+        if {[llength $line] != 3 || ![string is integer -strict [lindex $line 0]]
+            || ![string is integer -strict [lindex $line 1]]
+            || ![regexp {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$} [lindex $line 2]]} {
+            error "$path: unreadable line '$line'"
+        }
+        lassign $line row column volts
+        dict set seen "$row $column" 1
+        set size [expr {abs($volts)}]
+        if {$smallest eq "" || $size < $smallest} {
+            set smallest $size
+        }
+    }
+    if {[dict size $seen] != $count} {
+        error "$path holds [dict size $seen] cells, not $count"
+    }
+    return $smallest
+}

@@ -14,7 +14,7 @@ for {set c 0} {$c < 16} {incr c} {
     lappend pairs [list xdut.bl$c xdut.blb$c]
 }
 set board [scoreboard $table splits $pairs sae xdut.sae vdda xdut.vdda]
-set settle [::awahold::meas::retention_settle $table xdut.vdda vret]
+set settle [::awahold::meas::retention_settle $table xdut.vdda vret_pin]
 
 # A hold that never reached the retention rail proves nothing, so it scores 0.
 set settled [expr {[dict get $settle error] <= 5e-3}]

@@ -221,4 +221,25 @@ test access-stale {an output that did not move fails} -body {
     access_times $table {5.05e-9} {q0 q1}
 } -returnCodes error -match glob -result {q0 did not move*}
 
+# ------------------------------------------------------------------------------
+# Cell splits
+# ------------------------------------------------------------------------------
+
+test split-orders {the smallest split is found first or later, either sign} -body {
+    list [::awahold::meas::smallest_split [file join $cases splits_small_third.txt] 4] \
+         [::awahold::meas::smallest_split [file join $cases splits_small_first.txt] 4]
+} -result {0.02 0.03}
+
+test split-garbled {a value that is no number fails} -body {
+    ::awahold::meas::smallest_split [file join $cases splits_garbled.txt] 4
+} -returnCodes error -match glob -result {*unreadable line*}
+
+test split-short {a list that misses cells fails} -body {
+    ::awahold::meas::smallest_split [file join $cases splits_short.txt] 4
+} -returnCodes error -match glob -result {*holds 3 cells, not 4}
+
+test split-missing {no list fails} -body {
+    ::awahold::meas::smallest_split [file join $cases none.txt] 4
+} -returnCodes error -match glob -result {no cell split list*}
+
 cleanupTests

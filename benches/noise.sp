@@ -1,0 +1,62 @@
+noise: sense amplifier input-referred noise at the decision
+* ==============================================================================
+* noise.sp : sense amplifier input-referred noise estimate
+* ==============================================================================
+* ngspice has no periodic noise analysis, so this is an estimate from .noise.
+* The amplifier is held in a DC state like the middle of its integration: SAE
+* at the level where X and Y sit 0.2 V below VDD, tail and input pair on. The
+* input-referred density, averaged from 0.1 to 1 GHz, is taken through the
+* noise bandwidth of an integrate-and-dump, 1 / (2 T), where T is the time from
+* SAE at 50 % until X and Y have fallen 0.4 V, one latch threshold, in a
+* transient at the same corner. Latch noise after that instant is left out.
+*   vn_mv = 1000 sqrt(mean density^2 / (2 T))
+
+* supplies
+VSUP VDDS 0 dc {vdd}
+RSUP VDDS VDD 1
+VGND VSS 0 0
+
+* inputs at the precharge level, step source on INP
+VCM  CM   0 dc {vdd}
+RCM  CM   INM 1
+VSIG INP  INM dc 0 ac 1
+VREF INN  INM dc 0
+
+* SAE through a series resistor, so it can rest between the rails
+VSAE SAEI 0 dc 0 pwl(0 0 1n 0 1.1n {vdd})
+RSAE SAEI SAE 100
+
+* amplifier, code 0, with its latch as load
+XSA  INP INN SAE OUTP OUTN VSS VSS VSS VSS VSS VSS VSS VDD VSS awahold_sa
+XOL  OUTP OUTN Q VDD VSS awahold_outlatch
+XCWQ Q VSS cparasitic c=10f    $ Q wire
+
+.csparam vdd_level = {vdd}
+
+.control
+* integration time
+tran 5p 3n
+let half = vdd_level / 2
+let drop = vdd_level - 0.4
+meas tran t_sae when v(sae) = $&half rise=1
+meas tran t_drop when v(xsa.x) = $&drop fall=1
+let t_int = t_drop - t_sae
+
+* DC bias: X at 0.2 V below VDD
+dc vsae 0 $&vdd_level 0.002
+let target = vdd_level - 0.2
+meas dc sae_bias when v(xsa.x) = $&target fall=1
+alter vsae dc = $&sae_bias
+
+* input-referred density
+noise v(xsa.x, xsa.y) vsig dec 20 1e7 1e10
+setplot noise1
+let band = (frequency ge 1e8) * (frequency le 1e9)
+let density = mean(band * inoise_spectrum * inoise_spectrum) / mean(band)
+let vn_v = sqrt(density / (2 * tran1.t_int))
+let vn_mv = 1000 * vn_v
+let t_int_ps = 1e12 * tran1.t_int
+echo "t_int_ps = $&t_int_ps"
+echo "vn_mv = $&vn_mv"
+.endc
+.end

@@ -1,0 +1,138 @@
+=====================================
+awahold design review
+=====================================
+
+1. Method
+=========
+
+The plan was reviewed before any circuit was designed, by reviewers who had only
+the specification and the plan. They worked concrete cases through it by hand
+(headroom, range, timing sequences, budgets and the CPU time of the longest run)
+and reported only faults they could show. No circuit was simulated in the
+review. A second reading of the plan against the specification added cases S1
+and S2. Each finding below carries the fix now in the design and the test or run
+in this project that covers it. Where that test has not been run at every
+corner yet, the table says so.
+
+2. Findings
+===========
+
+The findings, their severity and where each is covered are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Back-to-back writes at ss: a wordline enable that followed CLK kept the
+       previous row selected for 0.4 to 0.6 ns while new data reached the write
+       drivers, so that row was overwritten.
+     - Main function fails at every corner.
+     - The wordline enable is released by a dummy register and dummy
+       predecoder that match the address path (awahold_ctrl).
+     - retention bench (every write cycle puts inverse data on the neighbouring
+       word); access bench cycles 9 to 12 (word 7 then word 8 with inverse
+       data, word 7 read back), scored in access_bits_ok. The review asked for
+       that case at ff and 0 C; the access row runs it at ss and 85 C only.
+   * - R2
+     - Trim search at ff 85 C against ss 0 C: five magnitude bits forced the
+       LSB to 1.13 to 1.2 mV while the search truncates, and the LSB moves 1.5
+       to 2 times over corners, so the residual or the range failed.
+     - offset_trimmed fails.
+     - Six magnitude bits (TC 112 wide), LSB held between 0.56 and 0.9 mV at
+       every corner, range at least 35 mV.
+     - trim bench prints lsb_mv and range_mv at every corner; row
+       offset_trimmed.
+   * - R3
+     - TC changed 0.2 to 0.45 ns after the rising edge, inside the StrongARM
+       evaluation, and coupled tens of mV onto X or Y.
+     - Majority votes corrupted.
+     - TC changes on the falling edge; the first result after each change is
+       discarded, so a search takes 7 x (N + 1) cycles.
+     - trim bench checks that TC is stable from SAE rising to the decision.
+   * - R4
+     - Precharge current through a long or stacked MPV gave kilo-ohms and a
+       VDDA droop of hundreds of mV at ss 1.08 V, shrinking the read split.
+     - retention and access fail at ss and sf.
+     - MPV is a minimum-length sg13_hv_pmos sized first for at most 1 kohm at
+       ss 1.08 V 85 C, then checked for under 10 nA off-current at ff 85 C.
+     - retention and access benches print vdda_min_mv; leakage bench prints
+       i_mpv_na.
+   * - R5
+     - Q changes only on reads and the output latch starts unknown, so a
+       stale Q gave no crossing and a failed measure kept an old value.
+     - access_time mismeasured, false pass possible.
+     - Each timed read follows a read of the opposite value on every bit; no
+       access time is printed unless every output moved after every timed edge
+       and every read was right.
+     - access bench; unit tests access-stale and access-latest.
+   * - R6
+     - CI time: kit flip-flops and fine time steps put the whole run near 300
+       CPU minutes against 240.
+     - CI time-out.
+     - Own compact flip-flops, gate loads on Q, two patterns as two runs, CLK
+       stopped during the hold, coarse .tran steps, offsets found by
+       bisection inside one run.
+     - README table of bench run times; CI wall time of each landing.
+   * - R7
+     - The hold leakage split left out the 32 write-driver NMOS on the
+       bitlines and the replica column.
+     - Margin only.
+     - Both carry budget lines.
+     - leakage bench prints i_vret_na.
+   * - R8
+     - With the wordline held to CLK's falling edge every read swung the
+       bitline fully, and four replica cells gave about 300 mV of split at fs.
+     - Energy and droop.
+     - SAE ends the wordline; the split at SAE is budgeted from 50 mV at the
+       slowest corner to 350 mV at the fastest.
+     - retention bench prints split_min_mv; active bench.
+   * - R9
+     - hold_pfail far below 1 ppm printed near 1e-6 and read as a misprinted
+       unit; a fixed quadrature window printed exactly 0.
+     - hold_pfail unreadable.
+     - pfail_ppm is listed in the bench's as_printed; the inner integral goes
+       through erfc.
+     - calculator test on a straight boundary 10 sigma out.
+   * - R10
+     - The replica bitline follows VDDA down to 0.5 V in retention, so a
+       detector on VDD conducts for the whole sleep.
+     - Sleep current.
+     - The detector is disabled by RET.
+     - leakage bench prints i_vdd_ret_ua.
+   * - R11
+     - An unwritten array without mismatch starts every cell symmetric, and an
+       implicit integrator can keep cells metastable.
+     - hold_leakage meaningless.
+     - The leakage bench writes the checkerboard before RET and prints the
+       smallest cell split.
+     - leakage bench, min_split_mv.
+   * - S1
+     - A slip that keeps MPR off leaves VDDA floating near VDD through the
+       hold. About 10 nA on 1 pF loses only 10 mV in 1 us, so every bit reads
+       back and VRET supplies almost nothing, which passes both the retention
+       and the leakage rows.
+     - Retention unproven at every corner.
+     - bits_ok is 0 unless VDDA lies within 5 mV of VRET 1 ns before RET
+       falls; the leakage bench prints no current unless VDDA lies within
+       5 mV of VRET at the end of its hold. The same 5 mV bounds MPR's size.
+     - retention_post.tcl and leakage_post.tcl; unit test settle-known.
+   * - S2
+     - Write margin (sf, 1.08 V, 0 C) and read stability (fs, 1.32 V, 85 C)
+       had no sigma target. A nominal cell writing with 40 mV to spare is
+       only 1.8 sigma from failure.
+     - Bits fail in most macros.
+     - Each is budgeted at 1 ppm per bit and computed from threshold sweeps
+       with the kit's mismatch.
+     - see section 3.
+
+3. Open items
+=============
+
+Items of this table not yet covered at every corner are listed in
+signoff/pending with their reason.
