@@ -3,12 +3,15 @@ noise: sense amplifier input-referred noise at the decision
 * noise.sp : sense amplifier input-referred noise estimate
 * ==============================================================================
 * ngspice has no periodic noise analysis, so this is an estimate from .noise.
-* The amplifier is held in a DC state like the middle of its integration: SAE
-* at the level where X and Y sit 0.2 V below VDD, tail and input pair on. The
-* input-referred density, averaged from 0.1 to 1 GHz, is taken through the
-* noise bandwidth of an integrate-and-dump, 1 / (2 T), where T is the time from
-* SAE at 50 % until X and Y have fallen 0.4 V, one latch threshold, in a
-* transient at the same corner. Latch noise after that instant is left out.
+* A transient at the same corner gives the integration time T, from SAE at
+* 50 % until X has fallen 0.4 V (one latch threshold), and the mean current
+* the amplifier draws over T. The amplifier is then held in the DC state that
+* draws that current, SAE resting between the rails and the reset devices
+* feeding X and Y. The input-referred density there, averaged from 0.1 to
+* 1 GHz, is taken through the noise bandwidth of an integrate-and-dump,
+* 1 / (2 T). The reset devices conduct in this state and not in the real
+* integration, so their noise makes the estimate pessimistic. Latch noise after
+* T is left out.
 *   vn_mv = 1000 sqrt(mean density^2 / (2 T))
 
 * supplies
@@ -42,10 +45,12 @@ meas tran t_sae when v(sae) = $&half rise=1
 meas tran t_drop when v(xsa.x) = $&drop fall=1
 let t_int = t_drop - t_sae
 
-* DC bias: X at 0.2 V below VDD
+meas tran i_int avg i(vgnd) from=$&t_sae to=$&t_drop
+
+* DC bias drawing the same current
 dc vsae 0 $&vdd_level 0.002
-let target = vdd_level - 0.2
-meas dc sae_bias when v(xsa.x) = $&target fall=1
+let target = tran1.i_int
+meas dc sae_bias when i(vgnd) = $&target rise=1
 alter vsae dc = $&sae_bias
 
 * input-referred density

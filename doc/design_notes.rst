@@ -26,3 +26,74 @@ The unit test that feeds the bench measurements a table holding ``nan`` passed
 the table through, because Tcl's ``string is double`` accepts NaN. The table
 reader now takes only decimal numbers, and the test fails on such a table as
 intended.
+
+3. Bitcell hold leakage above its budget
+========================================
+
+The first sizing of the cell leaks 0.645 nA at ff, 85 C and 0.5 V against a
+budget of 0.35 nA per cell, so 256 cells alone draw about 165 nA against the
+150 nA limit of the hold leakage row. Two off sg13_lv NMOS (the pull-down on
+the high node and the access device from the bitline at VDDA) set a floor of
+about 0.52 nA. The kit's lv NMOS leaks more at longer L (1.07 nA at 0.30/0.20 um
+against 0.30 nA at 0.30/0.13 um at ff 85 C), and the least leaking device is
+about 0.2/0.13 um at 0.26 nA, so neither longer nor narrower devices help.
+
+The cell now uses a 0.20/0.13 um access device, a 0.30/0.13 um pull-down and a
+long 0.15/0.70 um pull-up. The row stays open. A thick-oxide access device
+leaks 5 pA at ff 85 C but gives 3.8 uA of read current against 32 uA at ss
+85 C 1.08 V, and the specification asks for an sg13_lv array, so it was not
+adopted.
+
+4. Hold calculator disagreed with the Monte Carlo
+=================================================
+
+The first calculator took the shift of each inverter's trip point as its input
+offset. The trip point moves by only gain/(1 + gain) of the offset (0.73 at
+103 mV), so the calculator gave 0.95 % against 8.65 % from the Monte Carlo, a
+ratio of 0.11. The offset is now taken as the move along the input axis at a
+fixed output level.
+
+With the offset taken at the nominal trip point the ratio was still 0.55. Near
+4 kT/q the mismatch is no pure shift of the curve, and the cell fails where the
+curves touch, at a low output level where the access device leaks noticeably.
+The equivalent sigma is now taken at the touch point of the most probable
+failure, with a second-order mean from the plus and minus moves, which brought
+the ratio to 0.689.
+
+The failure integral stepped over the boundary where it runs almost parallel
+to the dV2 axis. The dV1 grid is now halved wherever the boundary jumps by
+more than a quarter sigma.
+
+The write-margin sweep rejected valid data, because it required each transfer
+curve to swing half the rail and a cell's written half swings only 7 % of it.
+Write bias now requires 2 %.
+
+5. Write driver active in reads
+===============================
+
+The first control block drove WDRV from a NOR of ACTB and WEQ instead of WEQB.
+Reads then pulled BL to ground through the write driver and flipped the cell,
+and writes never wrote. The control bench showed it as a wrong read at tt.
+WDRV is now NOR2(ACTB, WEQB), and reads and writes are right at tt, ss 85 C and
+ff 85 C.
+
+6. Dummy address path modelled the fast edge
+============================================
+
+The first dummy register gave a rising Q, which copies the faster edges of the
+address path. It now passes a 1, so its Q falls on the rising clock edge, and
+the dummy predecoder copies the slowest path (address falls, inverter rises,
+NAND falls, line rises). WLEN became a NAND3 and an inverter in place of a NOR3
+with three PMOS in series, which took CLK to WLEN at tt from 0.63 to 0.54 ns.
+
+7. Bitline split at SAE above its budget
+========================================
+
+One cell drives a bitline of about 25 fF at about 2.8 V/ns at tt, and the
+replica bitline falls at about 5.7 V/ns. The replica, the detector and the two
+SAE stages that drive 16 sense amplifiers take 0.27 ns from WL at 50 % to SAE at
+tt, so the split at SAE is 767 mV at tt, 646 mV at ss 85 C and 828 mV at ff
+85 C against the 50 to 350 mV budget. A higher detector trip point did not help,
+because the delay after the trip dominates. Reads are right, with more bitline
+swing than planned. Meeting the budget needs about 0.1 ns from WL to SAE at tt,
+or a cell with a quarter of the read current. That is open.
