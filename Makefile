@@ -6,11 +6,13 @@ TCLSH   ?= tclsh
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 IVERILOG ?= iverilog
+JOBS    ?= $(shell nproc)
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-GENERATED := cells/awahold_array.spice cells/awahold.spice
+GENERATED := cells/awahold_array.spice cells/awahold.spice benches/array_powerup.inc
 STIMULUS  := benches/checker_stimulus.inc
+TRIMDECK  := benches/trim.sp
 
 .PHONY: all netlists rtl test unit signoff pending retention mc-compare margins clean
 
@@ -20,13 +22,16 @@ all: netlists rtl
 # Build
 # ------------------------------------------------------------------------------
 
-netlists: $(GENERATED) $(STIMULUS)
+netlists: $(GENERATED) $(STIMULUS) $(TRIMDECK)
 
 $(GENERATED) &: tools/gen_netlists.tcl
 	$(TCLSH) tools/gen_netlists.tcl
 
 $(STIMULUS): tools/gen_stimulus.tcl
 	$(TCLSH) tools/gen_stimulus.tcl
+
+$(TRIMDECK): tools/trim_deck.tcl
+	$(TCLSH) tools/trim_deck.tcl > $@
 
 rtl: build/rtl/awahold_trim.vvp
 
@@ -47,7 +52,7 @@ unit:
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== $(SIGNOFF) run $$config"; \
-	    $(SIGNOFF) run $$config || status=1; \
+	    $(SIGNOFF) run -j $(JOBS) $$config || status=1; \
 	done; exit $$status
 
 pending:

@@ -12,6 +12,10 @@ awahold access: clock to Q on reads that move every output
 .include $ROOT/benches/macro_harness.inc
 .include $ROOT/benches/q_load_flop.inc
 
+* power-up state: words 0, 7, 8 and 15 all hold bits that the first writes flip
+.param powerup=1
+.include $ROOT/benches/array_powerup.inc
+
 VCLK clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 VCE  ce_src  0 pwl(0 0 10n 0 10.1n {vdd} 130n {vdd} 130.1n 0)
 VWE  we_src  0 pwl(0 0 10n 0 10.1n {vdd} 30n {vdd} 30.1n 0 50n 0 50.1n {vdd} 70n {vdd} 70.1n 0
@@ -48,7 +52,10 @@ VD13 d13_src 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 60n 0 60.1n {vdd} 90n
 VD14 d14_src 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 60n 0 60.1n {vdd} 100n {vdd} 100.1n 0)
 VD15 d15_src 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 60n 0 60.1n {vdd} 90n {vdd} 90.1n 0 100n 0 100.1n {vdd})
 
-.options method=gear reltol=1e-3
+* A shunt of 1 Tohm on every node (under 3 nA in all) lets the runs through
+* the moments when hundreds of devices switch together, which otherwise stop
+* some corners with "time step too small".
+.options method=gear reltol=1e-3 rshunt=1e12
 .tran 1n 136n 0 5n
 
 .control

@@ -10,6 +10,10 @@ awahold active: checkerboard written and read on alternate cycles
 .include $ROOT/benches/macro_harness.inc
 .include $ROOT/benches/q_load_gate.inc
 
+* the array powers up holding the inverse of the checkerboard written
+.param powerup=1
+.include $ROOT/benches/array_powerup.inc
+
 VCLK clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 VCE  ce_src  0 pwl(0 0 19.9n 0 20n {vdd} 219.9n {vdd} 220n 0)
 VWE  we_src  0 pulse(0 {vdd} 20n 100p 100p 9.9n 20n)
@@ -40,7 +44,10 @@ VD13 d13_src 0 pulse(0 {vdd} 20n 100p 100p 19.9n 40n)
 VD14 d14_src 0 pulse(0 {vdd} 40n 100p 100p 19.9n 40n)
 VD15 d15_src 0 pulse(0 {vdd} 20n 100p 100p 19.9n 40n)
 
-.options method=gear reltol=1e-3
+* A shunt of 1 Tohm on every node (under 3 nA in all) lets the runs through
+* the moments when hundreds of devices switch together, which otherwise stop
+* some corners with "time step too small".
+.options method=gear reltol=1e-3 rshunt=1e12
 .tran 1n 226n 0 5n
 
 .control

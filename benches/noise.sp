@@ -5,13 +5,14 @@ noise: sense amplifier input-referred noise at the decision
 * ngspice has no periodic noise analysis, so this is an estimate from .noise.
 * A transient at the same corner gives the integration time T, from SAE at
 * 50 % until X has fallen 0.4 V (one latch threshold), and the mean current
-* the amplifier draws over T. The amplifier is then held in the DC state that
-* draws that current, SAE resting between the rails and the reset devices
-* feeding X and Y. The input-referred density there, averaged from 0.1 to
-* 1 GHz, is taken through the noise bandwidth of an integrate-and-dump,
-* 1 / (2 T). The reset devices conduct in this state and not in the real
-* integration, so their noise makes the estimate pessimistic. Latch noise after
-* T is left out.
+* the amplifier draws over T (i_int_ua). For the .noise the amplifier is held
+* in a DC state like the start of integration: SAE resting between the rails
+* where the reset devices hold X and Y 0.2 V below VDD, with the tail and the
+* input pair on. The input-referred density there, averaged from 0.1 to 1 GHz,
+* is taken through the noise bandwidth of an integrate-and-dump, 1 / (2 T).
+* The pair carries less current in this state than in the real integration
+* (i_bias_ua against i_int_ua), and the reset devices conduct and add their
+* noise, so the estimate is pessimistic. Latch noise after T is left out.
 *   vn_mv = 1000 sqrt(mean density^2 / (2 T))
 
 * supplies
@@ -47,11 +48,16 @@ let t_int = t_drop - t_sae
 
 meas tran i_int avg i(vgnd) from=$&t_sae to=$&t_drop
 
-* DC bias drawing the same current
+* DC bias: X and Y 0.2 V below VDD
 dc vsae 0 $&vdd_level 0.002
-let target = tran1.i_int
-meas dc sae_bias when i(vgnd) = $&target rise=1
+let target = vdd_level - 0.2
+meas dc sae_bias when v(xsa.x) = $&target fall=1
 alter vsae dc = $&sae_bias
+op
+let i_bias_ua = 1e6 * i(vgnd)
+let i_int_ua = 1e6 * tran1.i_int
+echo "i_bias_ua = $&i_bias_ua"
+echo "i_int_ua = $&i_int_ua"
 
 * input-referred density
 noise v(xsa.x, xsa.y) vsig dec 20 1e7 1e10

@@ -14,6 +14,10 @@ awahold retention: write a pattern, hold at VRET, read it back
 .include $ROOT/benches/q_load_gate.inc
 .include $ROOT/benches/checker_stimulus.inc
 
+* the array powers up holding the inverse of what is written
+.param powerup='1 - pattern'
+.include $ROOT/benches/array_powerup.inc
+
 * pattern, recorded in the table
 VPAT pat 0 {pattern}
 
@@ -23,7 +27,10 @@ VWE  we_src  0 pwl(0 0 20n 0 20.1n {vdd} 180n {vdd} 180.1n 0)
 VRET ret_src 0 pwl(0 0 200n 0 200.1n {vdd} 1200n {vdd} 1200.1n 0)
 VTRM trim_en_src 0 0
 
-.options method=gear reltol=1e-3
+* A shunt of 1 Tohm on every node (under 3 nA in all) lets the runs through
+* the moments when hundreds of devices switch together, which otherwise stop
+* some corners with "time step too small".
+.options method=gear reltol=1e-3 rshunt=1e12
 .tran 1n 1466n 0 5n
 
 .control

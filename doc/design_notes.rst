@@ -97,3 +97,60 @@ tt, so the split at SAE is 767 mV at tt, 646 mV at ss 85 C and 828 mV at ff
 because the delay after the trip dominates. Reads are right, with more bitline
 swing than planned. Meeting the budget needs about 0.1 ns from WL to SAE at tt,
 or a cell with a quarter of the read current. That is open.
+
+8. Array metastable in the operating point
+==========================================
+
+The macro benches stopped with "time step too small" on the supply pin at
+10.9 ns at tt. The operating point had found every one of the 256 cells at its
+metastable point, both nodes near 0.46 V, drawing crowbar current through MPV
+(VDDA at 1.05 V), and all of them resolved in the same instant. Nodesets did
+not move the operating point. The benches now include
+benches/array_powerup.inc, typed out by tools/gen_netlists.tcl, whose initial
+conditions hold each cell at a checkerboard state while the operating point is
+found and release it at time 0. Each bench powers the array up holding the
+inverse of the data it writes first, so no bit reads back right without being
+written.
+
+9. Trim bench stopped by the amplifiers' regeneration
+=====================================================
+
+With ngspice's truncation tolerance for XSPICE devices raised to 7, the trim
+bench stopped with "time step too small" 0.5 ns after a clock edge, while the
+16 amplifiers regenerated together, whenever the time step was allowed to
+reach 0.5 ns. Bridge delays and thresholds made no difference. At 3 the run
+goes through with a 1 ns step limit; at the default of 1 it takes twice the
+time points.
+
+10. Noise estimate far from the integration current
+===================================================
+
+The noise bench holds the amplifier in a DC state for the .noise. Holding SAE
+at VDD and feeding both outputs from VDD leaves X and Y near 0.13 V with the
+input pair in triode, and the amplifier has no DC state with X near VDD and
+the tail fully on. The bench therefore rests SAE between the rails so that the
+reset devices hold X and Y 0.2 V below VDD; the pair then carries 34 to 51 uA
+against 275 to 318 uA in the real integration, and the estimate of 1.8 to
+2.0 mV at tt is pessimistic by roughly the square root of that ratio (run:
+``signoff sim signoff/awahold.toml noise --corner tt``, schematic). The
+sa_noise row stays open until the estimate follows the integration more
+closely.
+
+11. Leakage measurement not exported
+====================================
+
+The leakage bench's measurement stopped at its first run because the cell
+split reader was not exported from the measurement package; its unit tests
+had called it by its full name. The package now exports it and the trim
+figures.
+
+12. Macro runs stopped at the slow corner's wake-up
+===================================================
+
+The retention bench at ss stopped with "time step too small" on the supply pin
+3 ns after RET fell, while MPV recharged VDDA and the 256 cells came back to
+the full rail. A shunt of 1 Tohm on every node (``rshunt``, under 3 nA in all,
+against 150 nA of hold current) let the same run through with every bit read
+back (256 of 256 at ss, pattern 0). The macro benches now carry it. A 10 pF kit MIM
+capacitor on the supply pin instead stopped the same run at 6.7 ns, and a
+looser truncation tolerance (trtol 20) stopped the tt run at 66 ns.

@@ -121,15 +121,19 @@ The findings, their severity and where each is covered are listed below.
      - bits_ok is 0 unless VDDA lies within 5 mV of VRET 1 ns before RET
        falls; the leakage bench prints no current unless VDDA lies within
        5 mV of VRET at the end of its hold. The same 5 mV bounds MPR's size.
-     - retention_post.tcl and leakage_post.tcl; unit test settle-known.
+     - retention_post.tcl and leakage_post.tcl; unit test settle-known;
+       project row vdda_retention (VDDA at most 505 mV 1 ns before RET
+       falls) in signoff/awahold.toml.
    * - S2
      - Write margin (sf, 1.08 V, 0 C) and read stability (fs, 1.32 V, 85 C)
        had no sigma target. A nominal cell writing with 40 mV to spare is
        only 1.8 sigma from failure.
      - Bits fail in most macros.
-     - Each is budgeted at 1 ppm per bit and computed from threshold sweeps
-       with the kit's mismatch.
-     - see section 3.
+     - Each is budgeted at 1 ppm per bit and computed from open-loop sweeps
+       of the cell with the kit's mismatch folded into input-offset sigmas.
+     - ``make margins`` (holdfail/margins.py), recorded in
+       runs/cell_margins.txt: read disturb 1.1e-6 ppm at fs, 1.32 V, 85 C;
+       write below 4.1e-79 ppm at sf, 1.08 V, 0 C.
 
 3. Open items
 =============

@@ -4,7 +4,7 @@
 
 namespace eval ::awahold::meas {
     namespace export read_table column crossings value_at window_mean window_min \
-        scoreboard access_times
+        scoreboard access_times retention_settle smallest_split trim_figures
 }
 
 # ------------------------------------------------------------------------------
@@ -370,4 +370,85 @@ proc ::awahold::meas::smallest_split {path count} {
         error "$path holds [dict size $seen] cells, not $count"
     }
     return $smallest
+}
+
+# ------------------------------------------------------------------------------
+# Trim search
+# ------------------------------------------------------------------------------
+# The trim bench writes one line a column,
+#   column pre_v post_v pre_edge post_edge magnitude side
+# (trip points INP - INN before and after the search, whether each bisection
+# ran into the edge of its span, and the code the search left on TC), then
+# one line "tc_unstable N". A trip point found at the edge of its span is not a
+# figure, so the matching offset comes back empty. The trim step is the mean
+# shift of the trip point per magnitude step, signed by the side bit: a side
+# bit of 1 must raise the trip point.
+
+proc ::awahold::meas::trim_figures {path columns} {
+    if {![file readable $path]} {
+        error "no trim table at $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    set number {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$}
+    set seen [dict create]
+    set unstable ""
+    set pre_worst 0.0
+    set post_worst 0.0
+    set pre_edges 0
+    set post_edges 0
+    set shift_sum 0.0
+    set code_sum 0
+    foreach line $lines {
+        if {[lindex $line 0] eq "tc_unstable"} {
+            if {[llength $line] != 2 || ![regexp $number [lindex $line 1]]} {
+                error "$path: unreadable line '$line'"
+            }
+            set unstable [expr {int(round([lindex $line 1]))}]
+            continue
+        }
+        if {[llength $line] != 7} {
+            error "$path: unreadable line '$line'"
+        }
+        lassign $line column pre post pre_edge post_edge magnitude side
+        foreach value [list $pre $post $pre_edge $post_edge $magnitude $side] {
+            if {![regexp $number $value]} {
+                error "$path: unreadable line '$line'"
+            }
+        }
+        if {![string is integer -strict $column] || $column < 0 || $column >= $columns
+            || [dict exists $seen $column]} {
+            error "$path: bad or repeated column in '$line'"
+        }
+        set magnitude [expr {int(round($magnitude))}]
+        set side [expr {int(round($side))}]
+        if {$magnitude < 0 || $magnitude > 63 || ($side != 0 && $side != 1)} {
+            error "$path: code out of range in '$line'"
+        }
+        dict set seen $column 1
+        incr pre_edges [expr {$pre_edge != 0}]
+        incr post_edges [expr {$post_edge != 0}]
+        set pre_worst [expr {max($pre_worst, abs($pre))}]
+        set post_worst [expr {max($post_worst, abs($post))}]
+        set sign [expr {2 * $side - 1}]
+        set shift_sum [expr {$shift_sum + $sign * ($post - $pre)}]
+        incr code_sum $magnitude
+    }
+    if {[dict size $seen] != $columns} {
+        error "$path holds [dict size $seen] columns, not $columns"
+    }
+    if {$unstable eq ""} {
+        error "$path has no tc_unstable line"
+    }
+    set result [dict create tc_unstable $unstable \
+        offset_pre [expr {$pre_edges ? "" : $pre_worst}] \
+        offset_post [expr {$post_edges ? "" : $post_worst}] \
+        lsb "" range ""]
+    if {$code_sum > 0 && !$pre_edges && !$post_edges} {
+        set lsb [expr {$shift_sum / $code_sum}]
+        dict set result lsb $lsb
+        dict set result range [expr {63 * $lsb}]
+    }
+    return $result
 }

@@ -242,4 +242,68 @@ test split-missing {no list fails} -body {
     ::awahold::meas::smallest_split [file join $cases none.txt] 4
 } -returnCodes error -match glob -result {no cell split list*}
 
+
+# ------------------------------------------------------------------------------
+# Trim search figures
+# ------------------------------------------------------------------------------
+# Both tables hold the same 16 trip points, in opposite column order: the
+# largest before trim is 12 mV on one column, the largest after trim 0.35 mV
+# on another, and every code moves its trip point by 0.75 mV a step toward
+# zero (99 steps in all).
+
+proc trim_case {name} {
+    set figures [::awahold::meas::trim_figures [file join $::cases $name] 16]
+    set out {}
+    foreach key {offset_pre offset_post lsb range tc_unstable} {
+        set value [dict get $figures $key]
+        lappend out [expr {$value eq "" ? "-" : [format %.4g [expr {$key eq "tc_unstable" ? $value : 1e3 * $value}]]}]
+    }
+    return $out
+}
+
+test trim-worst-early {worst columns near the top of the table} -body {
+    trim_case trim_worst_early.txt
+} -result {12 0.35 0.75 47.25 0}
+
+test trim-worst-late {worst columns near the bottom of the table} -body {
+    trim_case trim_worst_late.txt
+} -result {12 0.35 0.75 47.25 0}
+
+test trim-pre-edge {a bisection at the edge of its span gives no offset and no step} -body {
+    trim_case trim_pre_edge.txt
+} -result {- 0.35 - - 0}
+
+test trim-post-script {the post prints millivolts} -setup {
+    set folder [makeDirectory trimpost]
+    file copy -force [file join $cases trim_worst_late.txt] [file join $folder trim_table.txt]
+} -body {
+    exec [info nameofexecutable] [file join $root tools trim_post.tcl] $folder
+} -cleanup {
+    removeDirectory trimpost
+} -result "offset_pre_mv = 12.0000\noffset_post_mv = 0.3500\nlsb_mv = 0.7500\nrange_mv = 47.2500\ntc_unstable = 0"
+
+test trim-garbled {a value that is no number fails} -body {
+    trim_case trim_garbled.txt
+} -returnCodes error -match glob -result {*unreadable line*}
+
+test trim-short {a missing column fails} -body {
+    trim_case trim_short.txt
+} -returnCodes error -match glob -result {*holds 15 columns, not 16}
+
+test trim-no-unstable {a table without the TC check fails} -body {
+    trim_case trim_no_unstable.txt
+} -returnCodes error -match glob -result {*no tc_unstable line}
+
+test trim-code-range {a magnitude past 63 fails} -body {
+    trim_case trim_code_range.txt
+} -returnCodes error -match glob -result {*code out of range*}
+
+test trim-repeated {a column listed twice fails} -body {
+    trim_case trim_repeated.txt
+} -returnCodes error -match glob -result {*bad or repeated column*}
+
+test trim-missing {no table fails} -body {
+    trim_case none.txt
+} -returnCodes error -match glob -result {no trim table at *}
+
 cleanupTests

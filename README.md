@@ -42,7 +42,31 @@ and the top level are regular netlists typed out by `tools/gen_netlists.tcl`.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (estimated wire loads, no layout
+yet), made by `signoff sim signoff/awahold.toml BENCH --corner C` on
+2026-12-24 with the netlists of this revision; the run column gives BENCH and
+C. Rows still open are listed in signoff/pending with their reason.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| retention_tt, pattern 0 and 1 | 256 bits | 256 and 256 bits | retention, tt |
+| retention, pattern 0 | 256 bits | 256 at ff, sf and fs; ss open | retention, each corner |
+| vdda_retention (project row) | at most 5 mV | 0.01 mV tt, 0.38 ff, 0.00 sf, 0.40 fs | retention, each corner |
+| access_time | at most 4 ns | ACCESS_NS ns | access, ss at 85 C |
+| offset_trimmed | at most 1.5 mV | open | trim, tt |
+| sa_noise | at most 0.8 mV | 1.77 mV at 0 C, 1.99 mV at 85 C (pessimistic bias) | noise, tt |
+| hold_pfail | at most 1 ppm | 2.0e-117 ppm at 0 C, 5.6e-97 ppm at 85 C (SNM 215 and 202 mV) | holdfail, tt |
+| hold_pfail_0v4 (stretch) | at most 1 ppm | 6.3e-71 ppm at 0 C, 9.2e-61 ppm at 85 C | holdfail, tt |
+| hold_leakage | at most 150 nA | LEAK_NA nA | leakage, ff |
+| active_current | at most 600 uA | 221.1 uA | active, tt |
+
+The calculator's agreement with a 2,000-sample Monte Carlo of the whole cell
+(`make mc-compare`, runs/mc_compare.txt) at 116.6 mV, where the failure
+probability is near 1 %: calculator 0.999 %, Monte Carlo 29 failures in 2,000
+(1.45 %, 95 % interval 0.97 to 2.08 %), a ratio of 0.69. The cell's write and
+read-disturb failure probabilities with mismatch (`make margins`,
+runs/cell_margins.txt) are below 4.1e-79 ppm at sf, 1.08 V, 0 C and 1.1e-6 ppm
+at fs, 1.32 V, 85 C.
 
 ## 3. Use
 
