@@ -169,16 +169,7 @@ def figures(curves, sigma_at, rounds=3):
     never = np.full(dv1.size, math.inf)
     per_state = []
     for select, bound, other in ((0, g1, -never), (1, g0, never)):
-        offsets, levels = start, None
-        for _ in range(rounds):
-            index = most_probable(dv1, bound, offsets)
-            if index is None:
-                break
-            touch = butterfly.touch_point(curves, dv1[index], bound[index], select)
-            if touch is None:
-                break
-            levels = touch
-            offsets = sigma_at(*touch)
+        offsets, levels, _ = refine_offsets(curves, dv1, bound, select, start, sigma_at, rounds)
         sigma1, sigma2, terms, mean1, mean2 = offsets
         pair = (bound, other) if select == 0 else (other, bound)
         log_p = probability.log_failure(dv1, pair[0], pair[1], sigma1, sigma2,
@@ -218,6 +209,27 @@ def figures(curves, sigma_at, rounds=3):
             "levels": (curves.crossing("left"), curves.crossing("right")), "report": report}
 
 
+def refine_offsets(curves, dv1, bound, select, start, sigma_at, rounds):
+    """Input-offset sigmas taken where the curves touch at the most probable failure.
+
+    Starts from START and moves to the touch point of the boundary's most
+    probable point, ROUNDS times at most. Returns the offsets, the touch
+    levels (None if none was found) and the index of the last most probable
+    point.
+    """
+    offsets, levels, index = start, None, None
+    for _ in range(rounds):
+        index = most_probable(dv1, bound, offsets)
+        if index is None:
+            break
+        touch = butterfly.touch_point(curves, dv1[index], bound[index], select)
+        if touch is None:
+            break
+        levels = touch
+        offsets = sigma_at(*touch)
+    return offsets, levels, index
+
+
 def write_figures(curves, sigma_at, select, rounds=3):
     """Probability that a write leaves the old state standing.
 
@@ -231,16 +243,7 @@ def write_figures(curves, sigma_at, select, rounds=3):
     dv1, g1, g0 = boundary_grid(curves, start[0], start[1], span, ((select, -1.0 if select == 0 else 1.0),))
     bound = g1 if select == 0 else g0
 
-    offsets, levels, index = start, None, None
-    for _ in range(rounds):
-        index = most_probable(dv1, bound, offsets)
-        if index is None:
-            break
-        touch = butterfly.touch_point(curves, dv1[index], bound[index], select)
-        if touch is None:
-            break
-        levels = touch
-        offsets = sigma_at(*touch)
+    offsets, levels, index = refine_offsets(curves, dv1, bound, select, start, sigma_at, rounds)
     sigma1, sigma2, terms, mean1, mean2 = offsets
 
     never = [math.inf] * dv1.size
