@@ -1,11 +1,14 @@
 * ==============================================================================
 * awahold_sa.spice : StrongARM sense amplifier with offset trim
 * ==============================================================================
-* The trim bank is a set of NMOS capacitors whose channels sit on the TC lines,
-* so a magnitude bit set to 1 turns its capacitor off. With TC6 high the bank
-* hangs on Y and a full dummy on X, so the code leaves X heavier than Y and
-* raises the trip point INP - INN. With TC6 low the two swap. At magnitude 0
-* bank and dummy match, so code 0 adds nothing.
+* The trim bank is a set of NMOS capacitors with their gates on BANK. Each
+* magnitude bit has its own local driver, so a bit set to 1 pulls the channels
+* of its capacitor to VSS and turns it on, and the charge returns through that
+* driver, not through the TC line. The side bit steers BANK to X (TC6 high,
+* which raises the trip point INP - INN) or to Y, and DUMMY, the bank with
+* every bit off, to the other node, so code 0 loads X and Y alike. The
+* steering switches are transmission gates, so BANK and DUMMY follow X and Y
+* over the whole swing and never float.
 
 .subckt awahold_sa INP INN SAE OUTP OUTN TC0 TC1 TC2 TC3 TC4 TC5 TC6 VDD VSS
 
@@ -29,29 +32,47 @@ XPR3 X    SAE  VDD  VDD  sg13_lv_pmos w=0.50u l=0.13u
 XPR4 Y    SAE  VDD  VDD  sg13_lv_pmos w=0.50u l=0.13u
 
 * side select
-XNSI TC6B TC6  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
-XPSI TC6B TC6  VDD  VDD  sg13_lv_pmos w=0.15u l=0.13u
+XNSI TC6B TC6  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u    $ holds TC6B against steering gate coupling
+XPSI TC6B TC6  VDD  VDD  sg13_lv_pmos w=0.45u l=0.13u
 
-* bank and dummy steering
-XPXB X    TC6  BANK VDD  sg13_lv_pmos w=1.00u l=0.13u    $ bank charge passes in under 0.1 ns
-XPXD X    TC6B DUMMY VDD sg13_lv_pmos w=1.00u l=0.13u
-XPYB Y    TC6B BANK VDD  sg13_lv_pmos w=1.00u l=0.13u
-XPYD Y    TC6  DUMMY VDD sg13_lv_pmos w=1.00u l=0.13u
+* bank and dummy steering, transmission gates
+XPXB X    TC6B BANK  VDD sg13_lv_pmos w=1.00u l=0.13u    $ passes the upper half of the swing
+XNXB X    TC6  BANK  VSS sg13_lv_nmos w=0.50u l=0.13u    $ passes the lower half, BANK tracks X within 20 ps
+XPXD X    TC6  DUMMY VDD sg13_lv_pmos w=1.00u l=0.13u    $ dummy switches copy the bank's, so X and Y see the same gates
+XNXD X    TC6B DUMMY VSS sg13_lv_nmos w=0.50u l=0.13u
+XPYB Y    TC6  BANK  VDD sg13_lv_pmos w=1.00u l=0.13u
+XNYB Y    TC6B BANK  VSS sg13_lv_nmos w=0.50u l=0.13u
+XPYD Y    TC6B DUMMY VDD sg13_lv_pmos w=1.00u l=0.13u
+XNYD Y    TC6  DUMMY VSS sg13_lv_nmos w=0.50u l=0.13u
+
+* bit drivers, binary like the bank
+XNC0 C0   TC0  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u         $ return path of an on bit, the same RC for every bit
+XPC0 C0   TC0  VDD  VDD  sg13_lv_pmos w=0.15u l=0.13u         $ holds an off bit at VDD
+XNC1 C1   TC1  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=2
+XPC1 C1   TC1  VDD  VDD  sg13_lv_pmos w=0.15u l=0.13u
+XNC2 C2   TC2  VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=4
+XPC2 C2   TC2  VDD  VDD  sg13_lv_pmos w=0.30u l=0.13u ng=2
+XNC3 C3   TC3  VSS  VSS  sg13_lv_nmos w=1.20u l=0.13u ng=8
+XPC3 C3   TC3  VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u ng=4
+XNC4 C4   TC4  VSS  VSS  sg13_lv_nmos w=2.40u l=0.13u ng=16
+XPC4 C4   TC4  VDD  VDD  sg13_lv_pmos w=1.20u l=0.13u ng=8
+XNC5 C5   TC5  VSS  VSS  sg13_lv_nmos w=4.80u l=0.13u ng=32
+XPC5 C5   TC5  VDD  VDD  sg13_lv_pmos w=2.40u l=0.13u ng=16
 
 * bank, binary in unit fingers
-XCB0 TC0  BANK TC0  VSS  sg13_lv_nmos w=0.15u l=0.26u         $ LSB, L sets 35 mV range at ss
-XCB1 TC1  BANK TC1  VSS  sg13_lv_nmos w=0.30u l=0.26u ng=2
-XCB2 TC2  BANK TC2  VSS  sg13_lv_nmos w=0.60u l=0.26u ng=4
-XCB3 TC3  BANK TC3  VSS  sg13_lv_nmos w=1.20u l=0.26u ng=8
-XCB4 TC4  BANK TC4  VSS  sg13_lv_nmos w=2.40u l=0.26u ng=16
-XCB5 TC5  BANK TC5  VSS  sg13_lv_nmos w=4.80u l=0.26u ng=32
+XCB0 C0   BANK C0   VSS  sg13_lv_nmos w=0.15u l=0.20u         $ LSB, L sets 0.69 mV and 43 mV range at tt
+XCB1 C1   BANK C1   VSS  sg13_lv_nmos w=0.30u l=0.20u ng=2
+XCB2 C2   BANK C2   VSS  sg13_lv_nmos w=0.60u l=0.20u ng=4
+XCB3 C3   BANK C3   VSS  sg13_lv_nmos w=1.20u l=0.20u ng=8
+XCB4 C4   BANK C4   VSS  sg13_lv_nmos w=2.40u l=0.20u ng=16
+XCB5 C5   BANK C5   VSS  sg13_lv_nmos w=4.80u l=0.20u ng=32
 
-* dummy, the bank copied with its channels on VSS
-XCD0 VSS  DUMMY VSS  VSS  sg13_lv_nmos w=0.15u l=0.26u
-XCD1 VSS  DUMMY VSS  VSS  sg13_lv_nmos w=0.30u l=0.26u ng=2
-XCD2 VSS  DUMMY VSS  VSS  sg13_lv_nmos w=0.60u l=0.26u ng=4
-XCD3 VSS  DUMMY VSS  VSS  sg13_lv_nmos w=1.20u l=0.26u ng=8
-XCD4 VSS  DUMMY VSS  VSS  sg13_lv_nmos w=2.40u l=0.26u ng=16
-XCD5 VSS  DUMMY VSS  VSS  sg13_lv_nmos w=4.80u l=0.26u ng=32
+* dummy, the bank with every bit off
+XCD0 VDD  DUMMY VDD VSS  sg13_lv_nmos w=0.15u l=0.20u
+XCD1 VDD  DUMMY VDD VSS  sg13_lv_nmos w=0.30u l=0.20u ng=2
+XCD2 VDD  DUMMY VDD VSS  sg13_lv_nmos w=0.60u l=0.20u ng=4
+XCD3 VDD  DUMMY VDD VSS  sg13_lv_nmos w=1.20u l=0.20u ng=8
+XCD4 VDD  DUMMY VDD VSS  sg13_lv_nmos w=2.40u l=0.20u ng=16
+XCD5 VDD  DUMMY VDD VSS  sg13_lv_nmos w=4.80u l=0.20u ng=32
 
 .ends awahold_sa

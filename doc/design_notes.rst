@@ -115,12 +115,21 @@ written.
 9. Trim bench stopped by the amplifiers' regeneration
 =====================================================
 
-With ngspice's truncation tolerance for XSPICE devices raised to 7, the trim
-bench stopped with "time step too small" 0.5 ns after a clock edge, while the
-16 amplifiers regenerated together, whenever the time step was allowed to
-reach 0.5 ns. Bridge delays and thresholds made no difference. At 3 the run
-goes through with a 1 ns step limit; at the default of 1 it takes twice the
-time points.
+The trim bench stopped with "time step too small" about 0.5 ns after some
+rising clock edges, while the 16 amplifiers regenerated together. Over the
+flat start of the evaluation the step grew to about 50 ps, and one such step
+then spanned the regeneration and the flip of the output latches (amplifier
+outputs from 0.55 to 0.2 V). Newton failed at the next point and never
+recovered, at any step. The same happened without the XSPICE parts. Raising
+or lowering ngspice's truncation tolerance for XSPICE devices, the
+trapezoidal method, KLU, a larger iteration limit, a shunt on every node, a
+finer maximum step and 10 or 100 pF of decoupling on the supplies only moved
+the failure. A tighter relative tolerance (1e-4) let one sample through at
+7.7 CPU minutes. The clock source now carries extra points on its high level,
+every 20 ps from 0.1 to 1.1 ns after each rising edge, with its edges
+unchanged, which holds the step while the amplifiers decide. Samples 1 to 3
+at tt then ran to the end at 8.5 CPU minutes each, against a budget of 1.5.
+This is a numerical remedy, and why Newton cannot recover is not known.
 
 10. Noise estimate far from the integration current
 ===================================================
@@ -130,8 +139,8 @@ at VDD and feeding both outputs from VDD leaves X and Y near 0.13 V with the
 input pair in triode, and the amplifier has no DC state with X near VDD and
 the tail fully on. The bench therefore rests SAE between the rails so that the
 reset devices hold X and Y 0.2 V below VDD; the pair then carries 34 to 51 uA
-against 275 to 318 uA in the real integration, and the estimate of 1.8 to
-2.0 mV at tt is pessimistic by roughly the square root of that ratio (run:
+against 298 to 330 uA in the real integration, and the estimate of 1.6 to
+1.9 mV at tt is pessimistic by roughly the square root of that ratio (run:
 ``signoff sim signoff/awahold.toml noise --corner tt``, schematic). The
 sa_noise row stays open until the estimate follows the integration more
 closely.
@@ -154,3 +163,22 @@ against 150 nA of hold current) let the same run through with every bit read
 back (256 of 256 at ss, pattern 0). The macro benches now carry it. A 10 pF kit MIM
 capacitor on the supply pin instead stopped the same run at 6.7 ns, and a
 looser truncation tolerance (trtol 20) stopped the tt run at 66 ns.
+
+13. Trimmed offset of 11 mV
+===========================
+
+The first trim bank returned its capacitors' charge through the TC lines and
+their inverters, while its dummy returned to VSS, so at magnitude 0 the bank
+was lighter than the dummy. Code 0 tripped at -8.5 mV and side 1 with
+magnitude 1 at +9.9 mV, so the side bit alone moved a column 18 mV past zero
+before any magnitude was added. The 32-unit bit behind one TC inverter was
+also slower than the lower bits together, so code 32 tripped below code 31.
+The search then left 11 mV (tt, sample 2). Each magnitude bit now has its own
+local driver, sized binary like the bank, so the charge returns locally. The
+dummy is the bank with every bit off, tied to VDD, and the steering switches
+are transmission gates, so BANK and DUMMY follow X and Y over the whole swing.
+A unit capacitor of 0.15/0.20 um gives a step of 0.54 to 1.0 mV and a range
+of 39 to 43 mV on one column at tt. Samples 1 and 3 at tt now trim to 0.84
+and 0.91 mV. Sample 2 has one column 47 mV off before trim, past the range,
+and is left at 3.16 mV. The untrimmed spread, about 15 mV sigma against the
+planned 7 mV, is open (trim bench at tt, samples 1 to 3, schematic).

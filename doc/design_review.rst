@@ -54,7 +54,9 @@ The findings, their severity and where each is covered are listed below.
      - Majority votes corrupted.
      - TC changes on the falling edge; the first result after each change is
        discarded, so a search takes 7 x (N + 1) cycles.
-     - trim bench checks that TC is stable from SAE rising to the decision.
+     - trim bench prints tc_unstable, the count of time points in the search
+       at which a TC line sits between 10 and 90 % of VDD within 1.1 ns of a
+       rising clock edge, while the amplifiers decide.
    * - R4
      - Precharge current through a long or stacked MPV gave kilo-ohms and a
        VDDA droop of hundreds of mV at ss 1.08 V, shrinking the read split.

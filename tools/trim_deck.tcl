@@ -7,10 +7,14 @@
 set columns   16
 set votes     5
 set period    10e-9
-set pre_steps 13
+set pre_steps 11
 set pre_span  0.1
-set post_steps 10
+set post_steps 9
 set post_span 0.016
+
+# time step bound while the amplifiers decide, after each rising edge
+set decide_step  20e-12
+set decide_end   1.1e-9
 
 # cycle plan: warm-up, pre bisection, one start cycle, the search, warm-up, post bisection
 set pre_first   1
@@ -38,7 +42,23 @@ line "RSUP VDDS VDD  1"
 line "RSUA VDDS VDDA 1"
 line "VGND VSS 0 0"
 line ""
-line "VCLK CLKI  0 pulse(0 {vdd} 2n 100p 100p 4.9n [format %g $period])"
+# The clock has the edges of pulse(0 vdd 2n 100p 100p 4.9n period). Its extra
+# points on the high level hold the step at 20 ps while the amplifiers
+# regenerate and the output latches flip, because a step that grew to 50 ps
+# over the flat start of the evaluation failed to converge across the
+# regeneration and stopped the run (time step too small).
+line "* clock, breakpoints every [format %g [expr {$decide_step * 1e12}]] ps while the amplifiers decide"
+line "VCLK CLKI 0 pwl(0 0"
+for {set cycle 0} {$cycle <= $last_cycle + 1} {incr cycle} {
+  set rise [expr {2e-9 + $cycle * $period}]
+  set points [list [format "%.6g 0" $rise] [format "%.6g {vdd}" [expr {$rise + 100e-12}]]]
+  for {set t [expr {$rise + 100e-12 + $decide_step}]} {$t < $rise + $decide_end} {set t [expr {$t + $decide_step}]} {
+    lappend points [format "%.6g {vdd}" $t]
+  }
+  lappend points [format "%.6g {vdd}" [expr {$rise + 5e-9}]] [format "%.6g 0" [expr {$rise + 5.1e-9}]]
+  line "+ [join $points]"
+}
+line "+ )"
 line "VRST RSTI  0 pwl(0 0 1n 0 1.1n {vdd})"
 line "VTEN TRIMI 0 pwl(0 0 [format %.4g [expr {$trim_start * $period + 8e-9}]] 0 [format %.4g [expr {$trim_start * $period + 8.1e-9}]] {vdd})"
 line "VLOW LOWI  0 0"
@@ -96,10 +116,10 @@ line "* inverted levels, so each TC line is driven by a kit inverter"
 line "AOUT \[[join $douts]\] \[[join $aouts]\] bridge_out"
 line ".model bridge_out dac_bridge out_low={vdd} out_high=0 out_undef={0.5*vdd} t_rise=100p t_fall=100p"
 line ""
-line "* XSPICE devices cut trtol to 1 by default, which took seven times the steps"
-line ".options xtrtol=7 method=gear"
+line "* XSPICE devices cut trtol to 1 by default, which took twice the steps of 3."
+line ".options xtrtol=3 method=gear"
 line ".csparam vdd_level = {vdd}"
-line ".tran 0.5n [format %.4g $stop_time]"
+line ".tran 0.25n [format %.4g $stop_time] 0 1n"
 line ""
 
 line "* ------------------------------------------------------------------------------"
@@ -108,14 +128,12 @@ line "* ------------------------------------------------------------------------
 line "* Each column's trip point, the INP - INN at which Q turns to 1, is found by"
 line "* bisection of its own series sources, one step a clock cycle, all columns at"
 line "* once. The sources change while the clock is low. Before the search every"
-line "* code is 0, afterwards the search holds its codes on TC."
-line "*   offset_pre_mv   largest trip point magnitude over the columns, code 0"
-line "*   offset_post_mv  the same with the searched codes"
-line "*   lsb_mv          sum over columns of the trip shift, signed by the side"
-line "*                   bit, over the sum of the magnitude codes"
-line "*   range_mv        63 lsb_mv, the shift of a full magnitude code"
-line "*   tc_unstable     points during the search where a TC line is between 10 %"
-line "*                   and 90 % of VDD while SAE is high (must be 0)"
+line "* code is 0, afterwards the search holds its codes on TC. The deck writes"
+line "* trim_table.txt, and tools/trim_post.tcl prints offset_pre_mv and"
+line "* offset_post_mv (largest trip point magnitude before and after), lsb_mv and"
+line "* range_mv (trim step and 63 steps) and tc_unstable: points during the"
+line "* search where a TC line is between 10 % and 90 % of VDD in the first"
+line "* [format %g [expr {$decide_end * 1e9}]] ns after a rising clock edge, while the amplifiers decide."
 line ".control"
 set saves {v(sae)}
 for {set c 0} {$c < $columns} {incr c} {
@@ -153,17 +171,15 @@ proc bisect {steps first span label} {
   line "end"
   for {set c 0} {$c < $columns} {incr c} {
     line "let ${label}$c = (lo$c + hi$c) / 2"
-    line "let edge$c = (hi$c ge $span) + (lo$c le -$span)"
+    line "let ${label}_edge$c = (hi$c ge $span) + (lo$c le -$span)"
   }
 }
 
 line "stop when time > [stop_at 0]"
-line "tran 0.5n [format %.4g $stop_time]"
+line "tran 0.25n [format %.4g $stop_time] 0 1n"
 line "* .csparam vectors exist only once an analysis has started"
 line "let half = vdd_level / 2"
 bisect $pre_steps $pre_first $pre_span pre
-line "let pre_edges = 0"
-for {set c 0} {$c < $columns} {incr c} { line "let pre_edges = pre_edges + edge$c" }
 for {set c 0} {$c < $columns} {incr c} {
   line "alter vip$c dc = 0"
   line "alter vin$c dc = 0"
@@ -173,36 +189,23 @@ line "delete all"
 line "stop when time > \$&tnext"
 line "resume"
 bisect $post_steps $post_first $post_span post
-line "let post_edges = 0"
-for {set c 0} {$c < $columns} {incr c} { line "let post_edges = post_edges + edge$c" }
 line "delete all"
 line "resume"
 
-line "* worst columns"
-line "let pre_worst = 0"
-line "let post_worst = 0"
-for {set c 0} {$c < $columns} {incr c} {
-  line "let pre_worst = max(pre_worst, abs(pre$c))"
-  line "let post_worst = max(post_worst, abs(post$c))"
-}
-
-line "* trim step from the codes that the search left on TC"
-line "let shift_sum = 0"
-line "let code_sum = 0"
+line "* codes that the search left on TC"
 line "let last = length(time) - 1"
 for {set c 0} {$c < $columns} {incr c} {
-  line "let magnitude = 0"
+  line "let magnitude$c = 0"
   for {set k 0} {$k < 6} {incr k} {
-    line "let magnitude = magnitude + [expr {1 << $k}] * (v(tc${c}_$k)\[last\] gt half)"
+    line "let magnitude$c = magnitude$c + [expr {1 << $k}] * (v(tc${c}_$k)\[last\] gt half)"
   }
-  line "let side = 2 * (v(tc${c}_6)\[last\] gt half) - 1"
-  line "let shift_sum = shift_sum + side * (post$c - pre$c)"
-  line "let code_sum = code_sum + magnitude"
+  line "let side$c = v(tc${c}_6)\[last\] gt half"
 }
 
-line "* TC during the search, SAE high"
+line "* TC during the search, from each rising clock edge to the decision"
 line "let search = (time gt [format %.4g [expr {($trim_start + 1) * $period}]]) * (time lt [format %.4g [expr {($search_end + 1) * $period}]])"
-line "let window = search * (v(sae) gt half)"
+line "let phase = time - 2e-9 - [format %g $period] * floor((time - 2e-9) / [format %g $period])"
+line "let window = search * (phase lt [format %g $decide_end])"
 line "let tc_unstable = 0"
 for {set c 0} {$c < $columns} {incr c} {
   for {set k 0} {$k < 7} {incr k} {
@@ -210,21 +213,11 @@ for {set c 0} {$c < $columns} {incr c} {
   }
 }
 
-line "* figures, printed only when every bisection stayed inside its span"
-line "if pre_edges eq 0"
-line "  let offset_pre_mv = 1000 * pre_worst"
-line "  echo \"offset_pre_mv = \$&offset_pre_mv\""
-line "end"
-line "if post_edges eq 0"
-line "  let offset_post_mv = 1000 * post_worst"
-line "  echo \"offset_post_mv = \$&offset_post_mv\""
-line "end"
-line "if code_sum gt 0"
-line "  let lsb_mv = 1000 * shift_sum / code_sum"
-line "  let range_mv = 63 * lsb_mv"
-line "  echo \"lsb_mv = \$&lsb_mv\""
-line "  echo \"range_mv = \$&range_mv\""
-line "end"
-line "echo \"tc_unstable = \$&tc_unstable\""
+line "* table for tools/trim_post.tcl: column, trip points before and after, edge"
+line "* flags, magnitude and side"
+for {set c 0} {$c < $columns} {incr c} {
+  line "echo \"$c \$&pre$c \$&post$c \$&pre_edge$c \$&post_edge$c \$&magnitude$c \$&side$c\" >> trim_table.txt"
+}
+line "echo \"tc_unstable \$&tc_unstable\" >> trim_table.txt"
 line ".endc"
 line ".end"
