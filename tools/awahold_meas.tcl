@@ -340,17 +340,27 @@ proc ::awahold::meas::access_times {table edges outputs} {
 }
 
 # ------------------------------------------------------------------------------
+# Text tables
+# ------------------------------------------------------------------------------
+# The lines of a table a bench wrote, or an error naming what is missing.
+
+proc ::awahold::meas::text_lines {path what} {
+    if {![file readable $path]} {
+        error "no $what at $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    return $lines
+}
+
+# ------------------------------------------------------------------------------
 # Cell splits
 # ------------------------------------------------------------------------------
 # Lines "row column volts", one for each cell; count is how many must be there.
 
 proc ::awahold::meas::smallest_split {path count} {
-    if {![file readable $path]} {
-        error "no cell split list at $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
+    set lines [text_lines $path "cell split list"]
     set seen [dict create]
     set smallest ""
     foreach line $lines {
@@ -385,12 +395,7 @@ proc ::awahold::meas::smallest_split {path count} {
 # bit of 1 must raise the trip point.
 
 proc ::awahold::meas::trim_figures {path columns} {
-    if {![file readable $path]} {
-        error "no trim table at $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
+    set lines [text_lines $path "trim table"]
     set number {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$}
     set seen [dict create]
     set unstable ""
