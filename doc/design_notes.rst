@@ -129,7 +129,10 @@ the failure. A tighter relative tolerance (1e-4) let one sample through at
 every 20 ps from 0.1 to 1.1 ns after each rising edge, with its edges
 unchanged, which holds the step while the amplifiers decide. Samples 1 to 3
 at tt then ran to the end at 8.5 CPU minutes each, against a budget of 1.5.
-This is a numerical remedy, and why Newton cannot recover is not known.
+This is a numerical remedy, and why Newton cannot recover is not known. It
+is not enough at ss, where all six samples still stopped. One run at sf hung
+at the start of its transient, waiting inside ngspice's Icarus co-simulation
+with no CPU time spent, until the run timed out.
 
 10. Noise estimate far from the integration current
 ===================================================
@@ -160,7 +163,9 @@ The retention bench at ss stopped with "time step too small" on the supply pin
 3 ns after RET fell, while MPV recharged VDDA and the 256 cells came back to
 the full rail. A shunt of 1 Tohm on every node (``rshunt``, under 3 nA in all,
 against 150 nA of hold current) let the same run through with every bit read
-back (256 of 256 at ss, pattern 0). The macro benches now carry it. A 10 pF kit MIM
+back (256 of 256 at ss, pattern 0). The macro benches now carry it, but it is no cure: with the present sense
+amplifier the ss run of pattern 1 stopped again at the same instant, while
+pattern 0 went through, so the ss retention figure stays open. A 10 pF kit MIM
 capacitor on the supply pin instead stopped the same run at 6.7 ns, and a
 looser truncation tolerance (trtol 20) stopped the tt run at 66 ns.
 

@@ -14,7 +14,9 @@ threshold imbalances, and that boundary is integrated against the kit's
 mismatch statistics.
 
 Every block is a hand-written SPICE subcircuit on the kit's devices. The array
-and the top level are regular netlists typed out by `tools/gen_netlists.tcl`.
+and the top level are regular netlists typed out by `tools/gen_netlists.tcl`,
+and the retention stimulus and the trim bench deck are typed out by
+`tools/gen_stimulus.tcl` and `tools/trim_deck.tcl`; `make` rebuilds them.
 
 ## 1. Block diagram
 
@@ -101,8 +103,8 @@ simulators, the kit and signoff are present.
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block; awahold_array and awahold are generated |
-| benches/ | ngspice decks, one a row of the specification, and their shared includes |
-| tools/ | netlist generator, bench measurements (Tcl) |
+| benches/ | ngspice decks, one for each bench of the specification, and their shared includes |
+| tools/ | generators of netlists, stimulus and the trim deck, and the bench measurements (Tcl) |
 | holdfail/ | hold-failure calculator (Python) |
 | rtl/ | trim search logic (SystemVerilog) |
 | signoff/ | sign-off configuration, locked limits, open items |
