@@ -45,22 +45,24 @@ and the retention stimulus and the trim bench deck are typed out by
 ## 2. Results
 
 Every figure below is from the schematic (estimated wire loads, no layout
-yet), made by `signoff sim signoff/awahold.toml BENCH --corner C` on
-2026-12-24 with the netlists of this revision; the run column gives BENCH and
-C. Rows still open are listed in signoff/pending with their reason.
+yet), made by `signoff run signoff/awahold.toml` under `make test` on a fresh
+clone of commit b6ffc66 on 2026-12-24, at the corners of
+signoff/awahold.limits.toml. Rows still open are listed in signoff/pending
+with their reason.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Figure | Corners |
 |---|---|---|---|
-| retention_tt, pattern 0 and 1 | 256 bits | 256 and 256 bits | retention, tt |
-| retention, pattern 0 | 256 bits | 256 at ff, sf and fs; ss open | retention, each corner |
-| vdda_retention (project row) | at most 5 mV | 0.01 mV tt, 0.38 ff, 0.00 sf, 0.40 fs | retention, each corner |
-| access_time | at most 4 ns | ACCESS_NS ns | access, ss at 85 C |
-| offset_trimmed | at most 1.5 mV | open | trim, tt |
-| sa_noise | at most 0.8 mV | 1.77 mV at 0 C, 1.99 mV at 85 C (pessimistic bias) | noise, tt |
-| hold_pfail | at most 1 ppm | 2.0e-117 ppm at 0 C, 5.6e-97 ppm at 85 C (SNM 215 and 202 mV) | holdfail, tt |
-| hold_pfail_0v4 (stretch) | at most 1 ppm | 6.3e-71 ppm at 0 C, 9.2e-61 ppm at 85 C | holdfail, tt |
-| hold_leakage | at most 150 nA | LEAK_NA nA | leakage, ff |
-| active_current | at most 600 uA | 221.1 uA | active, tt |
+| retention_tt, patterns 0 and 1 | 256 bits | 256 and 256 bits | tt |
+| retention, patterns 0 and 1 | 256 bits | 256 bits at tt, ff, sf and fs, and at ss pattern 0; the ss pattern 1 run stopped (time step too small) | all |
+| vdda_retention (project row) | at most 5 mV | 0.00 to 0.40 mV; ss pattern 1 as above | all |
+| access_time | at most 4 ns | 2.471 ns | ss, 85 C |
+| offset_trimmed | at most 1.5 mV | 0.91 to 1.22 mV at fs; up to 1.66 mV at ff, 6.78 mV at tt, 10.41 mV at sf; every ss run stopped | all, 6 samples |
+| offset_untrimmed (reported) | none | 28.9 to 52.2 mV | all, 6 samples |
+| sa_noise | at most 0.8 mV | 1.36 to 2.97 mV (pessimistic bias, design note 10) | all, 0 and 85 C |
+| hold_pfail | at most 1 ppm | 1.5e-69 ppm at worst (fs, 85 C) | all, 0 and 85 C |
+| hold_pfail_0v4 (stretch) | at most 1 ppm | 2.1e-38 ppm at worst (fs, 85 C) | all, 0 and 85 C |
+| hold_leakage | at most 150 nA | 202.9 nA | ff, 85 C |
+| active_current | at most 600 uA | 213.9 uA | tt |
 
 The calculator's agreement with a 2,000-sample Monte Carlo of the whole cell
 (`make mc-compare`, runs/mc_compare.txt) at 116.6 mV, where the failure
@@ -114,4 +116,21 @@ simulators, the kit and signoff are present.
 
 ## 6. Bench run times
 
-RUNTIME_TABLE
+Each run is one ngspice process on one core. The wall times below are from
+the same `signoff run`, with eight runs at a time on eight cores; the
+holdfail bench runs its own short ngspice sweeps.
+
+| Bench | Runs | Wall time of one run |
+|---|---|---|
+| retention | 10 | 9.2 to 16.3 min (5.9 min for the ss run that stopped) |
+| access | 1 | 4.9 min |
+| trim | 30 | 7.1 to 8.7 min at tt, ff, fs and sf; 1.8 to 30 min at ss, where every run stopped or timed out, and one sf run hung until the 30-minute time-out |
+| noise | 10 | under 2 s |
+| holdfail | 20 | 5 to 13 s |
+| leakage | 1 | 8.1 min |
+| active | 1 | 6.4 min |
+
+The plan's CI budget is 30 minutes of wall time. signoff's spec check of
+that run took 78 minutes on eight cores, most of it in the trim bench (8.5 CPU
+minutes a run against 1.5 planned, design note 9) and in trim runs that hung
+or stopped and were ended by signoff's 30-minute time-out.
