@@ -130,9 +130,9 @@ every 20 ps from 0.1 to 1.1 ns after each rising edge, with its edges
 unchanged, which holds the step while the amplifiers decide. Samples 1 to 3
 at tt then ran to the end at 8.5 CPU minutes each, against a budget of 1.5.
 This is a numerical remedy, and why Newton cannot recover is not known. It
-is not enough at ss, where all six samples still stopped. One run at sf hung
-at the start of its transient, waiting inside ngspice's Icarus co-simulation
-with no CPU time spent, until the run timed out.
+is not enough at ss, where all six samples still stopped. Sample 6 at sf hung
+at the start of its transient in both full runs, waiting inside ngspice's
+Icarus co-simulation with no CPU time spent, until the run timed out.
 
 10. Noise estimate far from the integration current
 ===================================================
