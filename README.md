@@ -130,7 +130,8 @@ holdfail bench runs its own short ngspice sweeps.
 | leakage | 1 | 8.1 min |
 | active | 1 | 6.4 min |
 
-The plan's CI budget is 30 minutes of wall time. signoff's spec check of
-that run took 78 minutes on eight cores, most of it in the trim bench (8.5 CPU
+The plan's CI budget is 30 minutes of wall time. `.ci/run` on a fresh clone
+with an empty HOME took 4,729 s (79 minutes) on eight cores and ended SIGNOFF
+OPEN, most of it in the trim bench (8.5 CPU
 minutes a run against 1.5 planned, design note 9) and in trim runs that hung
 or stopped and were ended by signoff's 30-minute time-out.
