@@ -7,6 +7,11 @@ namespace eval ::awahold::meas {
         scoreboard access_times retention_settle smallest_split trim_figures
 }
 
+# Decimal numbers only: Tcl's own test takes NaN and Inf.
+proc ::awahold::meas::is_decimal {value} {
+    return [regexp {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$} $value]
+}
+
 # ------------------------------------------------------------------------------
 # Tables written by ngspice wrdata (wr_singlescale, wr_vecnames)
 # ------------------------------------------------------------------------------
@@ -42,7 +47,7 @@ proc ::awahold::meas::read_table {path} {
         }
         set index 0
         foreach value $values {
-            if {![regexp {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            if {![is_decimal $value]} {
                 error "$path line $row: '$value' is not a number"
             }
             lset columns $index end+1 $value
@@ -366,7 +371,7 @@ proc ::awahold::meas::smallest_split {path count} {
     foreach line $lines {
         if {[llength $line] != 3 || ![string is integer -strict [lindex $line 0]]
             || ![string is integer -strict [lindex $line 1]]
-            || ![regexp {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$} [lindex $line 2]]} {
+            || ![is_decimal [lindex $line 2]]} {
             error "$path: unreadable line '$line'"
         }
         lassign $line row column volts
@@ -396,7 +401,6 @@ proc ::awahold::meas::smallest_split {path count} {
 
 proc ::awahold::meas::trim_figures {path columns} {
     set lines [text_lines $path "trim table"]
-    set number {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$}
     set seen [dict create]
     set unstable ""
     set pre_worst 0.0
@@ -407,7 +411,7 @@ proc ::awahold::meas::trim_figures {path columns} {
     set code_sum 0
     foreach line $lines {
         if {[lindex $line 0] eq "tc_unstable"} {
-            if {[llength $line] != 2 || ![regexp $number [lindex $line 1]]} {
+            if {[llength $line] != 2 || ![is_decimal [lindex $line 1]]} {
                 error "$path: unreadable line '$line'"
             }
             set unstable [expr {int(round([lindex $line 1]))}]
@@ -418,7 +422,7 @@ proc ::awahold::meas::trim_figures {path columns} {
         }
         lassign $line column pre post pre_edge post_edge magnitude side
         foreach value [list $pre $post $pre_edge $post_edge $magnitude $side] {
-            if {![regexp $number $value]} {
+            if {![is_decimal $value]} {
                 error "$path: unreadable line '$line'"
             }
         }

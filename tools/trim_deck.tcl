@@ -7,6 +7,7 @@
 set columns   16
 set votes     5
 set period    10e-9
+set clock_rise 2e-9
 set pre_steps 11
 set pre_span  0.1
 set post_steps 9
@@ -50,7 +51,7 @@ line ""
 line "* clock, breakpoints every [format %g [expr {$decide_step * 1e12}]] ps while the amplifiers decide"
 line "VCLK CLKI 0 pwl(0 0"
 for {set cycle 0} {$cycle <= $last_cycle + 1} {incr cycle} {
-  set rise [expr {2e-9 + $cycle * $period}]
+  set rise [expr {$clock_rise + $cycle * $period}]
   set points [list [format "%.6g 0" $rise] [format "%.6g {vdd}" [expr {$rise + 100e-12}]]]
   for {set t [expr {$rise + 100e-12 + $decide_step}]} {$t < $rise + $decide_end} {set t [expr {$t + $decide_step}]} {
     lappend points [format "%.6g {vdd}" $t]
@@ -204,7 +205,7 @@ for {set c 0} {$c < $columns} {incr c} {
 
 line "* TC during the search, from each rising clock edge to the decision"
 line "let search = (time gt [format %.4g [expr {($trim_start + 1) * $period}]]) * (time lt [format %.4g [expr {($search_end + 1) * $period}]])"
-line "let phase = time - 2e-9 - [format %g $period] * floor((time - 2e-9) / [format %g $period])"
+line "let phase = time - [format %g $clock_rise] - [format %g $period] * floor((time - [format %g $clock_rise]) / [format %g $period])"
 line "let window = search * (phase lt [format %g $decide_end])"
 line "let tc_unstable = 0"
 for {set c 0} {$c < $columns} {incr c} {
