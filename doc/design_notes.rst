@@ -34,7 +34,8 @@ The first sizing of the cell leaks 0.645 nA at ff, 85 C and 0.5 V against a
 budget of 0.35 nA per cell, so 256 cells alone draw about 165 nA against the
 150 nA limit of the hold leakage row. Two off sg13_lv NMOS (the pull-down on
 the high node and the access device from the bitline at VDDA) set a floor of
-about 0.52 nA. The kit's lv NMOS leaks more at longer L (1.07 nA at 0.30/0.20 um
+about 0.52 nA (DC leakage sweeps of the cell and of single kit devices in
+ngspice, schematic). The kit's lv NMOS leaks more at longer L (1.07 nA at 0.30/0.20 um
 against 0.30 nA at 0.30/0.13 um at ff 85 C), and the least leaking device is
 about 0.2/0.13 um at 0.26 nA, so neither longer nor narrower devices help.
 
@@ -93,7 +94,7 @@ One cell drives a bitline of about 25 fF at about 2.8 V/ns at tt, and the
 replica bitline falls at about 5.7 V/ns. The replica, the detector and the two
 SAE stages that drive 16 sense amplifiers take 0.27 ns from WL at 50 % to SAE at
 tt, so the split at SAE is 767 mV at tt, 646 mV at ss 85 C and 828 mV at ff
-85 C against the 50 to 350 mV budget. A higher detector trip point did not help,
+85 C (control block bench at each corner, schematic) against the 50 to 350 mV budget. A higher detector trip point did not help,
 because the delay after the trip dominates. Reads are right, with more bitline
 swing than planned. Meeting the budget needs about 0.1 ns from WL to SAE at tt,
 or a cell with a quarter of the read current. That is open.
@@ -163,7 +164,7 @@ The retention bench at ss stopped with "time step too small" on the supply pin
 3 ns after RET fell, while MPV recharged VDDA and the 256 cells came back to
 the full rail. A shunt of 1 Tohm on every node (``rshunt``, under 3 nA in all,
 against 150 nA of hold current) let the same run through with every bit read
-back (256 of 256 at ss, pattern 0). The macro benches now carry it, but it is no cure: with the present sense
+back (256 of 256 at ss, pattern 0; retention bench at ss, schematic). The macro benches now carry it, but it is no cure: with the present sense
 amplifier the ss run of pattern 1 stopped again at the same instant, while
 pattern 0 went through, so the ss retention figure stays open. A 10 pF kit MIM
 capacitor on the supply pin instead stopped the same run at 6.7 ns, and a
