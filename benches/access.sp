@@ -52,10 +52,6 @@ VD13 d13_src 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 60n 0 60.1n {vdd} 90n
 VD14 d14_src 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 60n 0 60.1n {vdd} 100n {vdd} 100.1n 0)
 VD15 d15_src 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 60n 0 60.1n {vdd} 90n {vdd} 90.1n 0 100n 0 100.1n {vdd})
 
-* A shunt of 1 Tohm on every node (under 3 nA in all) lets the runs through
-* the moments when hundreds of devices switch together, which otherwise stop
-* some corners with "time step too small".
-.options method=gear reltol=1e-3 rshunt=1e12
 .tran 1n 136n 0 5n
 
 .control

@@ -44,10 +44,6 @@ VD13 d13_src 0 pulse(0 {vdd} 20n 100p 100p 19.9n 40n)
 VD14 d14_src 0 pulse(0 {vdd} 40n 100p 100p 19.9n 40n)
 VD15 d15_src 0 pulse(0 {vdd} 20n 100p 100p 19.9n 40n)
 
-* A shunt of 1 Tohm on every node (under 3 nA in all) lets the runs through
-* the moments when hundreds of devices switch together, which otherwise stop
-* some corners with "time step too small".
-.options method=gear reltol=1e-3 rshunt=1e12
 .tran 1n 226n 0 5n
 
 .control

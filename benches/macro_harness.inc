@@ -9,6 +9,16 @@
 .include $ROOT/cells/awahold_array.spice
 .include $ROOT/cells/awahold_col.spice
 
+* solver
+* KLU factors the macro's matrix four times faster than the default solver.
+* Gear at the default truncation tolerance is kept: the trapezoidal method,
+* or gear with trtol=14, halved the time points but stopped the tt and ss
+* retention runs with "time step too small" at the supply pin while the
+* bitlines were precharged after a read. A shunt of 1 Tohm on every node
+* (under 3 nA in all) lets the runs through the moments when hundreds of
+* devices switch together.
+.options method=gear reltol=1e-3 klu rshunt=1e12
+
 * supplies through their source impedance
 VSUP  vdd_src  0 {vdd}
 RSUP  vdd_src  vdd_pin  0.5

@@ -5,8 +5,10 @@ awahold retention: write a pattern, hold at VRET, read it back
 * pattern 0 writes the checkerboard (word w, bit j holds (w + j) mod 2), 1 its
 * inverse. Cycles are 10 ns with CLK rising at 5 ns + 10 k. Words 0 to 15 are
 * written in cycles 2 to 17, RET is high from 200 ns to 1200 ns with CLK
-* stopped, and the words are read in cycles 130 to 145 (checker_stimulus.inc). tools/retention_post.tcl
-* scores the reads against the writes decoded from the pins.
+* stopped, CLK restarts 25 ns after RET falls, and the words are read in
+* cycles 123 to 138 (checker_stimulus.inc). tools/retention_post.tcl scores
+* the reads against the writes decoded from the pins, and times the wake
+* within those 25 ns.
 
 .param pattern=0
 
@@ -22,19 +24,15 @@ awahold retention: write a pattern, hold at VRET, read it back
 VPAT pat 0 {pattern}
 
 * controls
-VCE  ce_src  0 pwl(0 0 20n 0 20.1n {vdd} 180n {vdd} 180.1n 0 1300n 0 1300.1n {vdd} 1460n {vdd} 1460.1n 0)
+VCE  ce_src  0 pwl(0 0 20n 0 20.1n {vdd} 180n {vdd} 180.1n 0 1230n 0 1230.1n {vdd} 1390n {vdd} 1390.1n 0)
 VWE  we_src  0 pwl(0 0 20n 0 20.1n {vdd} 180n {vdd} 180.1n 0)
 VRET ret_src 0 pwl(0 0 200n 0 200.1n {vdd} 1200n {vdd} 1200.1n 0)
 VTRM trim_en_src 0 0
 
-* A shunt of 1 Tohm on every node (under 3 nA in all) lets the runs through
-* the moments when hundreds of devices switch together, which otherwise stop
-* some corners with "time step too small".
-.options method=gear reltol=1e-3 rshunt=1e12
-.tran 1n 1466n 0 5n
+.tran 1n 1400n 0 5n
 
 .control
-save v(clk) v(ce) v(we) v(ret) v(vio) v(vret_pin) v(pat)
+save v(clk) v(ce) v(we) v(ret) v(vio) v(vret_pin) v(vdd_pin) i(vsup) v(pat)
 + v(a0) v(a1) v(a2) v(a3)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 + v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)

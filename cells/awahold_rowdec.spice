@@ -78,8 +78,8 @@ XCWH3 H3 VSS cparasitic c=6f
 
 * enable, forced low by RET
 XIRET RETB RET VDD VSS awahold_rowdec_inv
-XNEN  ENB WLEN RETB VDD VSS awahold_rowdec_nand2 wp=0.8u wn=0.8u
-* drives seventeen row gates and 30 um of wire
+XNEN  ENB WLEN RETB VDD VSS awahold_rowdec_nand2 wp=1.6u wn=1.6u    $ drives EN and RWL drivers
+* drives sixteen row gates and 30 um of wire
 XIEN  EN ENB VDD VSS awahold_rowdec_inv wp=4u wn=2u
 XCWEN EN VSS cparasitic c=6f
 
@@ -101,7 +101,12 @@ XR13 WL13 L1 H3 EN VDD VSS awahold_rowdec_row
 XR14 WL14 L2 H3 EN VDD VSS awahold_rowdec_row
 XR15 WL15 L3 H3 EN VDD VSS awahold_rowdec_row
 
-* replica row, its gate always selected
-XRR  RWL VDD VDD EN VDD VSS awahold_rowdec_row
+* replica wordline
+* RWL is driven straight from ENB, so it leads every data wordline by the
+* EN buffer, the row gate and the wordline driver (about 120 ps at tt). That
+* lead cancels most of the detector and SAE driver delay, so the split at
+* SAE is set by the replica's drop at the detector's trip over eight cells,
+* 200 to 260 mV at every corner, instead of growing with the whole chain.
+XIRW RWL ENB VDD VSS awahold_rowdec_inv wp=2u wn=1u    $ 16 replica access gates and 30 um of wire
 
 .ends awahold_rowdec

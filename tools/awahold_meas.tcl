@@ -4,7 +4,7 @@
 
 namespace eval ::awahold::meas {
     namespace export read_table column crossings value_at window_mean window_min \
-        scoreboard access_times retention_settle smallest_split trim_figures
+        scoreboard access_times retention_settle wake_figures smallest_split trim_figures
 }
 
 # Decimal numbers only: Tcl's own test takes NaN and Inf.
@@ -195,6 +195,7 @@ proc ::awahold::meas::scoreboard {table args} {
     set reads 0
     set writes 0
     set split_min ""
+    set split_max ""
     set vdda_min ""
     set end_time [lindex $times end]
 
@@ -258,11 +259,14 @@ proc ::awahold::meas::scoreboard {table args} {
                 if {$split_min eq "" || $split < $split_min} {
                     set split_min $split
                 }
+                if {$split_max eq "" || $split > $split_max} {
+                    set split_max $split
+                }
             }
         }
     }
     return [dict create bits_ok $bits_ok bits_read $bits_read reads $reads writes $writes \
-                split_min $split_min vdda_min $vdda_min period $period]
+                split_min $split_min split_max $split_max vdda_min $vdda_min period $period]
 }
 
 # ------------------------------------------------------------------------------
@@ -290,6 +294,64 @@ proc ::awahold::meas::retention_settle {table vdda vret {before 1e-9}} {
         }
     }
     return [dict create error $worst vdda $held]
+}
+
+# ------------------------------------------------------------------------------
+# Wake from retention
+# ------------------------------------------------------------------------------
+# After each falling RET edge, within window seconds: the time until VDDA first
+# reaches 98 % of VDD (the final level of vio), the largest current drawn from
+# the supply source (ngspice gives a source's current into its + terminal, so
+# the drawn current is its negative) and the lowest voltage at the supply pin.
+# The worst of each over all wakes is returned; a wake that never gets within
+# 2 % is an error.
+
+proc ::awahold::meas::wake_figures {table vdda supply_pin supply_current {window 50e-9}} {
+    set times [column $table time]
+    set vdd [lindex [column $table vio] end]
+    set falls [crossings $times [column $table ret] [expr {0.5 * $vdd}] fall]
+    if {![llength $falls]} {
+        error "RET never fell"
+    }
+    set end_time [lindex $times end]
+    set rail [column $table $vdda]
+    set pin [column $table $supply_pin]
+    set current [column $table $supply_current]
+    set target [expr {0.98 * $vdd}]
+
+    set wake ""
+    set inrush ""
+    set vdd_min ""
+    foreach fall $falls {
+        set stop [expr {min($fall + $window, $end_time)}]
+        set reached ""
+        foreach time $times value $rail {
+            if {$time > $fall && $time <= $stop && $value >= $target} {
+                set reached $time
+                break
+            }
+        }
+        if {$reached eq ""} {
+            error "VDDA did not reach 98 % of VDD within [format %.3g $window] s of RET falling at [format %.4g $fall] s"
+        }
+        set drawn [expr {-[value_at $times $current $fall]}]
+        foreach time $times value $current {
+            if {$time > $fall && $time < $stop} {
+                set drawn [expr {max($drawn, -$value)}]
+            }
+        }
+        set low [window_min $times $pin $fall $stop]
+        if {$wake eq "" || $reached - $fall > $wake} {
+            set wake [expr {$reached - $fall}]
+        }
+        if {$inrush eq "" || $drawn > $inrush} {
+            set inrush $drawn
+        }
+        if {$vdd_min eq "" || $low < $vdd_min} {
+            set vdd_min $low
+        }
+    }
+    return [dict create wake $wake inrush $inrush vdd_min $vdd_min]
 }
 
 # ------------------------------------------------------------------------------

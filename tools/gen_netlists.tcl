@@ -6,7 +6,7 @@
 set words   16
 set bits    16
 set tcbits  7
-set active_replicas 4
+set active_replicas 8
 
 # wire loads, 0.2 fF per um
 set fF_per_um 0.2

@@ -8,8 +8,8 @@ set ramp     0.1
 set words    16
 set bits     16
 set write_first 2
-set read_first  130
-set clock_runs  {{0 18} {127 146}}
+set read_first  123
+set clock_runs  {{0 18} {122 139}}
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 

@@ -15,6 +15,8 @@ for {set c 0} {$c < 16} {incr c} {
 }
 set board [scoreboard $table splits $pairs sae xdut.sae vdda xdut.vdda]
 set settle [::awahold::meas::retention_settle $table xdut.vdda vret_pin]
+# CLK restarts 25 ns after RET falls, so the wake is judged before it.
+set wake [wake_figures $table xdut.vdda vdd_pin vsup#branch 25e-9]
 
 # A hold that never reached the retention rail proves nothing, so it scores 0.
 set settled [expr {[dict get $settle error] <= 5e-3}]
@@ -26,4 +28,8 @@ puts [format "vdda_settled = %d" $settled]
 puts [format "vdda_hold_mv = %.2f" [expr {1e3 * [dict get $settle vdda]}]]
 puts [format "vdda_hold_err_mv = %.2f" [expr {1e3 * [dict get $settle error]}]]
 puts [format "split_min_mv = %.1f" [expr {1e3 * [dict get $board split_min]}]]
+puts [format "split_max_mv = %.1f" [expr {1e3 * [dict get $board split_max]}]]
 puts [format "vdda_min_mv = %.1f" [expr {1e3 * [dict get $board vdda_min]}]]
+puts [format "wake_ns = %.2f" [expr {1e9 * [dict get $wake wake]}]]
+puts [format "inrush_ma = %.3f" [expr {1e3 * [dict get $wake inrush]}]]
+puts [format "vdd_wake_min_mv = %.1f" [expr {1e3 * [dict get $wake vdd_min]}]]

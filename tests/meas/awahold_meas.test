@@ -162,6 +162,14 @@ test board-split-order {the smaller split is found in either column} -body {
     format %.3f [dict get $board split_min]
 } -result 0.050
 
+test board-split-largest {the larger split is found in either column} -body {
+    set first [scoreboard [two_word_table {0 0 15.5e-9 1.2 20.5e-9 0} {0 0 20.5e-9 1.2} {0.3 0.05}] \
+        bits 2 address_bits 1 splits {{bl0 blb0} {bl1 blb1}} sae sae]
+    set second [scoreboard [two_word_table {0 0 15.5e-9 1.2 20.5e-9 0} {0 0 20.5e-9 1.2} {0.05 0.3}] \
+        bits 2 address_bits 1 splits {{bl0 blb0} {bl1 blb1}} sae sae]
+    list [format %.3f [dict get $first split_max]] [format %.3f [dict get $second split_max]]
+} -result {0.300 0.300}
+
 test board-wrong-bit {a bit read wrong is not counted} -body {
     set table [two_word_table {0 0 15.5e-9 1.2} {0 0 20.5e-9 1.2}]
     dict get [scoreboard $table bits 2 address_bits 1] bits_ok
