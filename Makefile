@@ -14,7 +14,7 @@ GENERATED := cells/awahold_array.spice cells/awahold.spice benches/array_powerup
 STIMULUS  := benches/checker_stimulus.inc
 TRIMDECK  := benches/trim.sp
 
-.PHONY: all netlists rtl test unit signoff pending retention mc-compare margins clean
+.PHONY: all netlists rtl test unit signoff pending retention mc-compare margins crossings clean
 
 all: netlists rtl
 
@@ -71,6 +71,9 @@ mc-compare:
 
 margins:
 	$(PYTHON) -m holdfail.margins
+
+crossings: all
+	$(TCLSH) tools/crossings.tcl
 
 clean:
 	rm -rf build

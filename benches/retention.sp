@@ -5,10 +5,10 @@ awahold retention: write a pattern, hold at VRET, read it back
 * pattern 0 writes the checkerboard (word w, bit j holds (w + j) mod 2), 1 its
 * inverse. Cycles are 10 ns with CLK rising at 5 ns + 10 k. Words 0 to 15 are
 * written in cycles 2 to 17, RET is high from 200 ns to 1200 ns with CLK
-* stopped, CLK restarts 25 ns after RET falls, and the words are read in
-* cycles 123 to 138 (checker_stimulus.inc). tools/retention_post.tcl scores
-* the reads against the writes decoded from the pins, and times the wake
-* within those 25 ns.
+* stopped, CLK restarts 35 ns after RET falls, and the words are read in
+* cycles 123 to 138 (checker_stimulus.inc), the last one sampled a period
+* after its edge. tools/retention_post.tcl scores the reads against the writes
+* decoded from the pins, and times the wake within 25 ns of RET falling.
 
 .param pattern=0
 

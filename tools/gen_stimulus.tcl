@@ -9,7 +9,7 @@ set words    16
 set bits     16
 set write_first 2
 set read_first  123
-set clock_runs  {{0 18} {122 139}}
+set clock_runs  {{0 18} {123 138}}
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 

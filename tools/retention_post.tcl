@@ -15,7 +15,7 @@ for {set c 0} {$c < 16} {incr c} {
 }
 set board [scoreboard $table splits $pairs sae xdut.sae vdda xdut.vdda]
 set settle [::awahold::meas::retention_settle $table xdut.vdda vret_pin]
-# CLK restarts 25 ns after RET falls, so the wake is judged before it.
+# CE rises 30 ns after RET falls, so the wake is judged before any access.
 set wake [wake_figures $table xdut.vdda vdd_pin vsup#branch 25e-9]
 
 # A hold that never reached the retention rail proves nothing, so it scores 0.
