@@ -18,15 +18,21 @@ REFINE_RANGE = 40.0        # refine only within e^40 of the largest term
 
 
 def retention_bias():
-    """Ports of the cell in retention: WL low, both bitlines at VDDA."""
-    return {"bl": "rail", "blb": "rail", "wl": "0", "vdda": "rail", "vss": "0"}
+    """Ports of the cell in retention: WL low, both bitlines at VDDA, NMOS
+    sources on the lifted array ground, bodies at VSS."""
+    return {"bl": "rail", "blb": "rail", "wl": "0", "vdda": "rail", "vssa": "lift", "vss": "0"}
 
 
-def decks(cell, includes, rail, constants, bias=None, span=None):
-    """Nominal and perturbed open-loop sweeps; SPAN is the largest offset."""
+def supplies(rail, lift):
+    return [f"vrail rail 0 {rail:.9g}", f"vlift lift 0 {lift:.9g}"]
+
+
+def decks(cell, includes, rail, constants, bias=None, span=None, lift=0.0):
+    """Nominal and perturbed open-loop sweeps; SPAN is the largest offset,
+    LIFT the level of node lift (the array ground)."""
     bias = bias or retention_bias()
     span = rail if span is None else span
-    supply = f"vrail rail 0 {rail:.9g}"
+    supply = "\n".join(supplies(rail, lift))
 
     # nominal butterfly
     body = [supply] + cellmod.open_copy(cell, "n", bias)
@@ -67,11 +73,11 @@ def states_at(curves, dv1, select):
     return bool(butterfly.states(curves, dv1, [0.0])[select][0])
 
 
-def sweep(cell, includes, rail, directory, constants=None, bias=None, span=None, min_swing=0.5):
+def sweep(cell, includes, rail, directory, constants=None, bias=None, span=None, min_swing=0.5, lift=0.0):
     """Run both sweeps in DIRECTORY; returns the nominal curves and sensitivity."""
     constants = constants or mismatch.kit_constants()
     ngspice.write_spiceinit(directory)
-    (nominal, vectors), (sensitivity, moved), table = decks(cell, includes, rail, constants, bias, span)
+    (nominal, vectors), (sensitivity, moved), table = decks(cell, includes, rail, constants, bias, span, lift)
 
     # both sweeps at once
     first = ngspice.start(directory, "butterfly", nominal)
@@ -87,9 +93,10 @@ def sweep(cell, includes, rail, directory, constants=None, bias=None, span=None,
     return curves, mismatch.Sensitivity(cell, drive_s, moved_columns, table)
 
 
-def analyse(cell, includes, vret, directory, constants=None):
-    """Hold failure in retention bias; returns the figures and a report."""
-    curves, sensitivity = sweep(cell, includes, vret, directory, constants)
+def analyse(cell, includes, vret, directory, constants=None, lift=0.0):
+    """Hold failure in retention bias with the array ground at LIFT; returns
+    the figures and a report."""
+    curves, sensitivity = sweep(cell, includes, vret, directory, constants, lift=lift)
     return figures(curves, sensitivity.sigma)
 
 

@@ -5,7 +5,7 @@
 import re
 
 MOS_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
-PORTS = ("bl", "blb", "wl", "vdda", "vss")
+PORTS = ("bl", "blb", "wl", "vdda", "vssa", "vss")
 
 SUFFIXES = (("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3),
             ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15), ("a", 1e-18))

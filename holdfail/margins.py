@@ -13,17 +13,18 @@ from . import analysis, ngspice, probability
 from . import cell as cellmod
 
 BUDGET_PPM = 1.0
+FOOTER_LIFT = 0.02         # array ground in active mode: the footer's budget at a row's read
 SPAN = 0.5                 # largest threshold imbalance swept, V
 WRITE_SWING = 0.02         # a half written through its access device barely swings
 
 # case, section, temp, supply, bias, kind
 CASES = (
     ("read", "mos_fs", 85, 1.32,
-     {"bl": "rail", "blb": "rail", "wl": "rail", "vdda": "rail", "vss": "0"}, None),
+     {"bl": "rail", "blb": "rail", "wl": "rail", "vdda": "rail", "vssa": "lift", "vss": "0"}, None),
     ("write_0", "mos_sf", 0, 1.08,
-     {"bl": "0", "blb": "rail", "wl": "rail", "vdda": "rail", "vss": "0"}, 0),
+     {"bl": "0", "blb": "rail", "wl": "rail", "vdda": "rail", "vssa": "lift", "vss": "0"}, 0),
     ("write_1", "mos_sf", 0, 1.08,
-     {"bl": "rail", "blb": "0", "wl": "rail", "vdda": "rail", "vss": "0"}, 1),
+     {"bl": "rail", "blb": "0", "wl": "rail", "vdda": "rail", "vssa": "lift", "vss": "0"}, 1),
 )
 
 
@@ -33,7 +34,7 @@ def run_case(cell, work, name, section, temp, supply, bias, select):
     header = ngspice.kit_header(os.path.join(folder, "header.spice"), section, temp, supply, supply)
     swing = 0.5 if select is None else WRITE_SWING
     curves, sensitivity = analysis.sweep(cell, [header], supply, folder, bias=bias, span=SPAN,
-                                         min_swing=swing)
+                                         min_swing=swing, lift=FOOTER_LIFT)
     if select is None:
         result = analysis.figures(curves, sensitivity.sigma)
     else:
@@ -54,7 +55,8 @@ def main(argv=None):
         cell = cellmod.read_cell(handle.read())
 
     lines = ["# made by: python3 -m holdfail.margins",
-             "# open-loop sweeps of cells/awahold_cell.spice with the kit's mismatch folded into",
+             "# open-loop sweeps of cells/awahold_cell.spice, NMOS sources on the array ground at",
+             f"# {1e3 * FOOTER_LIFT:.0f} mV (the footer's whole budget in active mode), bodies at VSS; the kit's mismatch folded into",
              "# input-offset sigmas at the touch point; budget 1 ppm per bit for each case",
              f"# '<' marks a case with no failure boundary within {SPAN} V of imbalance, bounded by the",
              "# probability of an imbalance past that span",

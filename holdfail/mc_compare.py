@@ -13,7 +13,7 @@ import time
 
 import numpy as np
 
-from . import analysis, butterfly, ngspice, probability
+from . import analysis, butterfly, ngspice, probability, vssa
 from . import cell as cellmod
 
 TARGET_LOG10 = -2.0       # calculator failure probability near 1 %
@@ -39,10 +39,14 @@ def cpu_seconds():
 # ------------------------------------------------------------------------------
 
 def calculator(cell, vret, directory):
+    """Calculator at VRET with the array ground at the clamp's level there."""
     folder = os.path.join(directory, f"calculator_{1e3 * vret:.1f}mV")
     os.makedirs(folder, exist_ok=True)
+    ground = vssa.level_at("tt", TEMP, VDD, vret, os.path.join(folder, "vssa"))
     path = header(folder, "header.spice", "mos_tt", vret)
-    return analysis.analyse(cell, [path], vret, folder)
+    result = analysis.analyse(cell, [path], vret, folder, lift=ground["vssa"])
+    result["vssa"] = ground["vssa"]
+    return result
 
 
 def find_vret(cell, directory, log):
@@ -51,7 +55,7 @@ def find_vret(cell, directory, log):
     for vret in (0.12, 0.09):
         result = calculator(cell, vret, directory)
         points.append((vret, result["log_pfail"] / math.log(10), result))
-        log(f"calculator at {1e3 * vret:.1f} mV: log10 P {points[-1][1]:.3f}")
+        log(f"calculator at {1e3 * vret:.1f} mV, VSSA {1e3 * result['vssa']:.2f} mV: log10 P {points[-1][1]:.3f}")
     for _ in range(SEARCH_STEPS):
         best = min(points, key=lambda p: abs(p[1] - TARGET_LOG10))
         if abs(best[1] - TARGET_LOG10) < 0.05:
@@ -63,7 +67,7 @@ def find_vret(cell, directory, log):
         vret = round(min(max(vret, 0.06), 0.5), 4)
         result = calculator(cell, vret, directory)
         points.append((vret, result["log_pfail"] / math.log(10), result))
-        log(f"calculator at {1e3 * vret:.1f} mV: log10 P {points[-1][1]:.3f}")
+        log(f"calculator at {1e3 * vret:.1f} mV, VSSA {1e3 * result['vssa']:.2f} mV: log10 P {points[-1][1]:.3f}")
     return min(points, key=lambda p: abs(p[1] - TARGET_LOG10))
 
 
@@ -71,9 +75,9 @@ def find_vret(cell, directory, log):
 # Monte Carlo
 # ------------------------------------------------------------------------------
 
-def batch_deck(cell, vret, include, count):
+def batch_deck(cell, vret, include, count, lift):
     bias = analysis.retention_bias()
-    body, vectors = [f"vrail rail 0 {vret:.9g}"], []
+    body, vectors = analysis.supplies(vret, lift), []
     for index in range(count):
         tag = f"c{index}"
         body += cellmod.open_copy(cell, tag, bias)
@@ -95,7 +99,7 @@ def classify(cell, vret, folder, vectors, points, levels):
     return bistable, trips
 
 
-def monte_carlo(cell, vret, samples, directory, levels, log):
+def monte_carlo(cell, vret, lift, samples, directory, levels, log):
     batches = int(math.ceil(samples / BATCH))
     running, results = [], []
     for number in range(batches):
@@ -104,7 +108,7 @@ def monte_carlo(cell, vret, samples, directory, levels, log):
         os.makedirs(folder, exist_ok=True)
         ngspice.write_spiceinit(folder)
         include = header(folder, "header.spice", "mos_tt_mismatch", vret, SEED_BASE + number)
-        deck, vectors, points = batch_deck(cell, vret, include, count)
+        deck, vectors, points = batch_deck(cell, vret, include, count, lift)
         running.append((ngspice.start(folder, "batch", deck), folder, vectors, points))
 
         # two ngspice runs at a time
@@ -194,7 +198,7 @@ def main(argv=None):
     levels = result["levels"]
 
     started = cpu_seconds()
-    bistable, trips = monte_carlo(cell, vret, args.samples, args.work, levels, log)
+    bistable, trips = monte_carlo(cell, vret, result["vssa"], args.samples, args.work, levels, log)
     monte_carlo_cpu = cpu_seconds() - started
 
     failures = len(bistable) - sum(bistable)
@@ -209,11 +213,13 @@ def main(argv=None):
     lines = [
         "# made by: python3 -m holdfail.mc_compare"
         + (f" --samples {args.samples}" if args.samples != 2000 else ""),
-        "# cell: cells/awahold_cell.spice, open loop in retention bias (WL low, bitlines at VDDA)",
+        "# cell: cells/awahold_cell.spice, open loop in retention bias (WL low, bitlines at VDDA,",
+        "# NMOS sources on the array ground at the clamp's level for that VRET, bodies at VSS)",
         "# the calculator folds delvto, factuo (mobility), w and l of all six devices into the",
         "# sigma and mean of each inverter's input offset, taken where the curves touch",
         f"corner                     tt, {TEMP} C",
         f"vret_mv                    {1e3 * vret:.1f}",
+        f"vssa_mv                    {1e3 * result['vssa']:.2f} (two DC sweeps: held cell times 256, clamp and footer)",
         f"calculator_pfail           {p_calc:.4e}",
         f"closed_form_pfail          {p_closed:.4e}",
         f"calculator_sigma_mv        " + " ".join(f"{1e3 * st[k]:.3f}" for st in result["states"] for k in ("sigma1", "sigma2"))

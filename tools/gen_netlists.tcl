@@ -38,7 +38,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 # Array
 # ------------------------------------------------------------------------------
 
-set ports [concat [range_names BL $bits] [range_names BLB $bits] [range_names WL $words] {RWL RBL VDDA VSS}]
+set ports [concat [range_names BL $bits] [range_names BLB $bits] [range_names WL $words] {RWL RBL VDDA RVDD VSSA VSS}]
 set out [open [file join $root cells awahold_array.spice] w]
 puts $out "* =============================================================================="
 puts $out "* awahold_array.spice : 16 x 16 bitcells and replica column"
@@ -51,14 +51,14 @@ puts $out ""
 puts $out "* cells, row r column c"
 for {set r 0} {$r < $words} {incr r} {
     for {set c 0} {$c < $bits} {incr c} {
-        puts $out "XC${r}_$c BL$c BLB$c WL$r VDDA VSS awahold_cell"
+        puts $out "XC${r}_$c BL$c BLB$c WL$r VDDA VSSA VSS awahold_cell"
     }
 }
 puts $out ""
-puts $out "* replica column, $active_replicas cells pulling RBL, the rest load only"
+puts $out "* replica column on its own rail, $active_replicas cells pulling RBL, the rest load only"
 for {set r 0} {$r < $words} {incr r} {
-    set tie [expr {$r < $active_replicas ? "VDDA" : "VSS"}]
-    puts $out "XR$r RBL RWL $tie VDDA VSS awahold_rcell"
+    set tie [expr {$r < $active_replicas ? "RVDD" : "VSS"}]
+    puts $out "XR$r RBL RWL $tie RVDD VSSA VSS awahold_rcell"
 }
 puts $out ""
 puts $out "* bitline wire, 40 um each"
@@ -73,6 +73,9 @@ for {set r 0} {$r < $words} {incr r} {
     puts $out "XCWWL$r WL$r VSS cparasitic c=[wire 30]"
 }
 puts $out "XCWRWL RWL VSS cparasitic c=[wire 30]"
+puts $out ""
+puts $out "* array ground grid, one 30 um strap a row"
+puts $out "XCWVSSA VSSA VSS cparasitic c=[wire [expr {30 * $words}]]"
 puts $out ""
 puts $out ".ends awahold_array"
 close $out
@@ -107,21 +110,25 @@ puts $out "XDEC"
 puts $out [wrap_ports [concat [range_names AQ 4] WLEN RET [range_names WL $words] {RWL VDD VSS awahold_rowdec}]]
 puts $out ""
 puts $out "* retention header"
-puts $out "XHDR VDD VRET VDDA RETV RETR awahold_header"
+puts $out "XHDR VDD VRET VDDA VSSAH RVDD RETV RETR VSS awahold_header"
+puts $out ""
+puts $out "* array ground trunk to the footer, 60 um of 3 um Metal2 (20 squares)"
+puts $out "XRWVSSA VSSA VSSAH Rparasitic r=2"
+puts $out "XCWVSSAH VSSAH VSS cparasitic c=[wire 60]"
 puts $out ""
 puts $out "* array"
 puts $out "XARR"
-puts $out [wrap_ports [concat [range_names BL $bits] [range_names BLB $bits] [range_names WL $words] {RWL RBL VDDA VSS awahold_array}]]
+puts $out [wrap_ports [concat [range_names BL $bits] [range_names BLB $bits] [range_names WL $words] {RWL RBL VDDA RVDD VSSA VSS awahold_array}]]
 puts $out ""
 puts $out "* columns"
 for {set c 0} {$c < $bits} {incr c} {
     set tc {}
     for {set b 0} {$b < $tcbits} {incr b} { lappend tc TC[expr {$c * $tcbits + $b}] }
-    puts $out "XCOL$c BL$c BLB$c PREB WDRV DQ$c SAE [join $tc] Q$c VDDA VDD VSS awahold_col"
+    puts $out "XCOL$c BL$c BLB$c PREB WDRV DQ$c RET SAE [join $tc] Q$c VDDA VDD VSS awahold_col"
 }
 puts $out ""
-puts $out "* replica precharge, a column periphery that never writes"
-puts $out "XRPERI RBL RBLB PREB VSS VSS VDDA VDD VSS awahold_colperi"
+puts $out "* replica precharge, a column periphery that never writes, on the replica rail"
+puts $out "XRPERI RBL RBLB PREB VSS VSS RET RVDD VDD VSS awahold_colperi"
 puts $out "XCWRBLB RBLB VSS cparasitic c=[wire 40]"
 puts $out ""
 puts $out "* control wires across 16 columns, 40 um each"

@@ -36,12 +36,14 @@ def test_storage_node_follows_the_bitline():
 
 def test_open_copy_cuts_the_loop():
     cell = project_cell()
-    bias = {"bl": "rail", "blb": "rail", "wl": "0", "vdda": "rail", "vss": "0"}
+    bias = {"bl": "rail", "blb": "rail", "wl": "0", "vdda": "rail", "vssa": "lift", "vss": "0"}
     lines = cellmod.open_copy(cell, "t", bias, {"xpdl": 0.01}, {"xpur": (4e-9, 0.0, 1.0)})
     text = "\n".join(lines)
     assert "vxpdl_t gxpdl_t drive 0.01" in text
     assert "vxpgl_t gxpgl_t 0 0" in text
-    assert "xpdl_t q_t gxpdl_t 0 0 sg13_lv_nmos" in text
+    # pull-down source on the array ground, body on VSS
+    assert "xpdl_t q_t gxpdl_t lift 0 sg13_lv_nmos" in text
+    assert "xpgl_t rail gxpgl_t q_t 0 sg13_lv_nmos" in text
     assert "w=1.54e-07" in text
     assert " q " not in text and " qb " not in text
     assert cellmod.outputs(cell, "t") == ("q_t", "qb_t")
@@ -49,8 +51,9 @@ def test_open_copy_cuts_the_loop():
 
 @pytest.mark.parametrize("text, word", [
     ("* nothing here\n", "not found"),
-    (".subckt awahold_cell BL BLB WL VDDA VSS\nXPUL Q QB VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u\n", "no .ends"),
+    (".subckt awahold_cell BL BLB WL VDDA VSSA VSS\nXPUL Q QB VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u\n", "no .ends"),
     (".subckt awahold_cell BL WL VDDA VSS\n.ends\n", "ports"),
+    (".subckt awahold_cell BL BLB WL VDDA VSS\n.ends\n", "ports"),
 ])
 def test_garbled_netlist_fails(text, word):
     with pytest.raises(cellmod.NetlistError, match=word):

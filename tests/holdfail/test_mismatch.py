@@ -16,11 +16,11 @@ from synthetic import logistic
 CASES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cases", "holdfail")
 TYPED = os.path.join(CASES, "moslv_mismatch.lib")
 CELL = """
-.subckt awahold_cell BL BLB WL VDDA VSS
+.subckt awahold_cell BL BLB WL VDDA VSSA VSS
 XPUL Q   QB VDDA VDDA sg13_lv_pmos w=0.15u l=0.70u
-XPDL Q   QB VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u
+XPDL Q   QB VSSA VSS  sg13_lv_nmos w=0.30u l=0.13u
 XPUR QB  Q  VDDA VDDA sg13_lv_pmos w=0.15u l=0.70u
-XPDR QB  Q  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u
+XPDR QB  Q  VSSA VSS  sg13_lv_nmos w=0.30u l=0.13u
 XPGL BL  WL Q    VSS  sg13_lv_nmos w=0.20u l=0.13u
 XPGR BLB WL QB   VSS  sg13_lv_nmos w=0.20u l=0.13u
 .ends awahold_cell
