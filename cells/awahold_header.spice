@@ -15,15 +15,13 @@
 XMPV1 VDDA RETV  VDD VDD sg13_hv_pmos w=4u  l=0.45u ng=1    $ tenth of the width: bounded in-rush
 XMPV2 VDDA RETV2 VDD VDD sg13_hv_pmos w=36u l=0.45u ng=8    $ the rest of the on-resistance
 
-* stage delay, RETV through an RC of about 50 kohm and 100 fF
+* stage delay, RETV through an RC of about 50 kohm and 55 fF
 XPSD1 SD1  RETV VDD VDD sg13_lv_pmos w=0.4u l=0.13u
 XNSD1 SD1  RETV VSS VSS sg13_lv_nmos w=0.2u l=0.13u
 XRSD  SD1  SD2  VSS rhigh w=0.5u l=18u
-XCSD  SD2  VSS  cap_cmim w=8u l=8u
-XPSD2 SD3  SD2  VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XNSD2 SD3  SD2  VSS VSS sg13_lv_nmos w=0.2u l=0.13u
-XPSD3 RETVD SD3 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XNSD3 RETVD SD3 VSS VSS sg13_lv_nmos w=0.2u l=0.13u
+XCSD  SD2  VSS  cap_cmim w=6u l=6u
+XPSD2 RETVD SD2 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XNSD2 RETVD SD2 VSS VSS sg13_lv_nmos w=0.2u l=0.13u
 
 * stage 2 gate, OR of RETV and its delayed copy: off at once, on late
 XPOA  OR1   RETV  VDD VDD sg13_lv_pmos w=0.8u l=0.13u

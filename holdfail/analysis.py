@@ -79,13 +79,9 @@ def sweep(cell, includes, rail, directory, constants=None, bias=None, span=None,
     ngspice.write_spiceinit(directory)
     (nominal, vectors), (sensitivity, moved), table = decks(cell, includes, rail, constants, bias, span, lift)
 
-    # both sweeps at once
-    first = ngspice.start(directory, "butterfly", nominal)
-    second = ngspice.start(directory, "sensitivity", sensitivity)
-    try:
-        ngspice.finish(first, directory, "butterfly")
-    finally:
-        ngspice.finish(second, directory, "sensitivity")
+    # one after the other, so a bench holds one simulator at a time
+    ngspice.run(directory, "butterfly", nominal)
+    ngspice.run(directory, "sensitivity", sensitivity)
     drive, columns = ngspice.read_sweep(os.path.join(directory, "butterfly.dat"), vectors, SWEEP_POINTS)
     curves = butterfly.Curves(drive, columns[vectors[0]], columns[vectors[1]], rail, min_swing)
     drive_s, moved_columns = ngspice.read_sweep(os.path.join(directory, "sensitivity.dat"), moved,

@@ -12,6 +12,8 @@
 #
 # Run on its own, from the project root with PDK_ROOT set:
 #   python3 -m holdfail.vssa --corner ff --temp 85 [--vdd 1.32] [--vret 0.5]
+# or on a model header and netlist that hold the cell and the header:
+#   python3 -m holdfail.vssa --header H --netlist N --vdd 1.32 --vret 0.5 --work DIR
 
 import argparse
 import math
@@ -164,12 +166,9 @@ def level(cell, netlist_text, includes, vdd, vret, directory, cells=CELLS):
     ngspice.write_spiceinit(directory)
     cell_text, cell_vectors = cell_deck(cell, includes, vret)
     header_text, header_vectors = header_deck(ports, includes, vdd, vret)
-    first = ngspice.start(directory, "cell_sweep", cell_text)
-    second = ngspice.start(directory, "header_sweep", header_text)
-    try:
-        ngspice.finish(first, directory, "cell_sweep")
-    finally:
-        ngspice.finish(second, directory, "header_sweep")
+    # one after the other: each takes well under a second
+    ngspice.run(directory, "cell_sweep", cell_text)
+    ngspice.run(directory, "header_sweep", header_text)
 
     lift, columns = read_columns(os.path.join(directory, "cell_sweep.dat"), cell_vectors)
     lift_h, header_columns = read_columns(os.path.join(directory, "header_sweep.dat"), header_vectors)
@@ -238,16 +237,33 @@ def level_at(corner, temp, vdd, vret, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m holdfail.vssa")
-    parser.add_argument("--corner", required=True, choices=["tt", "ss", "ff", "sf", "fs"])
-    parser.add_argument("--temp", type=float, required=True)
+    parser.add_argument("--corner", choices=["tt", "ss", "ff", "sf", "fs"])
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--header")
+    parser.add_argument("--netlist")
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--vret", type=float, default=0.5)
     parser.add_argument("--work", default="build/vssa")
     args = parser.parse_args(argv)
-    vdd = args.vdd if args.vdd is not None else {"tt": 1.2, "ss": 1.08, "ff": 1.32, "sf": 1.08, "fs": 1.32}[args.corner]
-    folder = os.path.abspath(os.path.join(args.work, f"{args.corner}_{args.temp:g}_{1e3 * args.vret:g}"))
+    given = args.header is not None and args.netlist is not None
+    if given == (args.corner is not None):
+        parser.error("give either --corner and --temp, or --header and --netlist")
     try:
-        result = level_at(args.corner, args.temp, vdd, args.vret, folder)
+        if given:
+            if args.vdd is None:
+                parser.error("--header needs --vdd")
+            folder = os.path.abspath(args.work)
+            os.makedirs(folder, exist_ok=True)
+            with open(args.netlist) as handle:
+                text = handle.read()
+            result = level(cellmod.read_cell(text), text, [os.path.abspath(args.header), os.path.abspath(args.netlist)],
+                           args.vdd, args.vret, folder)
+        else:
+            if args.temp is None:
+                parser.error("--corner needs --temp")
+            vdd = args.vdd if args.vdd is not None else {"tt": 1.2, "ss": 1.08, "ff": 1.32, "sf": 1.08, "fs": 1.32}[args.corner]
+            folder = os.path.abspath(os.path.join(args.work, f"{args.corner}_{args.temp:g}_{1e3 * args.vret:g}"))
+            result = level_at(args.corner, args.temp, vdd, args.vret, folder)
     except (OSError, KeyError, cellmod.NetlistError, ngspice.SweepError, LevelError) as error:
         print(f"vssa: {error}", file=sys.stderr)
         return 1

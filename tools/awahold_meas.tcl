@@ -4,7 +4,8 @@
 
 namespace eval ::awahold::meas {
     namespace export read_table column crossings value_at window_mean window_min \
-        scoreboard access_times retention_settle smallest_split trim_figures
+        scoreboard access_times retention_settle smallest_split trim_figures \
+        settled_level pattern_reads wake_time first_access
 }
 
 # Decimal numbers only: Tcl's own test takes NaN and Inf.
@@ -460,4 +461,143 @@ proc ::awahold::meas::trim_figures {path columns} {
         dict set result range [expr {63 * $lsb}]
     }
     return $result
+}
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+# A node that approaches its level exponentially, sampled at end - 2 span,
+# end - span and end: the level is found by Aitken's extrapolation. The two
+# steps must shrink in the same direction, or the node is not settling.
+# Steps under floor volts count as settled.
+
+proc ::awahold::meas::settled_level {times values span {floor 1e-6}} {
+    set end [lindex $times end]
+    set first [value_at $times $values [expr {$end - 2 * $span}]]
+    set middle [value_at $times $values [expr {$end - $span}]]
+    set last [lindex $values end]
+    set step1 [expr {$middle - $first}]
+    set step2 [expr {$last - $middle}]
+    if {abs($step2) < $floor} {
+        return [dict create level $last remaining [expr {abs($step2)}]]
+    }
+    set ratio [expr {abs($step1) > 0 ? $step2 / $step1 : -1.0}]
+    if {$ratio <= 0 || $ratio >= 1} {
+        error [format "not settling: steps of %.3g V and %.3g V over %.3g s" $step1 $step2 $span]
+    }
+    set level [expr {$last + $step2 * $ratio / (1 - $ratio)}]
+    return [dict create level $level remaining [expr {abs($level - $last)}]]
+}
+
+# ------------------------------------------------------------------------------
+# Reads of a known pattern
+# ------------------------------------------------------------------------------
+# Every rising CLK edge with CE high and WE low is a read of the word on the
+# address pins; bit j of word w must read (w + j + pattern) mod 2, sampled on
+# Q at the next rising edge (or one period later for the last read).
+
+proc ::awahold::meas::pattern_reads {table pattern {bits 16} {address_bits 4}} {
+    if {$pattern ni {0 1}} {
+        error "pattern must be 0 or 1, not $pattern"
+    }
+    set times [column $table time]
+    set level [expr {0.5 * [lindex [column $table vio] end]}]
+    set edges [crossings $times [column $table clk] $level rise]
+    if {[llength $edges] < 2} {
+        error "the clock has fewer than two rising edges"
+    }
+    set period [expr {[lindex $edges 1] - [lindex $edges 0]}]
+    set end_time [lindex $times end]
+    set bits_ok 0
+    set bits_read 0
+    set words {}
+    set count [llength $edges]
+    for {set index 0} {$index < $count} {incr index} {
+        set edge [lindex $edges $index]
+        if {[value_at $times [column $table ce] $edge] < $level
+            || [value_at $times [column $table we] $edge] > $level} {
+            continue
+        }
+        set word 0
+        for {set bit 0} {$bit < $address_bits} {incr bit} {
+            if {[value_at $times [column $table a$bit] $edge] > $level} {
+                incr word [expr {1 << $bit}]
+            }
+        }
+        set sample [expr {$index + 1 < $count ? [lindex $edges [expr {$index + 1}]] : $edge + $period}]
+        if {$sample > $end_time} {
+            error "the read at [format %.3g $edge] s ends after the waveform"
+        }
+        lappend words $word
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            set read [expr {[value_at $times [column $table q$bit] $sample] > $level}]
+            incr bits_read
+            if {$read == ($word + $bit + $pattern) % 2} {
+                incr bits_ok
+            }
+        }
+    }
+    return [dict create bits_ok $bits_ok bits_read $bits_read words [lsort -integer -unique $words]]
+}
+
+# ------------------------------------------------------------------------------
+# Wake
+# ------------------------------------------------------------------------------
+# From RET falling through half the logic level to the last time before stop
+# (the first access) that VDDA is outside tolerance (a fraction) of the
+# supply. VDDA must be inside from then until stop. Reads after stop droop
+# VDDA on purpose, so they are not counted.
+
+proc ::awahold::meas::wake_time {table vdda supply stop {tolerance 0.02}} {
+    set times [column $table time]
+    set level [expr {0.5 * [lindex [column $table vio] end]}]
+    set falls [crossings $times [column $table ret] $level fall]
+    if {[llength $falls] != 1} {
+        error "RET fell [llength $falls] times, not once"
+    }
+    set fall [lindex $falls 0]
+    if {$stop <= $fall || $stop > [lindex $times end]} {
+        error "the window from RET falling to [format %.4g $stop] s is empty or past the waveform"
+    }
+    set rail [column $table $vdda]
+    set reference [column $table $supply]
+    set outside ""
+    set index -1
+    set last_index -1
+    foreach time $times value $rail ref $reference {
+        incr index
+        if {$time > $stop} {
+            break
+        }
+        set last_index $index
+        if {$time >= $fall && abs($value - $ref) > $tolerance * $ref} {
+            set outside $index
+        }
+    }
+    if {$outside eq ""} {
+        error "VDDA was already within tolerance when RET fell"
+    }
+    if {$outside == $last_index} {
+        error "VDDA never settled within tolerance before [format %.4g $stop] s"
+    }
+    # interpolate the last crossing into tolerance
+    set next [expr {$outside + 1}]
+    set t0 [lindex $times $outside]
+    set t1 [lindex $times $next]
+    set e0 [expr {abs([lindex $rail $outside] - [lindex $reference $outside]) - $tolerance * [lindex $reference $outside]}]
+    set e1 [expr {abs([lindex $rail $next] - [lindex $reference $next]) - $tolerance * [lindex $reference $next]}]
+    set cross [expr {$e0 == $e1 ? $t1 : $t0 + $e0 * ($t1 - $t0) / ($e0 - $e1)}]
+    return [expr {$cross - $fall}]
+}
+
+# First rising CLK edge with CE high, the first access.
+proc ::awahold::meas::first_access {table} {
+    set times [column $table time]
+    set level [expr {0.5 * [lindex [column $table vio] end]}]
+    foreach edge [crossings $times [column $table clk] $level rise] {
+        if {[value_at $times [column $table ce] $edge] > $level} {
+            return $edge
+        }
+    }
+    error "no clock edge with CE high"
 }

@@ -306,4 +306,182 @@ test trim-missing {no table fails} -body {
     trim_case none.txt
 } -returnCodes error -match glob -result {no trim table at *}
 
+# ------------------------------------------------------------------------------
+# Settling of the array ground
+# ------------------------------------------------------------------------------
+
+proc exponential_table {stop level tau {start 0.0}} {
+    set times {}
+    set values {}
+    for {set i 0} {$i * 10e-9 <= $stop} {incr i} {
+        set time [expr {$i * 10e-9}]
+        lappend times $time
+        lappend values [expr {$level + ($start - $level) * exp(-$time / $tau)}]
+    }
+    return [dict create time $times vssa $values]
+}
+
+test level-rising {a rise to 93 mV with 0.5 us left 2.6 mV short is found} -body {
+    set table [exponential_table 2.0e-6 0.093 0.5e-6]
+    set settle [settled_level [dict get $table time] [dict get $table vssa] 400e-9]
+    list [format %.2f [expr {1e3 * [dict get $settle level]}]] \
+         [format %.2f [expr {1e3 * [dict get $settle remaining]}]]
+} -result {93.00 1.70}
+
+test level-falling {a fall to 93 mV from 200 mV is found the same way} -body {
+    set table [exponential_table 2.0e-6 0.093 0.5e-6 0.2]
+    set settle [settled_level [dict get $table time] [dict get $table vssa] 400e-9]
+    list [format %.2f [expr {1e3 * [dict get $settle level]}]] \
+         [format %.2f [expr {1e3 * [dict get $settle remaining]}]]
+} -result {93.00 1.96}
+
+test level-flat {a node that no longer moves is settled at its value} -body {
+    set table [exponential_table 2.0e-6 0.05 1e-9]
+    dict get [settled_level [dict get $table time] [dict get $table vssa] 400e-9] remaining
+} -result 0.0
+
+test level-growing {steps that grow are not settling} -body {
+    settled_level {0 0.5e-6 1e-6 1.5e-6 2e-6} {0.0 0.01 0.02 0.05 0.1} 0.5e-6
+} -returnCodes error -match glob -result {not settling*}
+
+test level-turning {steps of opposite sign are not settling} -body {
+    settled_level {0 0.5e-6 1e-6 1.5e-6 2e-6} {0.0 0.01 0.02 0.1 0.09} 0.5e-6
+} -returnCodes error -match glob -result {not settling*}
+
+test level-short {a span longer than the waveform fails} -body {
+    set table [exponential_table 0.5e-6 0.093 0.5e-6]
+    settled_level [dict get $table time] [dict get $table vssa] 400e-9
+} -returnCodes error -match glob -result {time * lies outside the waveform*}
+
+# ------------------------------------------------------------------------------
+# Reads after a wake
+# ------------------------------------------------------------------------------
+# Two words of two bits: word 0 holds 01 and word 1 holds 10 for pattern 0
+# (bit j of word w is (w + j) mod 2), read at 5 ns and 10 ns and sampled at
+# the next edge.
+
+proc wake_table {q0 q1 {vdda {0 0.5 2e-9 1.2}} {ret {0 1.2 1e-9 0}}} {
+    return [make_table 16e-9 [list \
+        vio {0 1.2} \
+        clk [clock_points {5e-9 10e-9 15e-9}] \
+        ce  {0 1.2 14e-9 0} \
+        we  {0 0} \
+        a0  {0 0 8e-9 1.2} \
+        q0  $q0 \
+        q1  $q1 \
+        ret $ret \
+        vdda $vdda]]
+}
+
+test reads-pattern0 {both words read right give every bit} -body {
+    set reads [pattern_reads [wake_table {0 0 12e-9 1.2} {0 1.2 12e-9 0}] 0 2 1]
+    list [dict get $reads bits_ok] [dict get $reads bits_read] [dict get $reads words]
+} -result {4 4 {0 1}}
+
+test reads-pattern1 {the same reads score nothing against the inverse} -body {
+    dict get [pattern_reads [wake_table {0 0 12e-9 1.2} {0 1.2 12e-9 0}] 1 2 1] bits_ok
+} -result 0
+
+test reads-wrong-bit {one bit wrong in the second word} -body {
+    dict get [pattern_reads [wake_table {0 0} {0 1.2 12e-9 0}] 0 2 1] bits_ok
+} -result 3
+
+test reads-bad-pattern {a pattern other than 0 or 1 fails} -body {
+    pattern_reads [wake_table {0 0} {0 0}] 2 2 1
+} -returnCodes error -match glob -result {pattern must be*}
+
+# ------------------------------------------------------------------------------
+# Wake time
+# ------------------------------------------------------------------------------
+
+test wake-known {VDDA reaches 98 % of 1.2 V 3 ns after RET falls} -body {
+    # RET crosses 0.6 V at 1.05 ns; VDDA ramps 0.5 to 1.2 V from 2 to 4.1 ns
+    set times {}
+    for {set i 0} {$i <= 1000} {incr i} { lappend times [expr {$i * 10e-12}] }
+    set vdda [lmap t $times {expr {$t < 2e-9 ? 0.5 : ($t > 4.1e-9 ? 1.2 : 0.5 + 0.7 * ($t - 2e-9) / 2.1e-9)}}]
+    set table [dict create time $times vio [lrepeat 1001 1.2] \
+        ret [lmap t $times {expr {$t < 1e-9 ? 1.2 : ($t > 1.1e-9 ? 0 : 1.2 - 1.2 * ($t - 1e-9) / 0.1e-9)}}] \
+        vdda $vdda]
+    format %.3f [expr {1e9 * [wake_time $table vdda vio 9e-9]}]
+} -result 2.978
+
+test wake-overshoot {a rail that rings out of tolerance counts until it stays in} -body {
+    set table [wake_table {0 0} {0 0} {0 0.5 2e-9 1.2 5e-9 1.3 6e-9 1.2}]
+    format %.2f [expr {1e9 * [wake_time $table vdda vio 9e-9]}]
+} -result 5.03
+
+test wake-never {a rail that never comes back fails} -body {
+    wake_time [wake_table {0 0} {0 0} {0 0.5 2e-9 1.0}] vdda vio 5e-9
+} -returnCodes error -match glob -result {VDDA never settled*}
+
+test wake-droop-after-access {a droop after the first access is not counted} -body {
+    set table [wake_table {0 0} {0 0} {0 0.5 2e-9 1.2 6e-9 1.1 7e-9 1.2}]
+    list [format %.3f [expr {1e9 * [first_access $table]}]] \
+         [format %.2f [expr {1e9 * [wake_time $table vdda vio [first_access $table]]}]]
+} -result {5.050 1.05}
+
+test wake-droop-before-access {the same droop before the first access is counted} -body {
+    set table [wake_table {0 0} {0 0} {0 0.5 2e-9 1.2 3e-9 1.1 4e-9 1.2}]
+    format %.2f [expr {1e9 * [wake_time $table vdda vio [first_access $table]]}]
+} -result 3.03
+
+test wake-no-fall {RET that never falls fails} -body {
+    wake_time [wake_table {0 0} {0 0} {0 0.5} {0 1.2}] vdda vio 9e-9
+} -returnCodes error -match glob -result {RET fell 0 times*}
+
+# ------------------------------------------------------------------------------
+# Leakage post
+# ------------------------------------------------------------------------------
+# A hold from 0 to 2.5 us: VSSA rising to 93 mV with time constant tau, VDDA
+# at VRET, and fixed currents (source currents negative when delivering).
+
+proc leakage_folder {name tau} {
+    set folder [makeDirectory $name]
+    set channel [open [file join $folder leakage.dat] w]
+    puts $channel "time v(clk) v(ret) v(vio) v(vret_pin) v(xdut.vdda) v(xdut.vssa) ivret ivdd impv impr ireplica iwrite iclamp ifooter v(xdut.retv) v(xdut.xhdr.retv2) v(xdut.retr)"
+    for {set i 0} {$i <= 250} {incr i} {
+        set time [expr {$i * 10e-9}]
+        set vssa [expr {0.093 * (1 - exp(-$time / $tau))}]
+        # MPV stage 2 off at 15 ns and MPR on at 35 ns, half way through each step
+        set retv2 [expr {$time >= 20e-9 ? 1.2 : 0}]
+        set retr [expr {$time >= 40e-9 ? 0 : ($time >= 30e-9 ? 1.2 - 1.2 * ($time - 30e-9) / 10e-9 : 1.2)}]
+        puts $channel [format "%.7e 0 1.2 1.2 0.5 0.5 %.7e -76e-9 -1.5e-6 0.4e-9 76e-9 0 6.5e-9 43e-9 27e-9 1.2 %g %g" \
+            $time $vssa $retv2 $retr]
+    }
+    close $channel
+    set channel [open [file join $folder splits.txt] w]
+    for {set r 0} {$r < 16} {incr r} {
+        for {set c 0} {$c < 16} {incr c} {
+            puts $channel "$r $c [expr {($r + $c) % 2 ? -0.41 : 0.42}]"
+        }
+    }
+    close $channel
+    return $folder
+}
+
+test leakage-post-settled {currents read once VSSA has settled} -setup {
+    set folder [leakage_folder leaksettled 0.3e-6]
+} -body {
+    set output [exec [info nameofexecutable] [file join $root tools leakage_post.tcl] $folder]
+    set figures [dict create]
+    foreach line [split $output "\n"] {
+        lassign $line name equals value
+        dict set figures $name $value
+    }
+    dict with figures {
+        list $gap_sleep_ns $vssa_settled_mv $i_vret_na $i_cells_na $i_write_na $i_mpv_na $i_clamp_na $i_footer_na \
+            $i_vdd_ret_ua $min_split_mv
+    }
+} -cleanup {
+    removeDirectory leaksettled
+} -result {20.000 93.00 76.00 69.90 6.500 0.400 43.00 27.00 1.5000 410.0}
+
+test leakage-post-unsettled {VSSA still rising more than 2 mV short fails} -setup {
+    set folder [leakage_folder leakslow 1.0e-6]
+} -body {
+    exec [info nameofexecutable] [file join $root tools leakage_post.tcl] $folder
+} -cleanup {
+    removeDirectory leakslow
+} -returnCodes error -match glob -result {*VSSA still * mV from its settled level*}
+
 cleanupTests
