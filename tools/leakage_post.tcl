@@ -13,10 +13,14 @@ set to [lindex $times end]
 set from [expr {$to - 200e-9}]
 set span 400e-9
 
+# Steps under these count as settled; VDDA carries a few uV of solver noise.
+set vdda_floor 1e-4
+set vssa_floor 1e-5
+
 # A rail that has not reached VRET gives currents of another bias.
 set vdda [lindex [column $table xdut.vdda] end]
 set vret [lindex [column $table vret_pin] end]
-set vdda_settle [settled_level $times [column $table xdut.vdda] $span]
+set vdda_settle [settled_level $times [column $table xdut.vdda] $span $vdda_floor]
 puts [format "vdda_hold_mv = %.2f" [expr {1e3 * $vdda}]]
 if {abs($vdda - $vret) > 5e-3 || [dict get $vdda_settle remaining] > 1e-3} {
     puts stderr [format "leakage: VDDA %.1f mV from VRET and %.2f mV from its settled level" \
@@ -25,7 +29,7 @@ if {abs($vdda - $vret) > 5e-3 || [dict get $vdda_settle remaining] > 1e-3} {
 }
 
 # VSSA charges only by leakage: read nothing before it is within 2 mV.
-set vssa_settle [settled_level $times [column $table xdut.vssa] $span]
+set vssa_settle [settled_level $times [column $table xdut.vssa] $span $vssa_floor]
 set vssa [lindex [column $table xdut.vssa] end]
 puts [format "vssa_mv = %.2f" [expr {1e3 * $vssa}]]
 puts [format "vssa_settled_mv = %.2f" [expr {1e3 * [dict get $vssa_settle level]}]]
