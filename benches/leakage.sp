@@ -3,7 +3,7 @@ awahold leakage: checkerboard held at VRET until VSSA settles, rail currents
 * leakage.sp : checkerboard held at VRET, rail currents
 * ==============================================================================
 * Words 0 to 15 are written in cycles 2 to 17 so that no cell starts
-* symmetric. RET rises at 200 ns. VSSA charges only by leakage (about 0.5 us
+* symmetric. RET rises at 190 ns, a cycle after CE falls. VSSA charges only by leakage (about 0.5 us
 * time constant at ff 85 C), so the hold runs to 2.5 us with the clock
 * stopped. tools/leakage_post.tcl reads the currents over the last 200 ns only
 * after checking that VSSA and VDDA have settled. No operating point is used
@@ -20,7 +20,7 @@ awahold leakage: checkerboard held at VRET until VSSA settles, rail currents
 .param powerup=pattern
 .include $ROOT/benches/array_powerup.inc
 
-VRET ret_src 0 pwl(0 0 200n 0 200.1n {vdd})
+VRET ret_src 0 pwl(0 0 190n 0 190.1n {vdd})
 VTRM trim_en_src 0 0
 
 * A shunt of 1 Tohm on every node (under 3 nA in all) lets the runs through

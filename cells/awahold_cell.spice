@@ -1,7 +1,9 @@
 * ==============================================================================
 * awahold_cell.spice : 6T retentive bitcell
 * ==============================================================================
-* Q follows BL: a stored 1 keeps BL high on a read.
+* Q follows BL: a stored 1 keeps BL high on a read. NMOS sources sit on the
+* array ground VSSA and their bodies on VSS, so the lift of VSSA in retention
+* gives every off device a negative VGS and a reverse body bias.
 * NMOS off-current at ff and 85 C is lowest near W 0.2u at minimum L, because
 * the kit's NMOS leaks more at longer L and at the narrowest W.
 

@@ -10,7 +10,7 @@
 * ------------------------------------------------------------------------------
 * Active header, staged
 * ------------------------------------------------------------------------------
-* Thick oxide keeps the retention off-current low (0.72 nA for both stages at
+* Thick oxide keeps the retention off-current low (0.36 nA for both stages at
 * ff 1.32 V 85 C). Together 40 um for about 0.7 kohm at ss 1.08 V 85 C.
 XMPV1 VDDA RETV  VDD VDD sg13_hv_pmos w=4u  l=0.45u ng=1    $ tenth of the width: bounded in-rush
 XMPV2 VDDA RETV2 VDD VDD sg13_hv_pmos w=36u l=0.45u ng=8    $ the rest of the on-resistance

@@ -95,12 +95,12 @@ proc banner {out name text} {
 # ------------------------------------------------------------------------------
 
 set first 2
-set cycles [expr {$first + $words + 1}]
+set cycles [expr {$first + $words}]
 set out [open [file join $root benches leakage_stimulus.inc] w]
 banner $out leakage_stimulus.inc "checkerboard written, clock stopped"
 puts $out "* Cycles are $period ns with CLK rising at 5 ns + 10 k. Words 0 to 15 are written"
 puts $out "* in cycles $first to [expr {$first + $words - 1}], bit j of word w carrying (w + j + pattern) mod 2. The"
-puts $out "* clock stops after cycle [expr {$cycles - 1}], so the hold costs few time steps."
+puts $out "* clock stops after the last write, so the hold costs few time steps."
 puts $out ""
 puts $out ".param high_even='vdd * pattern'"
 puts $out ".param high_odd='vdd * (1 - pattern)'"
@@ -119,8 +119,8 @@ for {set j 0} {$j < $bits} {incr j} {
 }
 puts $out ""
 puts $out "* controls"
-puts $out [wrap_pwl VCE ce_src [pwl_points [concat 0 0 [lrepeat $words "{vdd}"] 0]]]
-puts $out [wrap_pwl VWE we_src [pwl_points [concat 0 0 [lrepeat $words "{vdd}"] 0]]]
+puts $out [wrap_pwl VCE ce_src [pwl_points [concat [lrepeat $first 0] [lrepeat $words "{vdd}"] 0]]]
+puts $out [wrap_pwl VWE we_src [pwl_points [concat [lrepeat $first 0] [lrepeat $words "{vdd}"] 0]]]
 close $out
 
 # ------------------------------------------------------------------------------
