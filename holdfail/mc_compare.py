@@ -52,7 +52,8 @@ def calculator(cell, vret, directory):
 def find_vret(cell, directory, log):
     """Secant search on log10 P against VRET, bounded by SEARCH_STEPS."""
     points = []
-    for vret in (0.12, 0.09):
+    # the array ground lifts the cell, so the 1 % point lies above the unlifted 117 mV
+    for vret in (0.18, 0.15):
         result = calculator(cell, vret, directory)
         points.append((vret, result["log_pfail"] / math.log(10), result))
         log(f"calculator at {1e3 * vret:.1f} mV, VSSA {1e3 * result['vssa']:.2f} mV: log10 P {points[-1][1]:.3f}")
@@ -64,7 +65,7 @@ def find_vret(cell, directory, log):
         if p1 == p2:
             break
         vret = v1 + (TARGET_LOG10 - p1) * (v2 - v1) / (p2 - p1)
-        vret = round(min(max(vret, 0.06), 0.5), 4)
+        vret = round(min(max(vret, 0.1), 0.5), 4)
         result = calculator(cell, vret, directory)
         points.append((vret, result["log_pfail"] / math.log(10), result))
         log(f"calculator at {1e3 * vret:.1f} mV, VSSA {1e3 * result['vssa']:.2f} mV: log10 P {points[-1][1]:.3f}")
