@@ -300,58 +300,17 @@ proc ::awahold::meas::retention_settle {table vdda vret {before 1e-9}} {
 # ------------------------------------------------------------------------------
 # Wake from retention
 # ------------------------------------------------------------------------------
-# After each falling RET edge, within window seconds: the time until VDDA first
-# reaches 98 % of VDD (the final level of vio), the largest current drawn from
-# the supply source (ngspice gives a source's current into its + terminal, so
-# the drawn current is its negative) and the lowest voltage at the supply pin.
-# The worst of each over all wakes is returned; a wake that never gets within
-# 2 % is an error.
+# Between RET falling and stop (the first access after it): the wake time of
+# wake_time against vio, the largest current drawn from the supply source
+# (ngspice gives a source's current into its + terminal, so the drawn current
+# is its negative) and the lowest voltage at the supply pin.
 
-proc ::awahold::meas::wake_figures {table vdda supply_pin supply_current {window 50e-9}} {
+proc ::awahold::meas::wake_figures {table vdda supply_pin supply_current stop} {
+    set wake [wake_time $table $vdda vio $stop]
     set times [column $table time]
-    set vdd [lindex [column $table vio] end]
-    set falls [crossings $times [column $table ret] [expr {0.5 * $vdd}] fall]
-    if {![llength $falls]} {
-        error "RET never fell"
-    }
-    set end_time [lindex $times end]
-    set rail [column $table $vdda]
-    set pin [column $table $supply_pin]
-    set current [column $table $supply_current]
-    set target [expr {0.98 * $vdd}]
-
-    set wake ""
-    set inrush ""
-    set vdd_min ""
-    foreach fall $falls {
-        set stop [expr {min($fall + $window, $end_time)}]
-        set reached ""
-        foreach time $times value $rail {
-            if {$time > $fall && $time <= $stop && $value >= $target} {
-                set reached $time
-                break
-            }
-        }
-        if {$reached eq ""} {
-            error "VDDA did not reach 98 % of VDD within [format %.3g $window] s of RET falling at [format %.4g $fall] s"
-        }
-        set drawn [expr {-[value_at $times $current $fall]}]
-        foreach time $times value $current {
-            if {$time > $fall && $time < $stop} {
-                set drawn [expr {max($drawn, -$value)}]
-            }
-        }
-        set low [window_min $times $pin $fall $stop]
-        if {$wake eq "" || $reached - $fall > $wake} {
-            set wake [expr {$reached - $fall}]
-        }
-        if {$inrush eq "" || $drawn > $inrush} {
-            set inrush $drawn
-        }
-        if {$vdd_min eq "" || $low < $vdd_min} {
-            set vdd_min $low
-        }
-    }
+    set fall [lindex [crossings $times [column $table ret] [expr {0.5 * [lindex [column $table vio] end]}] fall] 0]
+    set inrush [expr {-[window_min $times [column $table $supply_current] $fall $stop]}]
+    set vdd_min [window_min $times [column $table $supply_pin] $fall $stop]
     return [dict create wake $wake inrush $inrush vdd_min $vdd_min]
 }
 

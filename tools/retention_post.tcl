@@ -15,8 +15,13 @@ for {set c 0} {$c < 16} {incr c} {
 }
 set board [scoreboard $table splits $pairs sae xdut.sae vdda xdut.vdda]
 set settle [::awahold::meas::retention_settle $table xdut.vdda vret_pin]
-# CE rises 30 ns after RET falls, so the wake is judged before any access.
-set wake [wake_figures $table xdut.vdda vdd_pin vsup#branch 25e-9]
+# CE rises 30 ns after RET falls, so the wake is judged over the 25 ns before
+# the clock restarts.
+set ret_fall [lindex [crossings [column $table time] [column $table ret] [expr {0.5 * [lindex [column $table vio] end]}] fall] 0]
+if {$ret_fall eq ""} {
+    error "RET never fell"
+}
+set wake [wake_figures $table xdut.vdda vdd_pin vsup#branch [expr {$ret_fall + 25e-9}]]
 
 # A hold that never reached the retention rail proves nothing, so it scores 0.
 set settled [expr {[dict get $settle error] <= 5e-3}]

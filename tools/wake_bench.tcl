@@ -101,7 +101,7 @@ foreach prefix {a q} count {4 16} {
 puts $deck "save $saved"
 puts $deck "run"
 puts $deck "rusage time"
-puts $deck "let isup = -i(vsup)"
+puts $deck "let isup = i(vsup)"
 puts $deck "set wr_singlescale"
 puts $deck "set wr_vecnames"
 puts $deck "option numdgt=7"
@@ -141,12 +141,8 @@ if {[regexp -line {^\s*[Ee]rror.*$} $log line]} {
 if {[catch {
     set table [read_table wake.dat]
     set reads [pattern_reads $table $pattern]
-    set wake [wake_time $table xdut.vdda vio [first_access $table]]
+    set wake [wake_figures $table xdut.vdda vdd_pin isup [first_access $table]]
     set times [column $table time]
-    set fall [lindex [crossings $times [column $table ret] [expr {0.5 * $vdd}] fall] 0]
-    set stop [expr {$fall + 30e-9}]
-    set peak [expr {-[window_min $times [lmap value [column $table isup] {expr {-$value}}] $fall $stop]}]
-    set dip [window_min $times [column $table vdd_pin] $fall $stop]
     set mpr_off [lindex [crossings $times [column $table xdut.retr] [expr {0.5 * $vdd}] rise] 0]
     set mpv_on [lindex [crossings $times [column $table xdut.retv] [expr {0.5 * $vdd}] fall] 0]
     if {$mpr_off eq "" || $mpv_on eq ""} {
@@ -165,11 +161,11 @@ if {[dict get $reads words] ne $expected} {
 
 puts [format "bits_ok = %d" [dict get $reads bits_ok]]
 puts [format "bits_read = %d" [dict get $reads bits_read]]
-puts [format "wake_ns = %.2f" [expr {1e9 * $wake}]]
+puts [format "wake_ns = %.2f" [expr {1e9 * [dict get $wake wake]}]]
 puts [format "vssa_start_mv = %.2f" $vssa_mv]
 puts [format "gap_wake_ns = %.3f" [expr {1e9 * ($mpv_on - $mpr_off)}]]
-puts [format "i_wake_peak_ma = %.3f" [expr {1e3 * $peak}]]
-puts [format "vdd_wake_min_mv = %.1f" [expr {1e3 * $dip}]]
+puts [format "i_wake_peak_ma = %.3f" [expr {1e3 * [dict get $wake inrush]}]]
+puts [format "vdd_wake_min_mv = %.1f" [expr {1e3 * [dict get $wake vdd_min]}]]
 if {[regexp -line {Total analysis time \(seconds\) = ([0-9.]+)} $log -> seconds]} {
     puts [format "cpu_s = %.1f" $seconds]
 }

@@ -44,29 +44,17 @@ proc wake_table {stop signals} {
     return $table
 }
 
-# RET high until 10 ns (and again from 30 to 40 ns in two-wake tables); VDDA
-# at 0.5 V while RET is high and back at 1.2 V first_ns and second_ns after
-# RET starts to fall.
-proc one_wake {first_ns} {
-    return [wake_table 30e-9 [list \
+# RET falls at 10 ns; VDDA at 0.5 V until first_ns after that, then at 1.2 V.
+# The supply pin dips and the source current peaks twice; swapped puts the
+# deeper dip and the larger peak first instead of second.
+proc one_wake {first_ns {swapped 0}} {
+    lassign [expr {$swapped ? {1.0 1.1 -7e-3 -5e-3} : {1.1 1.0 -5e-3 -7e-3}}] dip1 dip2 peak1 peak2
+    return [wake_table 40e-9 [list \
         vio  {0 1.2} \
         ret  {0 1.2 10e-9 0} \
         vdda [list 0 0.5 [expr {10e-9 + $first_ns * 1e-9}] 1.2] \
-        pin  {0 1.2 12e-9 1.1 13e-9 1.2} \
-        isup {0 -1e-3 12e-9 -5e-3 13e-9 -1e-3}]]
-}
-
-# swapped: the larger in-rush and the deeper supply dip come with the first
-# wake instead of the second.
-proc two_wakes {first_ns second_ns {swapped 0}} {
-    lassign [expr {$swapped ? {1.0 1.1 -7e-3 -5e-3} : {1.1 1.0 -5e-3 -7e-3}}] dip1 dip2 peak1 peak2
-    return [wake_table 60e-9 [list \
-        vio  {0 1.2} \
-        ret  {0 1.2 10e-9 0 30e-9 1.2 40e-9 0} \
-        vdda [list 0 0.5 [expr {10e-9 + $first_ns * 1e-9}] 1.2 30e-9 0.5 \
-                  [expr {40e-9 + $second_ns * 1e-9}] 1.2] \
-        pin  [list 0 1.2 12e-9 $dip1 13e-9 1.2 42e-9 $dip2 43e-9 1.2] \
-        isup [list 0 -1e-3 12e-9 $peak1 13e-9 -1e-3 42e-9 $peak2 43e-9 -1e-3]]]
+        pin  [list 0 1.2 12e-9 $dip1 13e-9 1.2 16e-9 $dip2 17e-9 1.2] \
+        isup [list 0 -1e-3 12e-9 $peak1 13e-9 -1e-3 16e-9 $peak2 17e-9 -1e-3]]]
 }
 
 proc rounded {figures} {
@@ -78,30 +66,33 @@ proc rounded {figures} {
 # ------------------------------------------------------------------------------
 # Wake
 # ------------------------------------------------------------------------------
-# RET crosses half of VDD at 10.05 ns; VDDA passes 98 % of 1.2 V 96.6 ps into
-# its ramp, at the 10.10 ns grid point after 5 ns, so the wake is 5.05 ns.
+# RET crosses half of VDD at 10.05 ns; VDDA enters 2 % of 1.2 V 96.6 ps into
+# its ramp at 15 ns, so the wake is 5.05 ns.
 
-test wake-known {wake time, in-rush and supply minimum of one wake} -body {
-    rounded [wake_figures [one_wake 5] vdda pin isup]
+test wake-known {wake time, in-rush and supply minimum} -body {
+    rounded [wake_figures [one_wake 5] vdda pin isup 30e-9]
+} -result {5.05 7.00 1.000}
+
+test wake-orders {the larger peak and deeper dip count, first or second} -body {
+    rounded [wake_figures [one_wake 5 1] vdda pin isup 30e-9]
+} -result {5.05 7.00 1.000}
+
+test wake-window {a peak after the first access is not counted} -body {
+    rounded [wake_figures [one_wake 5] vdda pin isup 15.5e-9]
 } -result {5.05 5.00 1.100}
 
-test wake-orders {the worst wake sets each figure, first or second} -body {
-    list [rounded [wake_figures [two_wakes 5 8] vdda pin isup]] \
-         [rounded [wake_figures [two_wakes 8 5 1] vdda pin isup]]
-} -result {{8.05 7.00 1.000} {8.05 7.00 1.000}}
-
-test wake-never {VDDA short of 98 % within the window fails} -body {
-    wake_figures [one_wake 25] vdda pin isup 10e-9
-} -returnCodes error -match glob -result {VDDA did not reach 98 % of VDD*}
+test wake-never {VDDA outside 2 % until the first access fails} -body {
+    wake_figures [one_wake 25] vdda pin isup 30e-9
+} -returnCodes error -match glob -result {VDDA never settled within tolerance*}
 
 test wake-no-fall {a RET that never fell fails} -body {
-    wake_figures [wake_table 5e-9 {vio {0 1.2} ret {0 1.2} vdda {0 0.5} pin {0 1.2} isup {0 0}}] vdda pin isup
-} -returnCodes error -result {RET never fell}
+    wake_figures [wake_table 5e-9 {vio {0 1.2} ret {0 1.2} vdda {0 0.5} pin {0 1.2} isup {0 0}}] vdda pin isup 4e-9
+} -returnCodes error -result {RET fell 0 times, not once}
 
 test wake-missing {a table without the supply current fails} -body {
     set table [one_wake 5]
     dict unset table isup
-    wake_figures $table vdda pin isup
+    wake_figures $table vdda pin isup 30e-9
 } -returnCodes error -result {the waveform table has no column isup}
 
 cleanupTests
