@@ -188,3 +188,81 @@ of 39 to 43 mV on one column at tt. Samples 1 and 3 at tt now trim to 0.84
 and 0.91 mV. Sample 2 has one column 47 mV off before trim, past the range,
 and is left at 3.16 mV. The untrimmed spread, about 15 mV sigma against the
 planned 7 mV, is open (trim bench at tt, samples 1 to 3, schematic).
+
+14. Macro benches past their run-time budget
+============================================
+
+A retention run at tt took 618 s of analysis alone, and 10 to 29 minutes with
+eight side by side, against a budget of 8. In the first 200 ns of that bench
+(`rusage all`, tt) the transient costs about 24 ms an iteration for about
+3,500 PSP devices through OSDI and 12,146 equations, at 108 time points a
+10 ns cycle and 4.3 iterations a point, and the operating point costs 32 to
+40 s. Device evaluation is 85 % of it. KLU in place of the default solver cut
+the factor time from 34 to 8 s in those 200 ns, 1.25 times in all. The
+trapezoidal method, and gear with trtol=14, each halved the time points, but
+stopped the tt and ss runs with "time step too small" at the supply pin while
+the bitlines were precharged after a read (and the ff run at 35 ns with the
+trapezoidal method); both solvers stopped at the same instant, so the default
+truncation tolerance stays. The retention clock now runs only for the writes
+and for the reads after wake, 35 cycles instead of 39. A retention run then
+takes 517 to 559 s of analysis with five to seven runs side by side (tt, ss
+and ff, schematic), still above the 8-minute line.
+
+15. Bitline split at SAE of 600 to 870 mV
+=========================================
+
+The replica wordline rose with the data wordlines, so the split at SAE was the
+cell's slope times the whole replica, detector and SAE driver chain: 312 ps
+from WL to SAE at tt 85 C, 670 mV (access bench, first 52 ns, schematic). The
+replica bitline also fell to 0.47 V before the detector tripped. RWL is now
+driven by its own inverter from ENB, one stage instead of three after it, so
+it leads the data wordlines by about 120 ps, and eight replica cells pull RBL
+instead of four. WL to SAE is then 62 to 148 ps and the split of one read is
+222 mV at tt 85 C, 232 mV at ff, 260 mV at fs and 200 mV at ss (same bench).
+Over every read and column the retention bench gives 192 to 232 mV at tt, ss
+and ff (split_min_mv and split_max_mv, project rows sae_split_min and
+sae_split_max). Access time at ss 85 C fell from 2.47 to 2.15 ns.
+
+16. Second MPV stage never turned on
+====================================
+
+With MPV split into a 4 um first stage and a 36 um second stage, VDDA fell to
+0.58 to 0.91 V during writes at ss, the ss retention run of pattern 1 stopped
+at 1338 ns and the wake bench at ff at 72 ns, both with "time step too small".
+The second stage's delay had three inversions, so its gate was the inverse of
+the intended one and only the first stage drove VDDA. Two inversions fixed it,
+and both runs then passed.
+
+17. Leakage bench restarted the clock inside its hold
+=====================================================
+
+With VSSA lifted, the leakage bench must hold about 2 us at 85 C before it
+reads, and the first version took 8.9 CPU minutes, because the shared
+checkerboard stimulus restarts the clock at 1.27 us, inside that hold. The
+bench now has its own stimulus (tools/gen_hold_stimulus.tcl) with the clock
+stopped after the last write, a 20 ns maximum step and the array powering up
+holding the data it writes, and takes 229 s at ff.
+
+18. Settle tests tripped on solver noise
+========================================
+
+The leakage measurement required VDDA and VSSA to move less and less over its
+last points, and rejected runs in which VDDA moved a few microvolts up and down
+from one time point to the next. The settle tests now have floors of 0.1 mV for
+VDDA and 10 uV for VSSA.
+
+19. Monte Carlo comparison found no 1 % point at 90 mV
+======================================================
+
+With the array ground lifted, the cell has no crossing of its transfer curves
+at the old search start of 90 mV, and the search for the supply where the
+failure probability is 1 % failed. It now starts at 0.18 and 0.15 V; the 1 %
+point is at VRET 155.1 mV with VSSA at 48.6 mV, and the ratio of calculator to
+Monte Carlo is 0.901 (runs/mc_compare.txt).
+
+20. Wake time counted the read droop
+====================================
+
+The first wake-time measure ran to the end of the waveform and counted the
+VDDA droop of the reads that follow the wake. The wake is now judged only up to
+the first access after RET falls.
