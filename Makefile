@@ -33,11 +33,16 @@ $(STIMULUS): tools/gen_stimulus.tcl
 $(TRIMDECK): tools/trim_deck.tcl
 	$(TCLSH) tools/trim_deck.tcl > $@
 
-rtl: build/rtl/awahold_trim.vvp
+rtl: build/rtl/awahold_trim.vvp build/rtl/awahold_trim_1vote.vvp
 
 build/rtl/awahold_trim.vvp: rtl/awahold_trim.sv
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ $<
+
+# one vote per code, for the transistor-level trim bench
+build/rtl/awahold_trim_1vote.vvp: rtl/awahold_trim.sv
+	mkdir -p build/rtl
+	$(IVERILOG) -g2012 -P awahold_trim.VOTES=1 -o $@ $<
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -4,18 +4,27 @@
 # ==============================================================================
 # Usage: tclsh tools/trim_deck.tcl > benches/trim.sp
 
-set columns   16
-set votes     5
-set period    10e-9
-set clock_rise 2e-9
-set pre_steps 11
-set pre_span  0.1
-set post_steps 9
-set post_span 0.016
+set columns    16
+set period     3e-9
+set clock_rise 0.4e-9
+set clock_high 1.7e-9
+set edge       100e-12
+set read_at    2.8e-9
+set pre_steps  8
+set pre_span   0.05
+set post_steps 8
+set post_span  0.016
 
-# time step bound while the amplifiers decide, after each rising edge
-set decide_step  20e-12
-set decide_end   1.1e-9
+# Time step bound. A step that grew past about 100 ps over the flat start of
+# an evaluation and then spanned the regeneration of the 16 amplifiers failed
+# to converge, and ngspice then failed at every smaller step (time step too
+# small), so the step is bounded at 25 ps, half the latch's regeneration
+# time constant at ss 0 C.
+set max_step   25e-12
+
+# The transistor bench runs the logic built with one vote per code, because
+# devices are silent in a transient and every repeat decides alike.
+set votes 1
 
 # cycle plan: warm-up, pre bisection, one start cycle, the search, warm-up, post bisection
 set pre_first   1
@@ -27,9 +36,9 @@ set stop_time   [expr {($last_cycle + 1) * $period}]
 
 proc line {args} { puts [join $args ""] }
 proc stop_at {cycle} {
-  global period
+  global period read_at
   # read after the clock has fallen, with the amplifiers in reset
-  return [format %.4g [expr {$cycle * $period + 9e-9}]]
+  return [format %.4g [expr {$cycle * $period + $read_at}]]
 }
 
 line "trim: sense amplifier offset before and after the trim search"
@@ -43,25 +52,10 @@ line "RSUP VDDS VDD  1"
 line "RSUA VDDS VDDA 1"
 line "VGND VSS 0 0"
 line ""
-# The clock has the edges of pulse(0 vdd 2n 100p 100p 4.9n period). Its extra
-# points on the high level hold the step at 20 ps while the amplifiers
-# regenerate and the output latches flip, because a step that grew to 50 ps
-# over the flat start of the evaluation failed to converge across the
-# regeneration and stopped the run (time step too small).
-line "* clock, breakpoints every [format %g [expr {$decide_step * 1e12}]] ps while the amplifiers decide"
-line "VCLK CLKI 0 pwl(0 0"
-for {set cycle 0} {$cycle <= $last_cycle + 1} {incr cycle} {
-  set rise [expr {$clock_rise + $cycle * $period}]
-  set points [list [format "%.6g 0" $rise] [format "%.6g {vdd}" [expr {$rise + 100e-12}]]]
-  for {set t [expr {$rise + 100e-12 + $decide_step}]} {$t < $rise + $decide_end} {set t [expr {$t + $decide_step}]} {
-    lappend points [format "%.6g {vdd}" $t]
-  }
-  lappend points [format "%.6g {vdd}" [expr {$rise + 5e-9}]] [format "%.6g 0" [expr {$rise + 5.1e-9}]]
-  line "+ [join $points]"
-}
-line "+ )"
+line "VCLK CLKI 0 pulse(0 {vdd} [format %g $clock_rise] [format %g $edge] [format %g $edge] [format %g [expr {$clock_high - $edge}]] [format %g $period])"
 line "VRST RSTI  0 pwl(0 0 1n 0 1.1n {vdd})"
-line "VTEN TRIMI 0 pwl(0 0 [format %.4g [expr {$trim_start * $period + 8e-9}]] 0 [format %.4g [expr {$trim_start * $period + 8.1e-9}]] {vdd})"
+set trim_on [expr {$trim_start * $period + $read_at}]
+line "VTEN TRIMI 0 pwl(0 0 [format %.4g $trim_on] 0 [format %.4g [expr {$trim_on + $edge}]] {vdd})"
 line "VLOW LOWI  0 0"
 line "XBC  CLK   CLKI  VDD VSS sg13g2_buf_4"
 line "XBS  SAE   CLK   VDD VSS sg13g2_buf_4"
@@ -112,7 +106,7 @@ for {set k 0} {$k < 7} {incr k} {
 }
 line "ATRIM \[[join $dinputs] [string repeat "dzero " [expr {7 * $columns}]]\]"
 line "+ \[[join $douts] [join $codes] ddone\] trim_logic"
-line ".model trim_logic d_cosim simulation=\"ivlng\" sim_args=\[\"\$ROOT/build/rtl/awahold_trim.vvp\"\] delay=10p"
+line ".model trim_logic d_cosim simulation=\"ivlng\" sim_args=\[\"\$ROOT/build/rtl/awahold_trim_1vote.vvp\"\] delay=10p"
 line "* inverted levels, so each TC line is driven by a kit inverter"
 line "AOUT \[[join $douts]\] \[[join $aouts]\] bridge_out"
 line ".model bridge_out dac_bridge out_low={vdd} out_high=0 out_undef={0.5*vdd} t_rise=100p t_fall=100p"
@@ -120,7 +114,7 @@ line ""
 line "* XSPICE devices cut trtol to 1 by default, which took twice the steps of 3."
 line ".options xtrtol=3 method=gear"
 line ".csparam vdd_level = {vdd}"
-line ".tran 0.25n [format %.4g $stop_time] 0 1n"
+line ".tran 0.1n [format %.4g $stop_time] 0 [format %g $max_step]"
 line ""
 
 line "* ------------------------------------------------------------------------------"
@@ -134,7 +128,7 @@ line "* trim_table.txt, and tools/trim_post.tcl prints offset_pre_mv and"
 line "* offset_post_mv (largest trip point magnitude before and after), lsb_mv and"
 line "* range_mv (trim step and 63 steps) and tc_unstable: points during the"
 line "* search where a TC line is between 10 % and 90 % of VDD in the first"
-line "* [format %g [expr {$decide_end * 1e9}]] ns after a rising clock edge, while the amplifiers decide."
+line "* [format %g [expr {$clock_high * 1e9}]] ns after a rising clock edge, while the amplifiers decide."
 line ".control"
 set saves {v(sae)}
 for {set c 0} {$c < $columns} {incr c} {
@@ -143,8 +137,18 @@ for {set c 0} {$c < $columns} {incr c} {
 }
 line "save [join $saves]"
 
+# After a stopped transient, resume would start a new one, and the trim logic
+# in Icarus cannot run twice, which hung a run. The deck quits instead.
+proc resume_checked {} {
+  line "  resume"
+  line "  if time\[length(time) - 1\] < tnext"
+  line "    echo \"trim: the transient stopped before the next read\""
+  line "    quit 1"
+  line "  end"
+}
+
 proc bisect {steps first span label} {
-  global columns
+  global columns period read_at
   for {set c 0} {$c < $columns} {incr c} {
     line "let lo$c = -$span"
     line "let hi$c = $span"
@@ -158,10 +162,10 @@ proc bisect {steps first span label} {
     line "  alter vip$c dc = \$&hp$c"
     line "  alter vin$c dc = \$&hn$c"
   }
-  line "  let tnext = cycle * 10e-9 + 9e-9"
+  line "  let tnext = cycle * [format %g $period] + [format %g $read_at]"
   line "  delete all"
   line "  stop when time > \$&tnext"
-  line "  resume"
+  resume_checked
   line "  let last = length(time) - 1"
   for {set c 0} {$c < $columns} {incr c} {
     line "  let up = v(q$c)\[last\] gt half"
@@ -176,8 +180,13 @@ proc bisect {steps first span label} {
   }
 }
 
-line "stop when time > [stop_at 0]"
-line "tran 0.25n [format %.4g $stop_time] 0 1n"
+line "let tnext = [stop_at 0]"
+line "stop when time > \$&tnext"
+line "tran 0.1n [format %.4g $stop_time] 0 [format %g $max_step]"
+line "if time\[length(time) - 1\] < tnext"
+line "  echo \"trim: the transient stopped before the first read\""
+line "  quit 1"
+line "end"
 line "* .csparam vectors exist only once an analysis has started"
 line "let half = vdd_level / 2"
 bisect $pre_steps $pre_first $pre_span pre
@@ -188,10 +197,11 @@ for {set c 0} {$c < $columns} {incr c} {
 line "let tnext = [stop_at $search_end]"
 line "delete all"
 line "stop when time > \$&tnext"
-line "resume"
+resume_checked
 bisect $post_steps $post_first $post_span post
 line "delete all"
-line "resume"
+line "let tnext = [format %.4g [expr {$stop_time - 0.1e-9}]]"
+resume_checked
 
 line "* codes that the search left on TC"
 line "let last = length(time) - 1"
@@ -206,7 +216,7 @@ for {set c 0} {$c < $columns} {incr c} {
 line "* TC during the search, from each rising clock edge to the decision"
 line "let search = (time gt [format %.4g [expr {($trim_start + 1) * $period}]]) * (time lt [format %.4g [expr {($search_end + 1) * $period}]])"
 line "let phase = time - [format %g $clock_rise] - [format %g $period] * floor((time - [format %g $clock_rise]) / [format %g $period])"
-line "let window = search * (phase lt [format %g $decide_end])"
+line "let window = search * (phase lt [format %g $clock_high])"
 line "let tc_unstable = 0"
 for {set c 0} {$c < $columns} {incr c} {
   for {set k 0} {$k < 7} {incr k} {
