@@ -180,9 +180,11 @@ proc bisect {steps first span label} {
   }
 }
 
-line "let tnext = [stop_at 0]"
-line "stop when time > \$&tnext"
+# A let before the first analysis made ngspice crash with the co-simulation
+# in the circuit, so the first read time is written out.
+line "stop when time > [stop_at 0]"
 line "tran 0.1n [format %.4g $stop_time] 0 [format %g $max_step]"
+line "let tnext = [stop_at 0]"
 line "if time\[length(time) - 1\] < tnext"
 line "  echo \"trim: the transient stopped before the first read\""
 line "  quit 1"
