@@ -92,7 +92,10 @@ set dinputs {dclk drst dtrim}
 for {set c [expr {$columns - 1}]} {$c >= 0} {incr c -1} { lappend inputs Q$c; lappend dinputs dq$c }
 line "AIN \[[join $inputs]\] \[[join $dinputs]\] bridge_in"
 line "AZERO \[VSS\] \[dzero\] bridge_in"
-line ".model bridge_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p"
+# Bridges and co-simulation take 1 ps. At 10 ps the logic's code outputs
+# changed after a clock edge that the analog solution then stepped back
+# across, and the Icarus shim reported a time reversal, which voids the run.
+line ".model bridge_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1p fall_delay=1p"
 # bit planes in port order: tc0 to tc6, each column 15 down to 0
 set douts {}
 set aouts {}
@@ -106,7 +109,7 @@ for {set k 0} {$k < 7} {incr k} {
 }
 line "ATRIM \[[join $dinputs] [string repeat "dzero " [expr {7 * $columns}]]\]"
 line "+ \[[join $douts] [join $codes] ddone\] trim_logic"
-line ".model trim_logic d_cosim simulation=\"ivlng\" sim_args=\[\"\$ROOT/build/rtl/awahold_trim_1vote.vvp\"\] delay=10p"
+line ".model trim_logic d_cosim simulation=\"ivlng\" sim_args=\[\"\$ROOT/build/rtl/awahold_trim_1vote.vvp\"\] delay=1p"
 line "* inverted levels, so each TC line is driven by a kit inverter"
 line "AOUT \[[join $douts]\] \[[join $aouts]\] bridge_out"
 line ".model bridge_out dac_bridge out_low={vdd} out_high=0 out_undef={0.5*vdd} t_rise=100p t_fall=100p"
