@@ -95,7 +95,9 @@ line "AZERO \[VSS\] \[dzero\] bridge_in"
 # Bridges and co-simulation take 1 ps. At 10 ps the logic's code outputs
 # changed after a clock edge that the analog solution then stepped back
 # across, and the Icarus shim reported a time reversal, which voids the run.
-line ".model bridge_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1p fall_delay=1p"
+# One threshold, because a bridge output passing through unknown gives the
+# logic two rising clock edges (0 to x, x to 1) for every clock edge.
+line ".model bridge_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p"
 # bit planes in port order: tc0 to tc6, each column 15 down to 0
 set douts {}
 set aouts {}
