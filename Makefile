@@ -6,7 +6,10 @@ TCLSH   ?= tclsh
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 IVERILOG ?= iverilog
+KLAYOUT ?= klayout
 JOBS    ?= $(shell nproc)
+
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -14,9 +17,9 @@ GENERATED := cells/awahold_array.spice cells/awahold.spice benches/array_powerup
 STIMULUS  := benches/checker_stimulus.inc
 TRIMDECK  := benches/trim.sp
 
-.PHONY: all netlists rtl test unit signoff pending retention mc-compare margins clean
+.PHONY: all netlists rtl layout rules layout-png test unit signoff pending retention mc-compare margins clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # ------------------------------------------------------------------------------
 # Build
@@ -40,10 +43,26 @@ build/rtl/awahold_trim.vvp: rtl/awahold_trim.sv
 	$(IVERILOG) -g2012 -o $@ $<
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+layout: build/gds/awahold_sa.gds
+
+build/gds/awahold_sa.gds: layout/awahold_sa.py cells/awahold_sa.spice
+	mkdir -p build/gds
+	$(KLAYOUT) -zz -r layout/awahold_sa.py -rd netlist=cells/awahold_sa.spice -rd gds=$@
+
+rules: build/gds/awahold_sa.gds
+	$(KLAYOUT) -zz -r tools/rule_check.py -rd gds=build/gds/awahold_sa.gds
+
+layout-png: build/gds/awahold_sa.gds
+	$(KLAYOUT) -zz -r layout/layout_png.py -rd gds=build/gds/awahold_sa.gds -rd png=doc/awahold_sa_layout.png
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: all unit signoff pending
+test: all unit rules signoff pending
 
 unit:
 	$(TCLSH) tests/run_tcl_tests.tcl

@@ -1,0 +1,460 @@
+# ==============================================================================
+# awahold_sa.py : KLayout layout of the sense amplifier and trim bank
+# ==============================================================================
+# klayout -zz -r layout/awahold_sa.py -rd netlist=cells/awahold_sa.spice -rd gds=build/gds/awahold_sa.gds
+#
+# Device sizes are read from the netlist, so a resized amplifier needs no edit
+# here. The placement table names the devices of each row and how many of their
+# fingers each piece takes; a device that the table does not place goes into an
+# extra row of its type, so a new device is still drawn and matched.
+
+import os
+import re
+import sys
+
+import pya
+
+# ------------------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------------------
+# Rows from the bottom. A piece is (device, fingers), ("tie",) or
+# ("dummy", device), a one-finger copy of the device with every terminal on
+# VSS. "|" marks the axis: the pieces after it are mirrored.
+
+ROWS = [
+    ("n", [("XCB5", 8), ("XCD5", 8), "|", ("XCD5", 8), ("XCB5", 8)]),
+    ("n", [("XCD5", 8), ("XCB5", 8), "|", ("XCB5", 8), ("XCD5", 8)]),
+    ("n", [("XCB4", 8), ("XCD4", 8), "|", ("XCD4", 8), ("XCB4", 8)]),
+    ("n", [("XCB3", 4), ("XCD3", 4), ("XCB2", 2), ("XCD2", 2), ("XCB1", 1), ("XCD1", 1), ("XCB0", 1), "|",
+           ("XCD0", 1), ("XCD1", 1), ("XCB1", 1), ("XCD2", 2), ("XCB2", 2), ("XCD3", 4), ("XCB3", 4)]),
+    ("n", [("XNC5", 16), "|", ("XNC5", 16)]),
+    ("n", [("XNC4", 16), ("XNC3", 8), ("XNC2", 4), ("XNC1", 2), ("XNC0", 1), ("XNSI", 1)]),
+    ("p", [("XPC5", 16), ("XPC4", 8), ("XPC3", 4), ("XPC2", 2), ("XPC1", 1), ("XPC0", 1), ("XPSI", 1)]),
+    ("n", [("XNXD", 1), ("XNXB", 1), ("tie",), ("XNT", 1), ("tie",), "|", ("XNYB", 1), ("XNYD", 1)]),
+    ("n", [("dummy", "XN1"), ("XN1", 1), ("XN2", 1), "|", ("XN1", 1), ("XN2", 1), ("dummy", "XN1")]),
+    ("n", [("XN3", 1), "|", ("XN4", 1)]),
+    ("p", [("XPR3", 1), ("XPR1", 1), ("XP3", 1), "|", ("XP4", 1), ("XPR2", 1), ("XPR4", 1)]),
+    ("p", [("XPXD", 1), ("XPXB", 1), "|", ("XPYB", 1), ("XPYD", 1)]),
+]
+
+# Trunk columns, left and right of the rows, outward from the core. X and Y
+# sit at mirrored places, and so do the other pairs.
+LEFT_TRUNKS = ["X", "OUTN", "INP", "BANK", "SAE", "VSS", "TC6B"]
+RIGHT_TRUNKS = ["Y", "OUTP", "INN", "DUMMY", "S", "VDD", "TC6"]
+
+# Internal nets the benches probe, labelled as text
+PROBED = ["X", "Y"]
+
+# ------------------------------------------------------------------------------
+# Drawing rules, um
+# ------------------------------------------------------------------------------
+
+GAP = 0.60              # between pieces of a row
+TIE = 1.00              # ntap1 and ptap1 side, ntap1 at 1 um for NBL.a
+TRACK_W = 0.30          # Metal2 track
+TRACK_PITCH = 0.60
+TRUNK_W = 0.30          # Metal3 trunk
+TRUNK_PITCH = 0.60
+CHANNEL_EDGE = 0.70     # first track from the row above or below
+ROW_SPACE = 0.80        # between a channel and the next channel
+WELL_MARGIN = 0.40      # row NWell beyond its pieces
+BAR_LOW = 0.22          # gate bar above the active area
+BAR_H = 0.30
+CONT = 0.16
+VIA = 0.19
+M1_PAD = 0.26
+M1_LAND_H = 0.30
+GATE_RISER = 0.20
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
+    "NWell": (31, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
+    "Metal2.pin": (10, 2), "Metal2.text": (10, 25), "Via2": (29, 0),
+    "Metal3": (30, 0),
+}
+
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+
+def fail(message):
+    # KLayout ends with status 0 on a SystemExit that carries a message
+    print("awahold_sa.py: error: " + message, file=sys.stderr)
+    sys.exit(1)
+
+
+def read_netlist(path):
+    devices = {}
+    ports = []
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    joined = []
+    for line in lines:
+        line = line.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    for line in joined:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            ports = words[2:]
+            continue
+        if words[0].lower() == ".ends":
+            continue
+        if not words[0].upper().startswith("X") or len(words) < 7:
+            fail("unparsed line: " + line)
+        params = {"ng": "1"}
+        for word in words[6:]:
+            key, _, value = word.partition("=")
+            if key.lower() not in ("w", "l", "ng") or not value:
+                fail("unparsed parameter %s of %s" % (word, words[0]))
+            params[key.lower()] = value
+        model = words[5]
+        if model not in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            fail("no drawing for model " + model + " of " + words[0])
+        devices[words[0]] = {
+            "d": words[1], "g": words[2], "s": words[3], "b": words[4],
+            "type": "n" if model.endswith("nmos") else "p",
+            "w": microns(params["w"]), "l": microns(params["l"]), "ng": int(params["ng"]),
+        }
+    if not ports or not devices:
+        fail("no subcircuit in " + path)
+    return ports, devices
+
+
+def microns(text):
+    match = re.fullmatch(r"([0-9.eE+-]+)(u|n)?", text.strip())
+    if not match:
+        fail("unparsed size " + text)
+    value = float(match.group(1))
+    return value * 1e-3 if match.group(2) == "n" else (value if match.group(2) else value * 1e6)
+
+
+# ------------------------------------------------------------------------------
+# Pieces
+# ------------------------------------------------------------------------------
+
+def expand_rows(devices):
+    used = {name: 0 for name in devices}
+    rows = []
+    for kind, pieces in ROWS:
+        row = []
+        mirror = False
+        for piece in pieces:
+            if piece == "|":
+                mirror = True
+                continue
+            if piece[0] == "tie":
+                row.append({"tie": True, "mirror": mirror})
+                continue
+            if piece[0] == "dummy":
+                base = devices[piece[1]]
+                row.append({"device": None, "w": base["w"] / base["ng"], "l": base["l"], "ng": 1,
+                            "nets": ("VSS", "VSS", "VSS"), "type": kind, "mirror": mirror})
+                continue
+            name, fingers = piece
+            if name not in devices:
+                continue
+            device = devices[name]
+            fingers = min(fingers, device["ng"] - used[name])
+            if fingers <= 0:
+                continue
+            used[name] += fingers
+            row.append(make_piece(name, device, fingers, mirror))
+        if any(not piece.get("tie") for piece in row):
+            rows.append((kind, row))
+
+    # devices the table left out, or fingers it did not place
+    for kind in ("n", "p"):
+        extra = []
+        for name, device in devices.items():
+            left = device["ng"] - used[name]
+            if device["type"] == kind and left > 0:
+                extra.append(make_piece(name, device, left, False))
+                used[name] = device["ng"]
+        if extra:
+            rows.append((kind, extra))
+
+    for kind, row in rows:
+        row.insert(0, {"tie": True, "mirror": False})
+        row.append({"tie": True, "mirror": True})
+    return rows
+
+
+def make_piece(name, device, fingers, mirror):
+    finger_w = device["w"] / device["ng"]
+    if abs(finger_w * 100 - round(finger_w * 100)) > 1e-6:
+        fail(name + ": finger width %.4f um is no multiple of 10 nm" % finger_w)
+    return {"device": name, "w": finger_w * fingers, "l": device["l"], "ng": fingers,
+            "nets": (device["s"], device["g"], device["d"]), "type": device["type"],
+            "mirror": mirror}
+
+
+# ------------------------------------------------------------------------------
+# Drawing
+# ------------------------------------------------------------------------------
+
+class Drawing:
+    def __init__(self):
+        self.layout = pya.Layout()
+        self.layout.technology_name = "sg13g2"
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("awahold_sa")
+        self.index = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
+        self.cache = {}
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.index[layer]).insert(
+            pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def text(self, layer, name, x, y):
+        self.top.shapes(self.index[layer]).insert(pya.DText(name, pya.DTrans(x, y)))
+
+    def pcell(self, name, params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cache:
+            cell = self.layout.create_cell(name, "SG13_dev", params)
+            if cell is None:
+                fail("no PCell " + name + " in SG13_dev")
+            self.cache[key] = cell
+        return self.cache[key]
+
+    def shapes_of(self, cell, layer):
+        # merged, because a PCell may draw one stripe as several boxes
+        number = LAYERS[layer]
+        region = pya.Region()
+        for index in self.layout.layer_indexes():
+            info = self.layout.get_info(index)
+            if (info.layer, info.datatype) == number:
+                region.insert(pya.Region(cell.begin_shapes_rec(index)))
+        return [polygon.bbox().to_dtype(self.layout.dbu) for polygon in region.merged().each()]
+
+
+def build_piece(drawing, piece):
+    if piece.get("tie"):
+        return None
+    name = "nmos" if piece["type"] == "n" else "pmos"
+    params = {"w": "%.3fu" % piece["w"], "l": "%.3fu" % piece["l"], "ng": piece["ng"]}
+    return drawing.pcell(name, params)
+
+
+def place_row(drawing, kind, row):
+    # cells and their widths, then centre the row on x = 0
+    for piece in row:
+        if piece.get("tie"):
+            tie = "ptap1" if kind == "n" else "ntap1"
+            piece["cell"] = drawing.pcell(tie, {"w": "%.2fu" % TIE, "l": "%.2fu" % TIE})
+            piece["active"] = pya.DBox(0, 0, TIE, TIE)
+        else:
+            piece["cell"] = build_piece(drawing, piece)
+            boxes = drawing.shapes_of(piece["cell"], "Activ")
+            active = pya.DBox()
+            for box in boxes:
+                active += box
+            piece["active"] = active
+    width = sum(piece["active"].width() for piece in row) + GAP * (len(row) - 1)
+    x = -width / 2
+    for piece in row:
+        piece["x"] = x
+        x += piece["active"].width() + GAP
+    return width
+
+
+def row_terminals(drawing, row, y):
+    # stripes and gate bars of every piece, placed with the active bottom at y
+    sd = []
+    gates = []
+    for piece in row:
+        cell = piece["cell"]
+        active = piece["active"]
+        left = piece["x"]
+        width = active.width()
+
+        def to_x(local):
+            offset = local - active.left
+            return left + (width - offset if piece["mirror"] else offset)
+
+        if piece["mirror"]:
+            trans = pya.DCplxTrans(1, 180, True, left + width + active.left, y - active.bottom)
+        else:
+            trans = pya.DCplxTrans(1, 0, False, left - active.left, y - active.bottom)
+        drawing.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+        piece["top"] = y + active.height()
+
+        if piece.get("tie"):
+            net = "VSS" if drawing.tie_kind == "n" else "VDD"
+            sd.append((left + width / 2, y, net))
+            continue
+
+        source, gate, drain = piece["nets"]
+        stripes = sorted((box for box in drawing.shapes_of(cell, "Metal1")
+                          if box.bottom >= active.bottom - 0.05 and box.top <= active.top + 0.05),
+                         key=lambda box: box.center().x)
+        for number, box in enumerate(stripes):
+            sd.append((to_x(box.center().x), y + box.bottom - active.bottom,
+                       source if number % 2 == 0 else drain))
+        polys = [box for box in drawing.shapes_of(cell, "GatPoly")]
+        xs = [to_x(box.left) for box in polys] + [to_x(box.right) for box in polys]
+        gates.append((min(xs), max(xs), y + active.height(),
+                      [(to_x(box.left), to_x(box.right), y + box.top - active.bottom) for box in polys],
+                      gate))
+    return sd, gates
+
+
+def draw_gate(drawing, x1, x2, active_top, polys, net):
+    centre = (x1 + x2) / 2
+    half = max((x2 - x1) / 2, BAR_H / 2)
+    bar_bottom = active_top + BAR_LOW
+    bar_top = bar_bottom + BAR_H
+    drawing.box("GatPoly", centre - half, bar_bottom, centre + half, bar_top)
+    for left, right, top in polys:
+        if top < bar_bottom + 0.05:
+            drawing.box("GatPoly", left, top - 0.05, right, bar_bottom + 0.05)
+    drawing.box("Cont", centre - CONT / 2, bar_bottom + (BAR_H - CONT) / 2,
+                centre + CONT / 2, bar_bottom + (BAR_H + CONT) / 2)
+    pad_bottom = bar_bottom + (BAR_H - M1_PAD) / 2
+    drawing.box("Metal1", centre - M1_PAD / 2, pad_bottom, centre + M1_PAD / 2, pad_bottom + M1_PAD)
+    return centre, pad_bottom + M1_PAD / 2
+
+
+def land(drawing, x, y):
+    drawing.box("Metal1", x - M1_PAD / 2, y - M1_LAND_H / 2, x + M1_PAD / 2, y + M1_LAND_H / 2)
+    drawing.box("Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    netlist = globals().get("netlist") or "cells/awahold_sa.spice"
+    gds = globals().get("gds") or "build/gds/awahold_sa.gds"
+    ports, devices = read_netlist(netlist)
+    rows = expand_rows(devices)
+    drawing = Drawing()
+
+    widths = [place_row(drawing, kind, row) for kind, row in rows]
+    print("row widths: " + " ".join("%.1f" % width for width in widths))
+    half_width = max(widths) / 2
+
+    # tracks: net -> list of (y, x_min, x_max)
+    tracks = {}
+    y = 0.0
+    for (kind, row), width in zip(rows, widths):
+        drawing.tie_kind = kind
+        sd_nets = []
+        for piece in row:
+            if piece.get("tie"):
+                net = "VSS" if kind == "n" else "VDD"
+                if net not in sd_nets:
+                    sd_nets.append(net)
+            else:
+                for net in (piece["nets"][0], piece["nets"][2]):
+                    if net not in sd_nets:
+                        sd_nets.append(net)
+        sd_y = {net: y + CHANNEL_EDGE + number * TRACK_PITCH for number, net in enumerate(sd_nets)}
+        active_bottom = y + 2 * CHANNEL_EDGE + (len(sd_nets) - 1) * TRACK_PITCH
+        if kind == "p":
+            active_bottom += WELL_MARGIN
+
+        sd, gates = row_terminals(drawing, row, active_bottom)
+        for x, bottom, net in sd:
+            ty = sd_y[net]
+            drawing.box("Metal1", x - 0.08, ty, x + 0.08, bottom + 0.05)
+            land(drawing, x, ty)
+            tracks.setdefault(net, []).append([ty, x, x])
+        row_top = max(piece["top"] for piece in row)
+
+        gate_nets = []
+        for gate in gates:
+            if gate[4] not in gate_nets:
+                gate_nets.append(gate[4])
+        gate_base = row_top + BAR_LOW + BAR_H + CHANNEL_EDGE
+        gate_y = {net: gate_base + number * TRACK_PITCH for number, net in enumerate(gate_nets)}
+        for x1, x2, top, polys, net in gates:
+            x, pad_y = draw_gate(drawing, x1, x2, top, polys, net)
+            ty = gate_y[net]
+            drawing.box("Metal1", x - GATE_RISER / 2, pad_y, x + GATE_RISER / 2, ty)
+            land(drawing, x, ty)
+            tracks.setdefault(net, []).append([ty, x, x])
+
+        if kind == "p":
+            group = []
+            for piece in row + [{"tie": True}]:
+                if not piece.get("tie"):
+                    group.append(piece)
+                    continue
+                if group:
+                    drawing.box("pSD", group[0]["x"] - 0.18, active_bottom - 0.30,
+                                group[-1]["x"] + group[-1]["active"].width() + 0.18,
+                                max(member["top"] for member in group) + 0.30)
+                group = []
+            left = min(piece["x"] for piece in row) - WELL_MARGIN - 0.3
+            right = max(piece["x"] + piece["active"].width() for piece in row) + WELL_MARGIN + 0.3
+            drawing.box("NWell", left, active_bottom - WELL_MARGIN - 0.3,
+                        right, row_top + WELL_MARGIN + 0.3)
+        top_track = max(gate_y.values()) if gate_y else row_top
+        y = top_track + ROW_SPACE
+
+    # merge the stubs of one net and one channel into tracks
+    merged = {}
+    for net, stubs in tracks.items():
+        by_y = {}
+        for ty, x1, x2 in stubs:
+            span = by_y.setdefault(round(ty, 4), [x1, x2])
+            span[0] = min(span[0], x1)
+            span[1] = max(span[1], x2)
+        merged[net] = by_y
+
+    # trunks
+    trunk_x = {}
+    for number, net in enumerate(LEFT_TRUNKS):
+        trunk_x[net] = -half_width - 1.2 - number * TRUNK_PITCH
+    for number, net in enumerate(RIGHT_TRUNKS):
+        trunk_x[net] = half_width + 1.2 + number * TRUNK_PITCH
+    spare = len(RIGHT_TRUNKS)
+    for net in sorted(merged):
+        if len(merged[net]) > 1 and net not in trunk_x:
+            trunk_x[net] = half_width + 1.2 + spare * TRUNK_PITCH
+            spare += 1
+
+    for net, by_y in merged.items():
+        xt = trunk_x.get(net) if len(by_y) > 1 else None
+        for ty, (x1, x2) in by_y.items():
+            if xt is not None:
+                x1 = min(x1, xt)
+                x2 = max(x2, xt)
+                drawing.box("Via2", xt - VIA / 2, ty - VIA / 2, xt + VIA / 2, ty + VIA / 2)
+            drawing.box("Metal2", x1 - 0.2, ty - TRACK_W / 2, x2 + 0.2, ty + TRACK_W / 2)
+        if xt is not None:
+            ys = sorted(by_y)
+            drawing.box("Metal3", xt - TRUNK_W / 2, ys[0] - 0.2, xt + TRUNK_W / 2, ys[-1] + 0.2)
+
+    # labels on the lowest track of each net
+    for net in list(ports) + PROBED:
+        if net not in merged:
+            fail("net " + net + " is not drawn")
+        ty = min(merged[net])
+        x1, x2 = merged[net][ty]
+        if len(merged[net]) > 1:
+            x1 = min(x1, trunk_x[net])
+        x = x1 - 0.05
+        if net in ports:
+            drawing.box("Metal2.pin", x - 0.15, ty - TRACK_W / 2, x + 0.15, ty + TRACK_W / 2)
+            drawing.text("Metal2.pin", net, x, ty)
+        drawing.text("Metal2.text", net, x, ty)
+
+    drawing.top.flatten(-1, True)
+    drawing.layout.cleanup()
+    os.makedirs(os.path.dirname(gds) or ".", exist_ok=True)
+    drawing.layout.write(gds)
+    box = drawing.top.dbbox()
+    print("awahold_sa: %.2f x %.2f um, %.1f um2, %d devices" %
+          (box.width(), box.height(), box.width() * box.height(), len(devices)))
+
+
+main()
