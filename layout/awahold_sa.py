@@ -17,24 +17,31 @@ import pya
 # ------------------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------------------
-# Rows from the bottom. A piece is (device, fingers), ("tie",) or
+# Rows from the bottom. A piece is (device, share), where the share of the
+# device's fingers is "all", "1/2" or "1/4" (rounded up), ("tie",), or
 # ("dummy", device), a one-finger copy of the device with every terminal on
 # VSS. "|" marks the axis: the pieces after it are mirrored.
 
 ROWS = [
-    ("n", [("XCB5", 8), ("XCD5", 8), "|", ("XCD5", 8), ("XCB5", 8)]),
-    ("n", [("XCD5", 8), ("XCB5", 8), "|", ("XCB5", 8), ("XCD5", 8)]),
-    ("n", [("XCB4", 8), ("XCD4", 8), "|", ("XCD4", 8), ("XCB4", 8)]),
-    ("n", [("XCB3", 4), ("XCD3", 4), ("XCB2", 2), ("XCD2", 2), ("XCB1", 1), ("XCD1", 1), ("XCB0", 1), "|",
-           ("XCD0", 1), ("XCD1", 1), ("XCB1", 1), ("XCD2", 2), ("XCB2", 2), ("XCD3", 4), ("XCB3", 4)]),
-    ("n", [("XNC5", 16), "|", ("XNC5", 16)]),
-    ("n", [("XNC4", 16), ("XNC3", 8), ("XNC2", 4), ("XNC1", 2), ("XNC0", 1), ("XNSI", 1)]),
-    ("p", [("XPC5", 16), ("XPC4", 8), ("XPC3", 4), ("XPC2", 2), ("XPC1", 1), ("XPC0", 1), ("XPSI", 1)]),
-    ("n", [("XNXD", 1), ("XNXB", 1), ("tie",), ("XNT", 1), ("tie",), "|", ("XNYB", 1), ("XNYD", 1)]),
-    ("n", [("dummy", "XN1"), ("XN1", 1), ("XN2", 1), "|", ("XN1", 1), ("XN2", 1), ("dummy", "XN1")]),
-    ("n", [("XN3", 1), "|", ("XN4", 1)]),
-    ("p", [("XPR3", 1), ("XPR1", 1), ("XP3", 1), "|", ("XP4", 1), ("XPR2", 1), ("XPR4", 1)]),
-    ("p", [("XPXD", 1), ("XPXB", 1), "|", ("XPYB", 1), ("XPYD", 1)]),
+    ("n", [("XCB5", "1/4"), ("XCD5", "1/4"), "|", ("XCD5", "1/4"), ("XCB5", "1/4")]),
+    ("n", [("XCD5", "1/4"), ("XCB5", "1/4"), "|", ("XCB5", "1/4"), ("XCD5", "1/4")]),
+    ("n", [("XCB4", "1/2"), ("XCD4", "1/2"), "|", ("XCD4", "1/2"), ("XCB4", "1/2")]),
+    ("n", [("XCB3", "1/2"), ("XCD3", "1/2"), ("XCB2", "1/2"), ("XCD2", "1/2"), ("XCB1", "1/2"),
+           ("XCD1", "1/2"), ("XCB0", "all"), "|", ("XCD0", "all"), ("XCD1", "1/2"), ("XCB1", "1/2"),
+           ("XCD2", "1/2"), ("XCB2", "1/2"), ("XCD3", "1/2"), ("XCB3", "1/2")]),
+    ("n", [("XNC5", "1/2"), "|", ("XNC5", "1/2")]),
+    ("n", [("XNC4", "all"), ("XNC3", "all"), ("XNC2", "all"), ("XNC1", "all"), ("XNC0", "all"),
+           ("XNSI", "all")]),
+    ("p", [("XPC5", "all"), ("XPC4", "all"), ("XPC3", "all"), ("XPC2", "all"), ("XPC1", "all"),
+           ("XPC0", "all"), ("XPSI", "all")]),
+    ("n", [("XNXD", "all"), ("XNXB", "all"), ("tie",), ("XNT", "all"), "|", ("tie",),
+           ("XNYB", "all"), ("XNYD", "all")]),
+    ("n", [("dummy", "XN1"), ("XN1", "1/2"), ("XN2", "1/2"), "|", ("XN2", "1/2"), ("XN1", "1/2"),
+           ("dummy", "XN1")]),
+    ("n", [("XN3", "all"), "|", ("XN4", "all")]),
+    ("p", [("XPR3", "all"), ("XPR1", "all"), ("XP3", "all"), "|", ("XP4", "all"), ("XPR2", "all"),
+           ("XPR4", "all")]),
+    ("p", [("XPXD", "all"), ("XPXB", "all"), "|", ("XPYB", "all"), ("XPYD", "all")]),
 ]
 
 # Trunk columns, left and right of the rows, outward from the core. X and Y
@@ -55,8 +62,8 @@ TRACK_W = 0.30          # Metal2 track
 TRACK_PITCH = 0.60
 TRUNK_W = 0.30          # Metal3 trunk
 TRUNK_PITCH = 0.60
-CHANNEL_EDGE = 0.70     # first track from the row above or below
-ROW_SPACE = 0.80        # between a channel and the next channel
+CHANNEL_EDGE = 0.50     # first track from the row above or below
+ROW_SPACE = 0.40        # between a channel and the next channel
 WELL_MARGIN = 0.40      # row NWell beyond its pieces
 BAR_LOW = 0.22          # gate bar above the active area
 BAR_H = 0.30
@@ -156,11 +163,12 @@ def expand_rows(devices):
                 row.append({"device": None, "w": base["w"] / base["ng"], "l": base["l"], "ng": 1,
                             "nets": ("VSS", "VSS", "VSS"), "type": kind, "mirror": mirror})
                 continue
-            name, fingers = piece
+            name, share = piece
             if name not in devices:
                 continue
             device = devices[name]
-            fingers = min(fingers, device["ng"] - used[name])
+            parts = {"all": 1, "1/2": 2, "1/4": 4}[share]
+            fingers = min(-(-device["ng"] // parts), device["ng"] - used[name])
             if fingers <= 0:
                 continue
             used[name] += fingers
@@ -416,11 +424,13 @@ def main():
         trunk_x[net] = -half_width - 1.2 - number * TRUNK_PITCH
     for number, net in enumerate(RIGHT_TRUNKS):
         trunk_x[net] = half_width + 1.2 + number * TRUNK_PITCH
-    spare = len(RIGHT_TRUNKS)
+    side = 1
+    spare = {-1: len(LEFT_TRUNKS), 1: len(RIGHT_TRUNKS)}
     for net in sorted(merged):
         if len(merged[net]) > 1 and net not in trunk_x:
-            trunk_x[net] = half_width + 1.2 + spare * TRUNK_PITCH
-            spare += 1
+            trunk_x[net] = side * (half_width + 1.2 + spare[side] * TRUNK_PITCH)
+            spare[side] += 1
+            side = -side
 
     for net, by_y in merged.items():
         xt = trunk_x.get(net) if len(by_y) > 1 else None
