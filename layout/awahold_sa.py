@@ -44,10 +44,9 @@ ROWS = [
     ("p", [("XPXD", "all"), ("XPXB", "all"), "|", ("XPYB", "all"), ("XPYD", "all")]),
 ]
 
-# Trunk columns, left and right of the rows, outward from the core. X and Y
-# sit at mirrored places, and so do the other pairs.
-LEFT_TRUNKS = ["X", "OUTN", "INP", "BANK", "SAE", "VSS", "TC6B"]
-RIGHT_TRUNKS = ["Y", "OUTP", "INN", "DUMMY", "S", "VDD", "TC6"]
+# Metal3 trunks run over the rows near the net's own devices. The nets of a
+# pair get trunks mirrored about the axis.
+PAIRS = [("X", "Y"), ("OUTN", "OUTP"), ("INP", "INN"), ("BANK", "DUMMY")]
 
 # Internal nets the benches probe, labelled as text
 PROBED = ["X", "Y"]
@@ -334,6 +333,51 @@ def land(drawing, x, y):
     drawing.box("Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
 
 
+def place_trunks(merged):
+    spans = {}
+    centres = {}
+    for net, by_y in merged.items():
+        if len(by_y) > 1:
+            spans[net] = (min(by_y) - TRACK_PITCH, max(by_y) + TRACK_PITCH)
+            centres[net] = sum(x1 + x2 for x1, x2 in by_y.values()) / (2 * len(by_y))
+    placed = {}
+
+    def free(net, x):
+        low, high = spans[net]
+        for other, other_x in placed.items():
+            other_low, other_high = spans[other]
+            if other_low < high and low < other_high and abs(other_x - x) < TRUNK_PITCH - 1e-6:
+                return False
+        return True
+
+    def candidates(centre):
+        centre = round(centre / 0.005) * 0.005
+        yield centre
+        for step in range(1, 200):
+            yield centre + step * TRUNK_PITCH
+            yield centre - step * TRUNK_PITCH
+
+    for first, second in PAIRS:
+        if first not in spans or second not in spans:
+            continue
+        for x in candidates((centres[first] - centres[second]) / 2):
+            if abs(2 * x) >= TRUNK_PITCH and free(first, x) and free(second, -x):
+                placed[first] = x
+                placed[second] = -x
+                break
+    for net in sorted(spans, key=lambda name: spans[name][0] - spans[name][1]):
+        if net in placed:
+            continue
+        for x in candidates(centres[net]):
+            if free(net, x):
+                placed[net] = x
+                break
+    missing = [net for net in spans if net not in placed]
+    if missing:
+        fail("no trunk column for " + ", ".join(missing))
+    return placed
+
+
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
@@ -347,7 +391,6 @@ def main():
 
     widths = [place_row(drawing, kind, row) for kind, row in rows]
     print("row widths: " + " ".join("%.1f" % width for width in widths))
-    half_width = max(widths) / 2
 
     # tracks: net -> list of (y, x_min, x_max)
     tracks = {}
@@ -418,19 +461,7 @@ def main():
             span[1] = max(span[1], x2)
         merged[net] = by_y
 
-    # trunks
-    trunk_x = {}
-    for number, net in enumerate(LEFT_TRUNKS):
-        trunk_x[net] = -half_width - 1.2 - number * TRUNK_PITCH
-    for number, net in enumerate(RIGHT_TRUNKS):
-        trunk_x[net] = half_width + 1.2 + number * TRUNK_PITCH
-    side = 1
-    spare = {-1: len(LEFT_TRUNKS), 1: len(RIGHT_TRUNKS)}
-    for net in sorted(merged):
-        if len(merged[net]) > 1 and net not in trunk_x:
-            trunk_x[net] = side * (half_width + 1.2 + spare[side] * TRUNK_PITCH)
-            spare[side] += 1
-            side = -side
+    trunk_x = place_trunks(merged)
 
     for net, by_y in merged.items():
         xt = trunk_x.get(net) if len(by_y) > 1 else None
