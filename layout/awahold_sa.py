@@ -59,6 +59,8 @@ GAP = 0.60              # between pieces of a row
 TIE = 1.00              # ntap1 and ptap1 side, ntap1 at 1 um for NBL.a
 TRACK_W = 0.30          # Metal2 track
 TRACK_PITCH = 0.60
+TRACK_END = 0.20        # track beyond its last via
+TRACK_CLEAR = 0.75      # between the last vias of two tracks on one level
 TRUNK_W = 0.30          # Metal3 trunk
 TRUNK_PITCH = 0.60
 CHANNEL_EDGE = 0.50     # first track from the row above or below
@@ -271,8 +273,8 @@ def place_row(drawing, kind, row):
     return width
 
 
-def row_terminals(drawing, row, y):
-    # stripes and gate bars of every piece, placed with the active bottom at y
+def row_terminals(drawing, kind, row):
+    # stripes and gate bars of every piece, y from the row's active bottom
     sd = []
     gates = []
     for piece in row:
@@ -285,16 +287,9 @@ def row_terminals(drawing, row, y):
             offset = local - active.left
             return left + (width - offset if piece["mirror"] else offset)
 
-        if piece["mirror"]:
-            trans = pya.DCplxTrans(1, 180, True, left + width + active.left, y - active.bottom)
-        else:
-            trans = pya.DCplxTrans(1, 0, False, left - active.left, y - active.bottom)
-        drawing.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
-        piece["top"] = y + active.height()
-
+        piece["height"] = active.height()
         if piece.get("tie"):
-            net = "VSS" if drawing.tie_kind == "n" else "VDD"
-            sd.append((left + width / 2, y, net))
+            sd.append((left + width / 2, 0.0, "VSS" if kind == "n" else "VDD"))
             continue
 
         source, gate, drain = piece["nets"]
@@ -302,14 +297,25 @@ def row_terminals(drawing, row, y):
                           if box.bottom >= active.bottom - 0.05 and box.top <= active.top + 0.05),
                          key=lambda box: box.center().x)
         for number, box in enumerate(stripes):
-            sd.append((to_x(box.center().x), y + box.bottom - active.bottom,
+            sd.append((to_x(box.center().x), box.bottom - active.bottom,
                        source if number % 2 == 0 else drain))
-        polys = [box for box in drawing.shapes_of(cell, "GatPoly")]
+        polys = drawing.shapes_of(cell, "GatPoly")
         xs = [to_x(box.left) for box in polys] + [to_x(box.right) for box in polys]
-        gates.append((min(xs), max(xs), y + active.height(),
-                      [(to_x(box.left), to_x(box.right), y + box.top - active.bottom) for box in polys],
+        gates.append((min(xs), max(xs), active.height(),
+                      [(to_x(box.left), to_x(box.right), box.top - active.bottom) for box in polys],
                       gate))
     return sd, gates
+
+
+def insert_row(drawing, row, y):
+    for piece in row:
+        active = piece["active"]
+        left = piece["x"]
+        if piece["mirror"]:
+            trans = pya.DCplxTrans(1, 180, True, left + active.width() + active.left, y - active.bottom)
+        else:
+            trans = pya.DCplxTrans(1, 0, False, left - active.left, y - active.bottom)
+        drawing.top.insert(pya.DCellInstArray(piece["cell"].cell_index(), trans))
 
 
 def draw_gate(drawing, x1, x2, active_top, polys, net):
@@ -333,27 +339,32 @@ def land(drawing, x, y):
     drawing.box("Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
 
 
-def place_trunks(merged):
+def place_trunks(channels):
+    # channels: list of {net: [x, ...]}, bottom up; a trunk spans the
+    # channels of its net, and two trunks whose spans meet keep a pitch apart
     spans = {}
     centres = {}
-    for net, by_y in merged.items():
-        if len(by_y) > 1:
-            spans[net] = (min(by_y) - TRACK_PITCH, max(by_y) + TRACK_PITCH)
-            centres[net] = sum(x1 + x2 for x1, x2 in by_y.values()) / (2 * len(by_y))
+    for number, channel in enumerate(channels):
+        for net, xs in channel.items():
+            low, high = spans.get(net, (number, number))
+            spans[net] = (min(low, number), max(high, number))
+            centres.setdefault(net, []).append((min(xs) + max(xs)) / 2)
+    spans = {net: span for net, span in spans.items() if span[0] != span[1]}
+    centres = {net: sum(centres[net]) / len(centres[net]) for net in spans}
     placed = {}
 
     def free(net, x):
         low, high = spans[net]
         for other, other_x in placed.items():
             other_low, other_high = spans[other]
-            if other_low < high and low < other_high and abs(other_x - x) < TRUNK_PITCH - 1e-6:
+            if other_low <= high and low <= other_high and abs(other_x - x) < TRUNK_PITCH - 1e-6:
                 return False
         return True
 
     def candidates(centre):
         centre = round(centre / 0.005) * 0.005
         yield centre
-        for step in range(1, 200):
+        for step in range(1, 400):
             yield centre + step * TRUNK_PITCH
             yield centre - step * TRUNK_PITCH
 
@@ -365,7 +376,7 @@ def place_trunks(merged):
                 placed[first] = x
                 placed[second] = -x
                 break
-    for net in sorted(spans, key=lambda name: spans[name][0] - spans[name][1]):
+    for net in sorted(spans, key=lambda name: (spans[name][0] - spans[name][1], name)):
         if net in placed:
             continue
         for x in candidates(centres[net]):
@@ -376,6 +387,28 @@ def place_trunks(merged):
     if missing:
         fail("no trunk column for " + ", ".join(missing))
     return placed
+
+
+def assign_levels(channel, trunk_x):
+    # left-edge packing: nets whose tracks do not meet share a level
+    spans = {}
+    for net, xs in channel.items():
+        ends = list(xs) + ([trunk_x[net]] if net in trunk_x else [])
+        spans[net] = (min(ends), max(ends))
+    levels = []
+    level_of = {}
+    for net in sorted(spans, key=lambda name: (spans[name][0], name)):
+        low, high = spans[net]
+        for number, used in enumerate(levels):
+            if all(low > other_high + TRACK_CLEAR or high < other_low - TRACK_CLEAR
+                   for other_low, other_high in used):
+                used.append((low, high))
+                level_of[net] = number
+                break
+        else:
+            levels.append([(low, high)])
+            level_of[net] = len(levels) - 1
+    return level_of, spans, len(levels)
 
 
 # ------------------------------------------------------------------------------
@@ -392,46 +425,53 @@ def main():
     widths = [place_row(drawing, kind, row) for kind, row in rows]
     print("row widths: " + " ".join("%.1f" % width for width in widths))
 
-    # tracks: net -> list of (y, x_min, x_max)
-    tracks = {}
+    # terminals and channels, two a row: source and drain below, gates above
+    terminals = [row_terminals(drawing, kind, row) for kind, row in rows]
+    channels = []
+    for sd, gates in terminals:
+        below = {}
+        for x, _, net in sd:
+            below.setdefault(net, []).append(x)
+        above = {}
+        for x1, x2, _, _, net in gates:
+            above.setdefault(net, []).append((x1 + x2) / 2)
+        channels += [below, above]
+    trunk_x = place_trunks(channels)
+    packed = [assign_levels(channel, trunk_x) for channel in channels]
+
+    # rows and tracks, bottom up
+    track_y = {}
     y = 0.0
-    for (kind, row), width in zip(rows, widths):
-        drawing.tie_kind = kind
-        sd_nets = []
-        for piece in row:
-            if piece.get("tie"):
-                net = "VSS" if kind == "n" else "VDD"
-                if net not in sd_nets:
-                    sd_nets.append(net)
-            else:
-                for net in (piece["nets"][0], piece["nets"][2]):
-                    if net not in sd_nets:
-                        sd_nets.append(net)
-        sd_y = {net: y + CHANNEL_EDGE + number * TRACK_PITCH for number, net in enumerate(sd_nets)}
-        active_bottom = y + 2 * CHANNEL_EDGE + (len(sd_nets) - 1) * TRACK_PITCH
+    for number, ((kind, row), (sd, gates)) in enumerate(zip(rows, terminals)):
+        level_below, spans_below, count_below = packed[2 * number]
+        level_above, spans_above, count_above = packed[2 * number + 1]
+        active_bottom = y + 2 * CHANNEL_EDGE + (count_below - 1) * TRACK_PITCH
         if kind == "p":
             active_bottom += WELL_MARGIN
+        insert_row(drawing, row, active_bottom)
+        row_top = active_bottom + max(piece["height"] for piece in row)
 
-        sd, gates = row_terminals(drawing, row, active_bottom)
+        def below_y(net):
+            return active_bottom - CHANNEL_EDGE - level_below[net] * TRACK_PITCH - \
+                (WELL_MARGIN if kind == "p" else 0.0)
+
         for x, bottom, net in sd:
-            ty = sd_y[net]
-            drawing.box("Metal1", x - 0.08, ty, x + 0.08, bottom + 0.05)
+            ty = below_y(net)
+            drawing.box("Metal1", x - 0.08, ty, x + 0.08, active_bottom + bottom + 0.05)
             land(drawing, x, ty)
-            tracks.setdefault(net, []).append([ty, x, x])
-        row_top = max(piece["top"] for piece in row)
 
-        gate_nets = []
-        for gate in gates:
-            if gate[4] not in gate_nets:
-                gate_nets.append(gate[4])
         gate_base = row_top + BAR_LOW + BAR_H + CHANNEL_EDGE
-        gate_y = {net: gate_base + number * TRACK_PITCH for number, net in enumerate(gate_nets)}
-        for x1, x2, top, polys, net in gates:
-            x, pad_y = draw_gate(drawing, x1, x2, top, polys, net)
-            ty = gate_y[net]
+        for x1, x2, height, polys, net in gates:
+            placed_polys = [(left, right, active_bottom + top) for left, right, top in polys]
+            x, pad_y = draw_gate(drawing, x1, x2, active_bottom + height, placed_polys, net)
+            ty = gate_base + level_above[net] * TRACK_PITCH
             drawing.box("Metal1", x - GATE_RISER / 2, pad_y, x + GATE_RISER / 2, ty)
             land(drawing, x, ty)
-            tracks.setdefault(net, []).append([ty, x, x])
+
+        for net, (x1, x2) in spans_below.items():
+            track_y.setdefault(net, []).append((below_y(net), x1, x2))
+        for net, (x1, x2) in spans_above.items():
+            track_y.setdefault(net, []).append((gate_base + level_above[net] * TRACK_PITCH, x1, x2))
 
         if kind == "p":
             group = []
@@ -442,48 +482,31 @@ def main():
                 if group:
                     drawing.box("pSD", group[0]["x"] - 0.18, active_bottom - 0.30,
                                 group[-1]["x"] + group[-1]["active"].width() + 0.18,
-                                max(member["top"] for member in group) + 0.30)
+                                active_bottom + max(member["height"] for member in group) + 0.30)
                 group = []
             left = min(piece["x"] for piece in row) - WELL_MARGIN - 0.3
             right = max(piece["x"] + piece["active"].width() for piece in row) + WELL_MARGIN + 0.3
             drawing.box("NWell", left, active_bottom - WELL_MARGIN - 0.3,
                         right, row_top + WELL_MARGIN + 0.3)
-        top_track = max(gate_y.values()) if gate_y else row_top
-        y = top_track + ROW_SPACE
+        y = gate_base + (count_above - 1) * TRACK_PITCH + ROW_SPACE
 
-    # merge the stubs of one net and one channel into tracks
-    merged = {}
-    for net, stubs in tracks.items():
-        by_y = {}
-        for ty, x1, x2 in stubs:
-            span = by_y.setdefault(round(ty, 4), [x1, x2])
-            span[0] = min(span[0], x1)
-            span[1] = max(span[1], x2)
-        merged[net] = by_y
-
-    trunk_x = place_trunks(merged)
-
-    for net, by_y in merged.items():
-        xt = trunk_x.get(net) if len(by_y) > 1 else None
-        for ty, (x1, x2) in by_y.items():
+    # Metal2 tracks, Metal3 trunks
+    for net, tracks in track_y.items():
+        xt = trunk_x.get(net)
+        for ty, x1, x2 in tracks:
+            drawing.box("Metal2", x1 - TRACK_END, ty - TRACK_W / 2, x2 + TRACK_END, ty + TRACK_W / 2)
             if xt is not None:
-                x1 = min(x1, xt)
-                x2 = max(x2, xt)
                 drawing.box("Via2", xt - VIA / 2, ty - VIA / 2, xt + VIA / 2, ty + VIA / 2)
-            drawing.box("Metal2", x1 - 0.2, ty - TRACK_W / 2, x2 + 0.2, ty + TRACK_W / 2)
         if xt is not None:
-            ys = sorted(by_y)
-            drawing.box("Metal3", xt - TRUNK_W / 2, ys[0] - 0.2, xt + TRUNK_W / 2, ys[-1] + 0.2)
+            ys = sorted(track[0] for track in tracks)
+            drawing.box("Metal3", xt - TRUNK_W / 2, ys[0] - TRACK_END, xt + TRUNK_W / 2, ys[-1] + TRACK_END)
 
-    # labels on the lowest track of each net
+    # labels at the left end of the lowest track of each net
     for net in list(ports) + PROBED:
-        if net not in merged:
+        if net not in track_y:
             fail("net " + net + " is not drawn")
-        ty = min(merged[net])
-        x1, x2 = merged[net][ty]
-        if len(merged[net]) > 1:
-            x1 = min(x1, trunk_x[net])
-        x = x1 - 0.05
+        ty, x1, _ = min(track_y[net])
+        x = x1 - TRACK_END + 0.15
         if net in ports:
             drawing.box("Metal2.pin", x - 0.15, ty - TRACK_W / 2, x + 0.15, ty + TRACK_W / 2)
             drawing.text("Metal2.pin", net, x, ty)
