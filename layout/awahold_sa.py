@@ -160,6 +160,8 @@ def expand_rows(devices):
                 row.append({"tie": True, "mirror": mirror})
                 continue
             if piece[0] == "dummy":
+                if piece[1] not in devices:
+                    fail("dummy copies the unknown device " + piece[1])
                 base = devices[piece[1]]
                 row.append({"device": None, "w": base["w"] / base["ng"], "l": base["l"], "ng": 1,
                             "nets": ("VSS", "VSS", "VSS"), "type": kind, "mirror": mirror})
@@ -168,6 +170,8 @@ def expand_rows(devices):
             if name not in devices:
                 continue
             device = devices[name]
+            if device["type"] != kind:
+                fail(name + " is placed in a row of the other type")
             parts = {"all": 1, "1/2": 2, "1/4": 4}[share]
             fingers = min(-(-device["ng"] // parts), device["ng"] - used[name])
             if fingers <= 0:
