@@ -322,7 +322,7 @@ def insert_row(drawing, row, y):
         drawing.top.insert(pya.DCellInstArray(piece["cell"].cell_index(), trans))
 
 
-def draw_gate(drawing, x1, x2, active_top, polys, net):
+def draw_gate(drawing, x1, x2, active_top, polys):
     centre = (x1 + x2) / 2
     half = max((x2 - x1) / 2, BAR_H / 2)
     bar_bottom = active_top + BAR_LOW
@@ -467,7 +467,7 @@ def main():
         gate_base = row_top + BAR_LOW + BAR_H + CHANNEL_EDGE
         for x1, x2, height, polys, net in gates:
             placed_polys = [(left, right, active_bottom + top) for left, right, top in polys]
-            x, pad_y = draw_gate(drawing, x1, x2, active_bottom + height, placed_polys, net)
+            x, pad_y = draw_gate(drawing, x1, x2, active_bottom + height, placed_polys)
             ty = gate_base + level_above[net] * TRACK_PITCH
             drawing.box("Metal1", x - GATE_RISER / 2, pad_y, x + GATE_RISER / 2, ty)
             land(drawing, x, ty)
