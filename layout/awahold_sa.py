@@ -55,11 +55,12 @@ PROBED = ["X", "Y"]
 # Drawing rules, um
 # ------------------------------------------------------------------------------
 
-GAP = 0.60              # between pieces of a row
+GAP = 0.40              # between pieces of a row
 TIE = 1.00              # ntap1 and ptap1 side, ntap1 at 1 um for NBL.a
 TRACK_W = 0.30          # Metal2 track
 TRACK_PITCH = 0.60
 TRACK_END = 0.20        # track beyond its last via
+TRACK_MIN = 0.50        # M2.d, 0.144 um2 at 0.3 um wide
 TRACK_CLEAR = 0.75      # between the last vias of two tracks on one level
 TRUNK_W = 0.30          # Metal3 trunk
 TRUNK_PITCH = 0.60
@@ -498,7 +499,9 @@ def main():
     for net, tracks in track_y.items():
         xt = trunk_x.get(net)
         for ty, x1, x2 in tracks:
-            drawing.box("Metal2", x1 - TRACK_END, ty - TRACK_W / 2, x2 + TRACK_END, ty + TRACK_W / 2)
+            short = max(0.0, TRACK_MIN - (x2 - x1 + 2 * TRACK_END)) / 2
+            drawing.box("Metal2", x1 - TRACK_END - short, ty - TRACK_W / 2,
+                        x2 + TRACK_END + short, ty + TRACK_W / 2)
             if xt is not None:
                 drawing.box("Via2", xt - VIA / 2, ty - VIA / 2, xt + VIA / 2, ty + VIA / 2)
         if xt is not None:
