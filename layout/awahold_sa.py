@@ -395,24 +395,38 @@ def place_trunks(channels):
 
 
 def assign_levels(channel, trunk_x):
-    # left-edge packing: nets whose tracks do not meet share a level
+    # Nets whose tracks do not meet share a level. The widest go first, and
+    # the nets of a pair take one level together, so mirrored rows get
+    # mirrored tracks.
     spans = {}
     for net, xs in channel.items():
         ends = list(xs) + ([trunk_x[net]] if net in trunk_x else [])
         spans[net] = (min(ends), max(ends))
+    partner = {}
+    for first, second in PAIRS:
+        partner[first] = second
+        partner[second] = first
+
+    def apart(one, other):
+        return one[0] > other[1] + TRACK_CLEAR or one[1] < other[0] - TRACK_CLEAR
+
     levels = []
     level_of = {}
-    for net in sorted(spans, key=lambda name: (spans[name][0], name)):
-        low, high = spans[net]
-        for number, used in enumerate(levels):
-            if all(low > other_high + TRACK_CLEAR or high < other_low - TRACK_CLEAR
-                   for other_low, other_high in used):
-                used.append((low, high))
-                level_of[net] = number
+    for net in sorted(spans, key=lambda name: (spans[name][0] - spans[name][1], name)):
+        if net in level_of:
+            continue
+        group = [net]
+        mate = partner.get(net)
+        if mate in spans and mate not in level_of and apart(spans[net], spans[mate]):
+            group.append(mate)
+        for number, used in enumerate(levels + [[]]):
+            if all(apart(spans[member], other) for member in group for other in used):
+                if number == len(levels):
+                    levels.append([])
+                levels[number] += [spans[member] for member in group]
+                for member in group:
+                    level_of[member] = number
                 break
-        else:
-            levels.append([(low, high)])
-            level_of[net] = len(levels) - 1
     return level_of, spans, len(levels)
 
 
