@@ -9,27 +9,33 @@
 * every bit off, to the other node, so code 0 loads X and Y alike. The
 * steering switches are transmission gates, so BANK and DUMMY follow X and Y
 * over the whole swing and never float.
+*
+* The latch NMOS conduct the pair's current while the outputs fall, so their
+* threshold mismatch is referred to the input by gm(latch) / gm(pair). W
+* cancels out of that ratio and L does not: the latch NMOS are long, and the
+* pair is wide and carries a large tail current. The latch devices are kept
+* short enough that a 0.1 mV input still resolves within 0.85 ns at ss 0 C.
 
 .subckt awahold_sa INP INN SAE OUTP OUTN TC0 TC1 TC2 TC3 TC4 TC5 TC6 VDD VSS
 
 * tail
-XNT  S    SAE  VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u
+XNT  S    SAE  VSS  VSS  sg13_lv_nmos w=3.00u l=0.13u ng=2     $ current for gm(pair), 4 mV less offset than 1.5 um
 
 * input pair
-XN1  X    INP  S    VSS  sg13_lv_nmos w=4.00u l=0.26u ng=2    $ 1 um2 for 5.5 mV sigma
-XN2  Y    INN  S    VSS  sg13_lv_nmos w=4.00u l=0.26u ng=2
+XN1  X    INP  S    VSS  sg13_lv_nmos w=48.00u l=0.20u ng=24   $ 9.6 um2 for 1.7 mV, and the gm that refers the latch down
+XN2  Y    INN  S    VSS  sg13_lv_nmos w=48.00u l=0.20u ng=24
 
 * cross-coupled latch
-XN3  OUTN OUTP X    VSS  sg13_lv_nmos w=1.00u l=0.13u
-XN4  OUTP OUTN Y    VSS  sg13_lv_nmos w=1.00u l=0.13u
-XP3  OUTN OUTP VDD  VDD  sg13_lv_pmos w=1.00u l=0.13u
-XP4  OUTP OUTN VDD  VDD  sg13_lv_pmos w=1.00u l=0.13u
+XN3  OUTN OUTP X    VSS  sg13_lv_nmos w=6.00u l=0.30u ng=4     $ L sets the referred offset, W only the speed
+XN4  OUTP OUTN Y    VSS  sg13_lv_nmos w=6.00u l=0.30u ng=4
+XP3  OUTN OUTP VDD  VDD  sg13_lv_pmos w=6.00u l=0.15u ng=4     $ 0.9 mV share, turns on late in the decision
+XP4  OUTP OUTN VDD  VDD  sg13_lv_pmos w=6.00u l=0.15u ng=4
 
 * reset
-XPR1 OUTN SAE  VDD  VDD  sg13_lv_pmos w=0.50u l=0.13u
-XPR2 OUTP SAE  VDD  VDD  sg13_lv_pmos w=0.50u l=0.13u
-XPR3 X    SAE  VDD  VDD  sg13_lv_pmos w=0.50u l=0.13u
-XPR4 Y    SAE  VDD  VDD  sg13_lv_pmos w=0.50u l=0.13u
+XPR1 OUTN SAE  VDD  VDD  sg13_lv_pmos w=1.50u l=0.13u
+XPR2 OUTP SAE  VDD  VDD  sg13_lv_pmos w=1.50u l=0.13u
+XPR3 X    SAE  VDD  VDD  sg13_lv_pmos w=2.00u l=0.13u ng=2     $ X back to VDD within 1 ns at ss 0 C
+XPR4 Y    SAE  VDD  VDD  sg13_lv_pmos w=2.00u l=0.13u ng=2
 
 * side select
 XNSI TC6B TC6  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u    $ holds TC6B against steering gate coupling
@@ -60,19 +66,19 @@ XNC5 C5   TC5  VSS  VSS  sg13_lv_nmos w=4.80u l=0.13u ng=32
 XPC5 C5   TC5  VDD  VDD  sg13_lv_pmos w=2.40u l=0.13u ng=16
 
 * bank, binary in unit fingers
-XCB0 C0   BANK C0   VSS  sg13_lv_nmos w=0.15u l=0.20u         $ LSB, L sets 0.69 mV and 43 mV range at tt
-XCB1 C1   BANK C1   VSS  sg13_lv_nmos w=0.30u l=0.20u ng=2
-XCB2 C2   BANK C2   VSS  sg13_lv_nmos w=0.60u l=0.20u ng=4
-XCB3 C3   BANK C3   VSS  sg13_lv_nmos w=1.20u l=0.20u ng=8
-XCB4 C4   BANK C4   VSS  sg13_lv_nmos w=2.40u l=0.20u ng=16
-XCB5 C5   BANK C5   VSS  sg13_lv_nmos w=4.80u l=0.20u ng=32
+XCB0 C0   BANK C0   VSS  sg13_lv_nmos w=0.15u l=0.40u         $ LSB, L doubled against the wide pair's drain capacitance
+XCB1 C1   BANK C1   VSS  sg13_lv_nmos w=0.30u l=0.40u ng=2
+XCB2 C2   BANK C2   VSS  sg13_lv_nmos w=0.60u l=0.40u ng=4
+XCB3 C3   BANK C3   VSS  sg13_lv_nmos w=1.20u l=0.40u ng=8
+XCB4 C4   BANK C4   VSS  sg13_lv_nmos w=2.40u l=0.40u ng=16
+XCB5 C5   BANK C5   VSS  sg13_lv_nmos w=4.80u l=0.40u ng=32
 
 * dummy, the bank with every bit off
-XCD0 VDD  DUMMY VDD VSS  sg13_lv_nmos w=0.15u l=0.20u
-XCD1 VDD  DUMMY VDD VSS  sg13_lv_nmos w=0.30u l=0.20u ng=2
-XCD2 VDD  DUMMY VDD VSS  sg13_lv_nmos w=0.60u l=0.20u ng=4
-XCD3 VDD  DUMMY VDD VSS  sg13_lv_nmos w=1.20u l=0.20u ng=8
-XCD4 VDD  DUMMY VDD VSS  sg13_lv_nmos w=2.40u l=0.20u ng=16
-XCD5 VDD  DUMMY VDD VSS  sg13_lv_nmos w=4.80u l=0.20u ng=32
+XCD0 VDD  DUMMY VDD VSS  sg13_lv_nmos w=0.15u l=0.40u
+XCD1 VDD  DUMMY VDD VSS  sg13_lv_nmos w=0.30u l=0.40u ng=2
+XCD2 VDD  DUMMY VDD VSS  sg13_lv_nmos w=0.60u l=0.40u ng=4
+XCD3 VDD  DUMMY VDD VSS  sg13_lv_nmos w=1.20u l=0.40u ng=8
+XCD4 VDD  DUMMY VDD VSS  sg13_lv_nmos w=2.40u l=0.40u ng=16
+XCD5 VDD  DUMMY VDD VSS  sg13_lv_nmos w=4.80u l=0.40u ng=32
 
 .ends awahold_sa
