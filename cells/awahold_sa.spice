@@ -42,14 +42,14 @@ XNSI TC6B TC6  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u    $ holds TC6B against st
 XPSI TC6B TC6  VDD  VDD  sg13_lv_pmos w=0.45u l=0.13u
 
 * bank and dummy steering, transmission gates
-XPXB X    TC6B BANK  VDD sg13_lv_pmos w=1.00u l=0.13u    $ passes the upper half of the swing
-XNXB X    TC6  BANK  VSS sg13_lv_nmos w=0.50u l=0.13u    $ passes the lower half, BANK tracks X within 20 ps
-XPXD X    TC6  DUMMY VDD sg13_lv_pmos w=1.00u l=0.13u    $ dummy switches copy the bank's, so X and Y see the same gates
-XNXD X    TC6B DUMMY VSS sg13_lv_nmos w=0.50u l=0.13u
-XPYB Y    TC6  BANK  VDD sg13_lv_pmos w=1.00u l=0.13u
-XNYB Y    TC6B BANK  VSS sg13_lv_nmos w=0.50u l=0.13u
-XPYD Y    TC6B DUMMY VDD sg13_lv_pmos w=1.00u l=0.13u
-XNYD Y    TC6  DUMMY VSS sg13_lv_nmos w=0.50u l=0.13u
+XPXB X    TC6B BANK  VDD sg13_lv_pmos w=4.00u l=0.13u ng=4    $ passes the upper half of the swing
+XNXB X    TC6  BANK  VSS sg13_lv_nmos w=2.00u l=0.13u ng=4    $ passes the lower half, sized with the bank so BANK keeps up with X
+XPXD X    TC6  DUMMY VDD sg13_lv_pmos w=4.00u l=0.13u ng=4    $ dummy switches copy the bank's, so X and Y see the same gates
+XNXD X    TC6B DUMMY VSS sg13_lv_nmos w=2.00u l=0.13u ng=4
+XPYB Y    TC6  BANK  VDD sg13_lv_pmos w=4.00u l=0.13u ng=4
+XNYB Y    TC6B BANK  VSS sg13_lv_nmos w=2.00u l=0.13u ng=4
+XPYD Y    TC6B DUMMY VDD sg13_lv_pmos w=4.00u l=0.13u ng=4
+XNYD Y    TC6  DUMMY VSS sg13_lv_nmos w=2.00u l=0.13u ng=4
 
 * bit drivers, binary like the bank
 XNC0 C0   TC0  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u         $ return path of an on bit, the same RC for every bit
@@ -66,19 +66,19 @@ XNC5 C5   TC5  VSS  VSS  sg13_lv_nmos w=4.80u l=0.13u ng=32
 XPC5 C5   TC5  VDD  VDD  sg13_lv_pmos w=2.40u l=0.13u ng=16
 
 * bank, binary in unit fingers
-XCB0 C0   BANK C0   VSS  sg13_lv_nmos w=0.15u l=0.40u         $ LSB, L doubled against the wide pair's drain capacitance
-XCB1 C1   BANK C1   VSS  sg13_lv_nmos w=0.30u l=0.40u ng=2
-XCB2 C2   BANK C2   VSS  sg13_lv_nmos w=0.60u l=0.40u ng=4
-XCB3 C3   BANK C3   VSS  sg13_lv_nmos w=1.20u l=0.40u ng=8
-XCB4 C4   BANK C4   VSS  sg13_lv_nmos w=2.40u l=0.40u ng=16
-XCB5 C5   BANK C5   VSS  sg13_lv_nmos w=4.80u l=0.40u ng=32
+XCB0 C0   BANK C0   VSS  sg13_lv_nmos w=0.30u l=0.40u         $ LSB, 0.28 to 1.0 mV over the corners against the wide pair
+XCB1 C1   BANK C1   VSS  sg13_lv_nmos w=0.60u l=0.40u ng=2
+XCB2 C2   BANK C2   VSS  sg13_lv_nmos w=1.20u l=0.40u ng=4
+XCB3 C3   BANK C3   VSS  sg13_lv_nmos w=2.40u l=0.40u ng=8
+XCB4 C4   BANK C4   VSS  sg13_lv_nmos w=4.80u l=0.40u ng=16
+XCB5 C5   BANK C5   VSS  sg13_lv_nmos w=9.60u l=0.40u ng=32
 
 * dummy, the bank with every bit off
-XCD0 VDD  DUMMY VDD VSS  sg13_lv_nmos w=0.15u l=0.40u
-XCD1 VDD  DUMMY VDD VSS  sg13_lv_nmos w=0.30u l=0.40u ng=2
-XCD2 VDD  DUMMY VDD VSS  sg13_lv_nmos w=0.60u l=0.40u ng=4
-XCD3 VDD  DUMMY VDD VSS  sg13_lv_nmos w=1.20u l=0.40u ng=8
-XCD4 VDD  DUMMY VDD VSS  sg13_lv_nmos w=2.40u l=0.40u ng=16
-XCD5 VDD  DUMMY VDD VSS  sg13_lv_nmos w=4.80u l=0.40u ng=32
+XCD0 VDD  DUMMY VDD VSS  sg13_lv_nmos w=0.30u l=0.40u
+XCD1 VDD  DUMMY VDD VSS  sg13_lv_nmos w=0.60u l=0.40u ng=2
+XCD2 VDD  DUMMY VDD VSS  sg13_lv_nmos w=1.20u l=0.40u ng=4
+XCD3 VDD  DUMMY VDD VSS  sg13_lv_nmos w=2.40u l=0.40u ng=8
+XCD4 VDD  DUMMY VDD VSS  sg13_lv_nmos w=4.80u l=0.40u ng=16
+XCD5 VDD  DUMMY VDD VSS  sg13_lv_nmos w=9.60u l=0.40u ng=32
 
 .ends awahold_sa
