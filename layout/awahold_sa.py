@@ -8,6 +8,7 @@
 # fingers each piece takes; a device that the table does not place goes into an
 # extra row of its type, so a new device is still drawn and matched.
 
+import math
 import os
 import re
 import sys
@@ -55,13 +56,14 @@ PROBED = ["X", "Y"]
 # Drawing rules, um
 # ------------------------------------------------------------------------------
 
+GRID = 0.005            # drawing grid
 GAP = 0.40              # between pieces of a row
 TIE = 1.00              # ntap1 and ptap1 side, ntap1 at 1 um for NBL.a
 TRACK_W = 0.30          # Metal2 track
 TRACK_PITCH = 0.60
-TRACK_END = 0.20        # track beyond its last via
+TRACK_END = 0.15        # track beyond its last via, 0.05 um endcap
 TRACK_MIN = 0.50        # M2.d, 0.144 um2 at 0.3 um wide
-TRACK_CLEAR = 0.75      # between the last vias of two tracks on one level
+TRACK_CLEAR = 0.52      # between the last vias of two tracks on one level
 TRUNK_W = 0.30          # Metal3 trunk
 TRUNK_PITCH = 0.60
 CHANNEL_EDGE = 0.50     # first track from the row above or below
@@ -359,10 +361,13 @@ def place_trunks(channels):
     placed = {}
 
     def free(net, x):
+        # the probed nodes keep two pitches from any other trunk, so their
+        # loads do not depend on which supply runs beside them
         low, high = spans[net]
         for other, other_x in placed.items():
             other_low, other_high = spans[other]
-            if other_low <= high and low <= other_high and abs(other_x - x) < TRUNK_PITCH - 1e-6:
+            pitch = TRUNK_PITCH * (2 if net in PROBED or other in PROBED else 1)
+            if other_low <= high and low <= other_high and abs(other_x - x) < pitch - 1e-6:
                 return False
         return True
 
@@ -513,7 +518,7 @@ def main():
     for net, tracks in track_y.items():
         xt = trunk_x.get(net)
         for ty, x1, x2 in tracks:
-            short = max(0.0, TRACK_MIN - (x2 - x1 + 2 * TRACK_END)) / 2
+            short = math.ceil(max(0.0, TRACK_MIN - (x2 - x1 + 2 * TRACK_END)) / 2 / GRID - 1e-6) * GRID
             drawing.box("Metal2", x1 - TRACK_END - short, ty - TRACK_W / 2,
                         x2 + TRACK_END + short, ty + TRACK_W / 2)
             if xt is not None:
