@@ -69,7 +69,7 @@ line "* ------------------------------------------------------------------------
 for {set c 0} {$c < $columns} {incr c} {
   set tcs {}
   for {set k 0} {$k < 7} {incr k} { lappend tcs TC${c}_$k }
-  line "XCP$c   BL$c BLB$c PREB WDRV D VDDA VDD VSS awahold_colperi"
+  line "XCP$c   BL$c BLB$c PREB WDRV D VSS VDDA VDD VSS awahold_colperi"
   line "XCWA$c  BL$c  VSS cparasitic c=8f    \$ 40 um of bitline"
   line "XCWB$c  BLB$c VSS cparasitic c=8f"
   line "VIP$c   INP$c BL$c  dc 0"
