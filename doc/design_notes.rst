@@ -266,3 +266,104 @@ Monte Carlo is 0.901 (runs/mc_compare.txt).
 The first wake-time measure ran to the end of the waveform and counted the
 VDDA droop of the reads that follow the wake. The wake is now judged only up to
 the first access after RET falls.
+
+21. Trim bench at 8.5 CPU minutes a run
+=======================================
+
+The trim bench voted five times a code at a 10 ns cycle. Devices are silent in
+a transient, so repeats decide alike, and the transistor bench now runs the
+logic built with one vote per code (build/rtl/awahold_trim_1vote.vvp); the
+logic keeps its default of five. The cycle is 3 ns with the clock high for
+1.7 ns, and each bisection takes 8 steps (before trim over 50 mV each side,
+after over 16 mV, 0.125 mV bins). A run then takes 2.6 to 3.4 CPU minutes with
+about six other runs beside it (trim bench at ss, tt, ff and sf, schematic),
+against a budget of 1.5.
+
+22. Trim bench stopped or hung at ss and sf
+===========================================
+
+Removing the XSPICE parts, the steering and bank devices, or the fingering of
+the MOS capacitors only moved the "time step too small" stop, and changing
+the saved vectors alone made it vanish, which points to a numerical fault. The
+stop follows a step that grew past about 100 ps over the flat start of an
+evaluation and then spanned the regeneration of the 16 amplifiers; every
+smaller step then failed too. With a 50 ps bound the run finished but every
+column ended at code 32. The bench now bounds the step at 25 ps, half the
+latch's regeneration time constant at ss 0 C, in place of the 20 ps clock
+breakpoints. This is a numerical remedy and the cause is open.
+
+After a stopped transient the deck's resume started a new transient, and the
+Icarus co-simulation answered "This VVP simulation has already run and can not
+be reused", which is the likely hang of sf sample 6. The deck now checks after
+every resume and quits with an error. sf sample 6 ran to its end three times.
+
+23. Trim decisions one code late
+================================
+
+Between its two thresholds the input bridge gave an unknown, and the logic
+took 0 to x and x to 1 as two rising clock edges, so with one vote per code
+every decision used the previous code's result. The five-vote bench had hidden
+this. The bridge now has one threshold. The Icarus shim also reported time
+reversal, voiding the run, when the logic's outputs moved 10 ps after a clock
+edge that the analog solver then stepped back across; the bridge and
+co-simulation delays are now 1 ps. A let before the first analysis crashed
+ngspice (signal 11) with the co-simulation in the circuit; the first read time
+is written as a number.
+
+24. Untrimmed offset of 24 mV sigma
+===================================
+
+Varying one device group at a time with the kit's mm_ok instance parameter
+gave 23.8 mV sigma for the first-cut amplifier at tt, 24.7 mV from the latch
+NMOS alone. Their mismatch is referred to the input by gm(latch)/gm(pair),
+where W cancels and L does not: widening the latch NMOS alone made the offset
+worse (16.7 against 9.9 mV), and an L of 0.6 um made the regeneration three to
+four times slower. The pair is now 48/0.2 um, the latch NMOS 6/0.3 um and the
+latch PMOS 6/0.15 um, and the untrimmed sigma is 3.33 mV (runs/sa_offset_shares.txt,
+32 amplifiers a group at tt, schematic). The first share runs were invalid,
+because long-latch candidates did not decide within a 1 ns window and their
+trip points came out quantised; the share script uses a 4 ns cycle.
+
+25. Trim step reversed and spread over corners
+==============================================
+
+With 1/0.5 um steering gates a larger bank delivered its charge to X or Y only
+in the latch phase, which reversed the sign of the trim step at ss and
+flattened it at ff. The steering gates are now 4/2 um and the bank unit
+0.30/0.40 um. The step is then 0.28 to 0.33 mV at ss, 0.58 to 0.69 mV at tt and
+0.87 to 1.03 mV at ff (one amplifier a code, no mismatch, tools/sa_shares.tcl,
+schematic), and grows with the code, so the DNL reaches about 0.7 mV at ff. A
+capacitive trim moves the trip point by the current it steals over the pair's
+gm, which changes three times over the corners. The range at ss, 11.5 to
+21 mV, leaves two columns of sample 5 at -7.6 and -8.4 mV at code 63 and a
+residual of 6.56 mV; this row is open.
+
+26. Short reset in the 3 ns trim cycle
+======================================
+
+In the shorter cycle X stood at 1.055 V after 0.85 ns of reset at ss 0 C with
+the first-cut reset devices. Reset devices of 2/0.13 um on X and Y bring it
+back within 1 ns. The noise bench stopped at time zero at ss while its held
+copy had SAE high; SAE is now raised only after the transient.
+
+27. Layout: shorted stripes and silent script errors
+====================================================
+
+The first LVS of the drawn amplifier found OUTP, OUTN and VDD shorted. A PCell
+draws one source or drain stripe as several Metal1 boxes, so counting them
+alternately as source and drain went wrong; the script merges the Metal1
+shapes before counting. In `klayout -zz -r`, raising SystemExit with a message
+exits with status 0, so every error now goes through sys.exit(1). Narrowing the
+gap between pieces left single-via Metal2 tracks below the minimum area
+(M2.d); they are lengthened to 0.5 um and padded on the 5 nm grid. The X and Y
+trunks first differed by 3.3 fF (interleaved pair tracks on different levels,
+trunks beside VSS and VDD); a cross-coupled quad, shared track levels for each
+pair and two pitches around the probed trunks bring the difference to 0.6 fF.
+
+28. Rule script blind where both lines are wide
+===============================================
+
+The known-answer layouts for M3.f and TM2.bR came back with no violation,
+because KLayout's separation check shields a pair by the wide region's own
+edges. The check now runs unshielded and drops the duplicate report from the
+other side.

@@ -137,7 +137,114 @@ The findings, their severity and where each is covered are listed below.
        runs/cell_margins.txt: read disturb 1.1e-6 ppm at fs, 1.32 V, 85 C;
        write below 4.1e-79 ppm at sf, 1.08 V, 0 C.
 
-3. Open items
+3. Review of the first cut
+==========================
+
+The landed first cut was reviewed by reading its netlists, benches, notes and
+sign-off logs, by a fresh CI run on a clean clone, by a DC leakage breakdown at
+ff 85 C, and by single-cell leakage runs. A second review covered the change of
+the plan that followed D4 (the array ground VSSA, the staged header, and write
+paths and replica off in retention), working cases through it by hand. The
+findings, their fixes and the runs that cover them are listed below. Design
+notes 14 to 28 hold the failures met while they were fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A fresh-clone CI ended SIGNOFF FAIL after 6,608 s of sign-off: runs of
+       10 to 29 minutes, some still running at the 30-minute time-out.
+     - The met row failed; CI near its cap.
+     - KLU, fewer clocked cycles in the retention bench, a 3 ns trim cycle with
+       one vote per code, shorter bisections, own hold stimulus for the
+       leakage bench (design notes 14, 17, 21).
+     - README table of run times from the fresh-clone run.
+   * - D2
+     - Untrimmed offset up to 52 mV against a 39 to 43 mV trim range, the
+       latch NMOS dominating.
+     - offset_trimmed fails.
+     - Pair 48/0.2 um, latch NMOS 6/0.3 um, stronger tail and reset; offset
+       shares by device group recorded (runs/sa_offset_shares.txt, 3.3 mV
+       sigma at tt). The trim step still varies three times over the corners,
+       so the LSB window and the range at ss are not met.
+     - offset_untrimmed and offset_trimmed rows; tools/sa_shares.tcl.
+   * - D3
+     - The noise bench biased the pair at a sixth of its integration current
+       with the reset devices on.
+     - sa_noise unmeasured.
+     - .noise on a second amplifier held by bench inductors at the levels of X,
+       Y and the outputs during the integration, weighted by the
+       integrate-and-dump response of the integration time from the
+       transient.
+     - sa_noise row; unit test tests/noise/noise_method.test (resistor into a
+       noiseless transconductor, 4kTR/(2T)).
+   * - D4
+     - 256 cells at 0.645 nA exceed 150 nA at ff 85 C before any periphery.
+     - hold_leakage fails.
+     - Array ground VSSA with a footer and a diode-connected clamp, write
+       paths and the replica off in retention.
+     - hold_leakage (76.6 nA at ff 85 C with its breakdown); vssa_retention
+       row.
+   * - D5
+     - Split at SAE of 600 to 870 mV against a 50 to 350 mV budget.
+     - The amplifier went unexercised.
+     - RWL driven from ENB so that it leads the data wordlines, eight replica
+       cells (design note 15).
+     - project rows sae_split_min and sae_split_max at every corner, both
+       patterns.
+   * - D6
+     - Every ss trim run stopped with "time step too small"; one sf run hung
+       at the start of the co-simulation.
+     - offset_trimmed unmeasured; random CI hangs.
+     - A 25 ps maximum step in the trim bench (a numerical remedy, its cause
+       open); a deck that quits after a stopped transient instead of resuming
+       into a second co-simulation, which Icarus refuses (design note 22).
+     - all 30 trim runs in the fresh-clone CI; sf sample 6 run three times.
+   * - D7
+     - The ss retention run of pattern 1 stopped 3.3 ns after RET fell while a
+       40 um MPV turned on at once.
+     - retention unmeasured at ss.
+     - MPV in two stages, 4 um then 36 um after a delay of kit devices
+       (design note 16).
+     - retention at ss, both patterns; wake_time and vdda_wake rows; the
+       retention and wake benches print in-rush and supply minimum.
+   * - D8
+     - A plain operating point of clamp and array can find every cell
+       symmetric and VSSA near 0.3 V; a short transient leaves it near 0.
+     - hold_pfail in the wrong bias.
+     - holdfail takes VSSA from the intersection of two DC sweeps and prints
+       vssa_mv.
+     - vssa_retention row; runs/vssa_check.txt (93.06 mV by the sweeps against
+       93.52 mV from a settled transient at ff 85 C).
+   * - D9
+     - VSSA charges only by leakage, about 2 us at 85 C and up to 1 ms at 0 C,
+       so a short hold tests an unlifted array and a wake never starts from
+       the lifted state.
+     - Both rows misread.
+     - The leakage bench reads only once VSSA is within 2 mV of its settled
+       level; the wake bench starts from the settled state by .ic.
+     - hold_leakage; project row retention_wake at every corner.
+   * - D10
+     - One VSS pin for sources and bodies, and one data pin on colperi leaving
+       one data device on in retention.
+     - Leakage and hold figures of another circuit.
+     - Cell ports BL BLB WL VDDA VSSA VSS; colperi takes RET and holds both
+       series devices off.
+     - leakage breakdown (write paths 6.5 nA, above their 3 nA budget line);
+       holdfail reads the cell from cells/.
+   * - D11
+     - MPV's off-current checked against 10 nA while its budget is 1 nA.
+     - The leakage row could hide 10 nA.
+     - i_mpv_na summed over both stages, checked against 1 nA at ff 85 C.
+     - project row mpv_off_current (0.362 nA).
+
+4. Open items
 =============
 
 Items of this table not yet covered at every corner are listed in
