@@ -51,7 +51,14 @@ LHN  HO   OUTN  1k
 
 .control
 * integration time and states
+* The holding inductors are 1 uH during the transient: at 1 kH their
+* companion resistance at the first tiny time step broke the matrix, and the
+* extracted amplifier stopped at 5e-18 s at tt (time step too small).
 save v(saet) v(xst.x) v(xst.y) v(outpt) v(outnt) i(vgnd)
+alter lhx = 1e-6
+alter lhy = 1e-6
+alter lhp = 1e-6
+alter lhn = 1e-6
 tran 2p 2.5n
 let half = vdd_level / 2
 let mid = vdd_level - 0.2
@@ -70,6 +77,10 @@ echo "i_int_ua = $&i_int_ua"
 
 * mid-integration state, plots op1, noise1 and noise2
 delete all
+alter lhx = 1e3
+alter lhy = 1e3
+alter lhp = 1e3
+alter lhn = 1e3
 alter vsae dc = $&vdd_level
 alter vhx dc = $&mid
 alter vho dc = $&out_mid
