@@ -77,10 +77,17 @@ unit:
 	$(TCLSH) tests/run_tcl_tests.tcl
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, so the short
+# drawn-amplifier run fills cores that the macro's tail leaves idle.
 signoff: all
-	@status=0; for config in $(CONFIGS); do \
-	    echo "== $(SIGNOFF) run $$config"; \
-	    $(SIGNOFF) run -j $(JOBS) $$config || status=1; \
+	@mkdir -p build; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( $(SIGNOFF) run -j $(JOBS) $$config > build/signoff-$$name.log 2>&1; \
+	      echo $$? > build/signoff-$$name.status ) & \
+	done; wait; status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "== $(SIGNOFF) run $$config"; cat build/signoff-$$name.log; \
+	    [ "$$(cat build/signoff-$$name.status)" = 0 ] || status=1; \
 	done; exit $$status
 
 pending:

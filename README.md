@@ -11,12 +11,18 @@ Subthreshold SRAM Hold Failure Probability" (Van Brandt and Flandre, sections
 "Failure Probability Prediction" and "Approximated Closed-Form Formula"):
 butterfly sweeps give the hold failure boundary over the two inverters'
 threshold imbalances, and that boundary is integrated against the kit's
-mismatch statistics.
+mismatch statistics. In retention the array's NMOS sources sit on their own
+ground VSSA, which a diode clamp holds 61 to 117 mV above VSS, so the held
+cells leak 0.28 nA each at ff 85 C instead of 0.645 nA.
 
 Every block is a hand-written SPICE subcircuit on the kit's devices. The array
 and the top level are regular netlists typed out by `tools/gen_netlists.tcl`,
-and the retention stimulus and the trim bench deck are typed out by
-`tools/gen_stimulus.tcl` and `tools/trim_deck.tcl`; `make` rebuilds them.
+and the bench stimuli and the trim bench deck are typed out by
+`tools/gen_stimulus.tcl`, `tools/gen_hold_stimulus.tcl` and
+`tools/trim_deck.tcl`; `make` rebuilds them. The sense amplifier with its trim
+bank is drawn by `layout/awahold_sa.py` from the kit's PCells (2,823 um2,
+doc/awahold_sa_layout.png), and every macro bench simulates its extracted
+netlist (capacitance only).
 
 ## 1. Block diagram
 
@@ -33,7 +39,9 @@ and the retention stimulus and the trim bench deck are typed out by
      | awahold_    |  | 16 x awahold_col    |  | awahold_     |  |
      | rowdec      |  |  colperi: precharge |  | header       |  |
      | WL[15:0]    |  |   (from VDDA), eq., |  | VDD -> VDDA  |  |
-     | RWL         |  |   write driver      |  | VRET -> VDDA |  |
+     | RWL (early) |  |   write driver      |  | VRET -> VDDA |  |
+     |             |  |                     |  | VSSA footer, |  |
+     |             |  |                     |  | clamp        |  |
      +------+------+  |  awahold_sa + trim  <--------------------+
             |         |  outlatch -> Q[c]   |  +------+-------+
      +------v---------+----^----------------+         | VDDA
@@ -80,10 +88,16 @@ the typical corner:
 
     make retention
 
-The tests (unit tests, then `signoff run` on each configuration in signoff/,
-then the list of open items) are run by:
+The tests (unit tests, the own rule script on the drawn amplifier, then
+`signoff run` on each configuration in signoff/, then the list of open items)
+are run by:
 
     make test
+
+Records outside CI: `make mc-compare` (calculator against a 2,000-sample Monte
+Carlo), `make margins` (write and read-disturb failure probabilities) and
+`make crossings` (each block's shortest bench at the corner crossings, into
+runs/crossings.txt).
 
 ## 4. Tools
 
@@ -95,10 +109,13 @@ then the list of open items) are run by:
 | Icarus Verilog | the trim logic, run by ngspice's d_cosim in the trim bench |
 | Tcl 8.6 with tcltest | generators, bench measurements and their tests |
 | Python 3.11 with numpy, pytest | the hold-failure calculator and its tests |
+| KLayout 0.30 and its Python module | the layout script and the own rule script (LU.b and wide-metal spacing) |
 | GNU make | build and tests |
 
-`.ci/run` installs the Debian and Python packages and checks that the
-simulators, the kit and signoff are present.
+`.ci/run` installs the Debian and Python packages (the klayout module from PyPI
+where the machine lacks it) and checks that the simulators, KLayout, the kit
+and signoff are present. signoff runs the kit's DRC, Magic and netgen for the
+drawn amplifier itself.
 
 ## 5. Files
 
@@ -109,10 +126,11 @@ simulators, the kit and signoff are present.
 | tools/ | generators of netlists, stimulus and the trim deck, and the bench measurements (Tcl) |
 | holdfail/ | hold-failure calculator (Python) |
 | rtl/ | trim search logic (SystemVerilog) |
+| layout/ | KLayout script of the drawn sense amplifier and its picture |
 | signoff/ | sign-off configuration, locked limits, open items |
-| tests/ | unit tests; tests/cases holds their inputs |
+| tests/ | unit tests; tests/cases holds their inputs, tests/faults the planted faults |
 | runs/ | committed results of the long records |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes and the layout picture |
 
 ## 6. Bench run times
 
