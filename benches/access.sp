@@ -52,7 +52,7 @@ VD13 d13_src 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 60n 0 60.1n {vdd} 90n
 VD14 d14_src 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 60n 0 60.1n {vdd} 100n {vdd} 100.1n 0)
 VD15 d15_src 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 60n 0 60.1n {vdd} 90n {vdd} 90.1n 0 100n 0 100.1n {vdd})
 
-.tran 1n 136n 0 0.1n
+.tran 1n 136n 0 5n
 
 .control
 save v(clk) v(ce) v(we) v(ret) v(vio) v(xdut.vdda)

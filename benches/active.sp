@@ -44,7 +44,7 @@ VD13 d13_src 0 pulse(0 {vdd} 20n 100p 100p 19.9n 40n)
 VD14 d14_src 0 pulse(0 {vdd} 40n 100p 100p 19.9n 40n)
 VD15 d15_src 0 pulse(0 {vdd} 20n 100p 100p 19.9n 40n)
 
-.tran 1n 226n 0 0.1n
+.tran 1n 226n 0 5n
 
 .control
 save v(clk) v(ce) v(we) v(ret) v(vio) i(vsup)

@@ -14,12 +14,9 @@
 * Gear at the default truncation tolerance is kept: the trapezoidal method,
 * or gear with trtol=14, halved the time points but stopped the tt and ss
 * retention runs with "time step too small" at the supply pin while the
-* bitlines were precharged after a read. A step that grows past about 100 ps
-* before the 16 amplifiers regenerate stops the run the same way, so every
-* bench bounds the step at 100 ps wherever reads happen: access, active and
-* wake through .tran, retention through the breakpoints of VSTEP over its
-* reads. A shunt of 1 Tohm on every node (under 3 nA in all) lets the runs
-* through the moments when hundreds of devices switch together.
+* bitlines were precharged after a read. A shunt of 1 Tohm on every node
+* (under 3 nA in all) lets the runs through the moments when hundreds of
+* devices switch together.
 .options method=gear reltol=1e-3 klu rshunt=1e12
 
 * supplies through their source impedance

@@ -367,3 +367,22 @@ The known-answer layouts for M3.f and TM2.bR came back with no violation,
 because KLayout's separation check shields a pair by the wide region's own
 edges. The check now runs unshielded and drops the duplicate report from the
 other side.
+
+29. Macro reads stopped with the sized amplifier
+================================================
+
+With the sized amplifier (pair 48/0.2 um, sixteen of them on SAE) in the macro,
+five of ten retention runs stopped with "time step too small" at the supply
+pin during the reads after wake: ss at 1.31 and 1.38 us, ff at 1.29 us for both
+patterns, sf pattern 1 at 1.29 us (retention bench, schematic). The same decks
+stop at the same instant every time. tt, fs and sf pattern 0 read 256 of 256
+bits with splits of 80 to 137 mV, lower than with the first-cut amplifier
+because its input gates add to the bitline capacitance. A 1 ns step bound only
+moved the ss stop to 1.37 us, and a 0.2 ns bound let it through in 871 s. A
+100 ps bound over the reads (breakpoints of a bench source) made every
+retention run exceed signoff's 30-minute time-out with eight side by side, and
+the access bench take 634 s instead of 231 s, so it was taken out again. The
+macro benches still simulate the amplifier's schematic, because the same bound
+would be needed there. Both items stay open. The access time with the sized
+amplifier is 2.457 ns at ss 85 C (schematic) and 2.688 ns with the extracted
+one, and the active current 517.4 uA at tt (extracted, 100 ps bound).

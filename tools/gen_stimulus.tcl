@@ -90,16 +90,6 @@ foreach run $clock_runs {
     }
 }
 
-# step bound over the reads after wake
-set read_run  [lindex $clock_runs end]
-set bound_from [expr {[lindex $read_run 0] * $period}]
-set bound_to   [expr {([lindex $read_run 1] + 1) * $period}]
-set bound_step 0.1
-set bound [list 0 0]
-for {set t $bound_from} {$t <= $bound_to + 1e-9} {set t [expr {$t + $bound_step}]} {
-    lappend bound [format %.1fn $t] 0
-}
-
 set out [open [file join $root benches checker_stimulus.inc] w]
 puts $out "* =============================================================================="
 puts $out "* checker_stimulus.inc : checkerboard written, held and read back"
@@ -125,7 +115,4 @@ puts $out "* data"
 for {set j 0} {$j < $bits} {incr j} {
     puts $out [wrap_pwl VD$j d${j}_src [pwl_points data_$j $last_cycle]]
 }
-puts $out ""
-puts $out "* time step bound: a breakpoint every [expr {int($bound_step * 1000)}] ps over the reads after wake"
-puts $out [wrap_pwl VSTEP step_bound $bound]
 close $out

@@ -88,7 +88,7 @@ for {set r 0} {$r < 16} {incr r} {
 puts $deck ""
 puts $deck "* A shunt of 1 Tohm on every node, as in the other macro benches"
 puts $deck ".options method=gear reltol=1e-3 rshunt=1e12 klu"
-puts $deck ".tran 1n 200n 0 0.1n"
+puts $deck ".tran 1n 200n 0 5n"
 puts $deck ""
 puts $deck ".control"
 set saved "v(clk) v(ce) v(we) v(ret) v(vio) v(vdd_pin) v(vret_pin) v(xdut.vdda) v(xdut.vssa) i(vsup)"
