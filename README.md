@@ -52,33 +52,46 @@ netlist (capacitance only).
 
 ## 2. Results
 
-Every figure below is from the schematic (estimated wire loads, no layout
-yet), made by `signoff run signoff/awahold.toml` under `make test` on a fresh
-clone of commit b6ffc66 on 2026-12-24, at the corners of
-signoff/awahold.limits.toml. Rows still open are listed in signoff/pending
-with their reason.
+Every figure below is from the schematic (estimated wire loads) of the macro,
+made by `signoff run signoff/awahold.toml` under `.ci/run` on a fresh clone of
+commit 7982995 with an empty HOME on 2026-12-24, at the corners of
+signoff/awahold.limits.toml. The drawn sense amplifier passes its own
+configuration (signoff/awahold_sa.toml) with DRC, LVS and a capacitance-only
+extraction, and its noise row is judged on the extracted netlist there, but
+the macro benches still simulate its schematic (design note 29). Rows still
+open are listed in signoff/pending with their reason.
 
 | Row | Limit | Figure | Corners |
 |---|---|---|---|
 | retention_tt, patterns 0 and 1 | 256 bits | 256 and 256 bits | tt |
-| retention, patterns 0 and 1 | 256 bits | 256 bits at tt, ff, sf and fs, and at ss pattern 0; the ss pattern 1 run stopped (time step too small) | all |
-| vdda_retention (project row) | at most 5 mV | 0.00 to 0.40 mV; ss pattern 1 as above | all |
-| access_time | at most 4 ns | 2.471 ns | ss, 85 C |
-| offset_trimmed | at most 1.5 mV | 0.91 to 1.22 mV at fs; up to 1.66 mV at ff, 6.78 mV at tt, 10.41 mV at sf; every ss run stopped | all, 6 samples |
-| offset_untrimmed (reported) | none | 28.9 to 52.2 mV | all, 6 samples |
-| sa_noise | at most 0.8 mV | 1.36 to 2.97 mV (pessimistic bias, design note 10) | all, 0 and 85 C |
-| hold_pfail | at most 1 ppm | 1.5e-69 ppm at worst (fs, 85 C) | all, 0 and 85 C |
-| hold_pfail_0v4 (stretch) | at most 1 ppm | 2.1e-38 ppm at worst (fs, 85 C) | all, 0 and 85 C |
-| hold_leakage | at most 150 nA | 202.9 nA | ff, 85 C |
-| active_current | at most 600 uA | 213.9 uA | tt |
+| retention, patterns 0 and 1 | 256 bits | 256 bits at tt, fs and sf pattern 0; ss, ff and sf pattern 1 stop with time step too small during the reads | all |
+| sae_split_min and sae_split_max (project rows) | 50 to 350 mV | 80.3 to 140.0 mV where measured | all |
+| wake_time (project row) | at most 20 ns | 9.1 to 12.2 ns where measured | all |
+| access_time | at most 4 ns | 2.457 ns | ss, 85 C |
+| offset_trimmed | at most 1.5 mV | 0.31 to 1.31 mV, except 4.19 mV at ss samples 1 and 3 | all, 6 samples |
+| offset_untrimmed (reported) | none | 4.5 to 11.5 mV | all, 6 samples |
+| sa_noise | at most 0.8 mV | 0.128 to 0.213 mV | all, 0 and 85 C |
+| noise of the drawn amplifier (signoff/awahold_sa.toml) | at most 0.8 mV | met, extracted | tt, ss, ff |
+| hold_pfail | at most 1 ppm | 4.5e-42 ppm at worst (sf, 0 C) | all, 0 and 85 C |
+| hold_pfail_0v4 (stretch) | at most 1 ppm | 9.3e-17 ppm at worst (sf, 85 C) | all, 0 and 85 C |
+| vssa_retention (project row) | at most 150 mV | 60.8 to 116.5 mV | all, 0 and 85 C |
+| hold_leakage | at most 150 nA | 120.97 nA | ff, 85 C |
+| mpv_off_current (project row) | at most 1 nA | 0.363 nA | ff, 85 C |
+| header_gap_sleep (project row) | at least 1 ns | 1.456 ns | ff, 85 C |
+| retention_wake, vdda_wake (project rows) | 256 bits, 20 ns | 256 bits, 7.2 to 18.5 ns at tt, ss, ff and fs; the sf run stops at 52.8 ns | all |
+| active_current | at most 600 uA | 402.6 uA | tt |
 
-The calculator's agreement with a 2,000-sample Monte Carlo of the whole cell
-(`make mc-compare`, runs/mc_compare.txt) at 116.6 mV, where the failure
-probability is near 1 %: calculator 0.999 %, Monte Carlo 29 failures in 2,000
-(1.45 %, 95 % interval 0.97 to 2.08 %), a ratio of 0.69. The cell's write and
+The calculator's agreement with a 2,000-sample Monte Carlo of the whole cell on
+the clamp's array ground (`make mc-compare`, runs/mc_compare.txt) at VRET
+155.1 mV, where the failure probability is near 1 %: calculator 0.991 %, Monte
+Carlo 22 failures in 2,000 (1.10 %, 95 % interval 0.69 to 1.66 %), a ratio of
+0.90. The array ground from the two DC sweeps agrees with a settled leakage
+transient at ff 85 C within 0.46 mV (runs/vssa_check.txt). The cell's write and
 read-disturb failure probabilities with mismatch (`make margins`,
-runs/cell_margins.txt) are below 4.1e-79 ppm at sf, 1.08 V, 0 C and 1.1e-6 ppm
-at fs, 1.32 V, 85 C.
+runs/cell_margins.txt) are below 4.1e-79 ppm at sf, 1.08 V, 0 C and 3.2e-7 ppm
+at fs, 1.32 V, 85 C. The offset shares of the amplifier by device group are in
+runs/sa_offset_shares.txt (3.33 mV sigma at tt, 2.59 mV of it from the latch
+NMOS).
 
 ## 3. Use
 
@@ -134,22 +147,21 @@ drawn amplifier itself.
 
 ## 6. Bench run times
 
-Each run is one ngspice process on one core. The wall times below are from
-the same `signoff run`, with eight runs at a time on eight cores; the
-holdfail bench runs its own short ngspice sweeps.
+Each run is one ngspice process on one core; the figures are the analysis
+times that ngspice printed in the fresh-clone run above, with eight runs side
+by side on eight cores. The sign-off of signoff/awahold.toml took 1,855 s of
+spec check and about 34 minutes in all; signoff/awahold_sa.toml ran beside it.
 
-| Bench | Runs | Wall time of one run |
+| Bench | Runs | Time of one run |
 |---|---|---|
-| retention | 10 | 9.2 to 16.3 min (5.9 min for the ss run that stopped) |
-| access | 1 | 4.9 min |
-| trim | 30 | 7.1 to 8.7 min at tt, ff, fs and sf; 1.8 to 30 min at ss, where every run stopped or timed out, and one sf run hung until the 30-minute time-out |
-| noise | 10 | under 2 s |
-| holdfail | 20 | 5 to 13 s |
-| leakage | 1 | 8.1 min |
-| active | 1 | 6.4 min |
+| retention | 10 | 6.4 to 9.6 min (the runs that stopped: 6.4 to 9.6 min) |
+| access | 1 | 4.0 min |
+| trim | 30 | 2.8 to 3.9 min |
+| noise | 10 | under 5 s |
+| holdfail | 20 | under 1 min |
+| leakage | 1 | 5.0 min |
+| active | 1 | 6.5 min |
+| wake | 5 | 5.7 to 6.3 min |
 
-The plan's CI budget is 30 minutes of wall time. `.ci/run` on a fresh clone
-with an empty HOME took 4,729 s (79 minutes) on eight cores and ended SIGNOFF
-OPEN, most of it in the trim bench (8.5 CPU
-minutes a run against 1.5 planned, design note 9) and in trim runs that hung
-or stopped and were ended by signoff's 30-minute time-out.
+The retention runs are above their 8-minute line with eight side by side
+(design note 14).
