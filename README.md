@@ -154,7 +154,7 @@ spec check and about 34 minutes in all; signoff/awahold_sa.toml ran beside it.
 
 | Bench | Runs | Time of one run |
 |---|---|---|
-| retention | 10 | 6.4 to 9.6 min (the runs that stopped: 6.4 to 9.6 min) |
+| retention | 10 | 9.2 to 9.6 min; the five runs that stopped, 6.4 to 9.6 min |
 | access | 1 | 4.0 min |
 | trim | 30 | 2.8 to 3.9 min |
 | noise | 10 | under 5 s |
