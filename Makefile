@@ -31,10 +31,10 @@ netlists: $(GENERATED) $(STIMULUS) $(HOLDSTIM) $(TRIMDECK)
 $(GENERATED) &: tools/gen_netlists.tcl
 	$(TCLSH) tools/gen_netlists.tcl
 
-$(STIMULUS): tools/gen_stimulus.tcl
+$(STIMULUS): tools/gen_stimulus.tcl tools/pwl.tcl
 	$(TCLSH) tools/gen_stimulus.tcl
 
-$(HOLDSTIM) &: tools/gen_hold_stimulus.tcl
+$(HOLDSTIM) &: tools/gen_hold_stimulus.tcl tools/pwl.tcl
 	$(TCLSH) tools/gen_hold_stimulus.tcl
 
 $(TRIMDECK): tools/trim_deck.tcl

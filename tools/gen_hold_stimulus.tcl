@@ -9,22 +9,8 @@ set words  16
 set bits   16
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools pwl.tcl]
 
-proc wrap_pwl {name node points} {
-    set lines {}
-    set line "$name $node 0 pwl("
-    foreach {time level} $points {
-        set pair "$time $level"
-        if {[string length "$line $pair"] > 76} {
-            lappend lines $line
-            set line "+"
-        }
-        append line " $pair"
-    }
-    append line ")"
-    lappend lines $line
-    return [join $lines "\n"]
-}
 
 # PWL points of a level given for each cycle in levels, changing at 10 k ns
 proc pwl_points {levels} {

@@ -12,6 +12,7 @@ set read_first  123
 set clock_runs  {{0 18} {123 138}}
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools pwl.tcl]
 
 # value of every pin in cycle k: 0 outside the write and read phases
 proc word_in_cycle {k} {
@@ -42,21 +43,6 @@ proc pwl_points {level_of last_cycle} {
     return $points
 }
 
-proc wrap_pwl {name node points} {
-    set lines {}
-    set line "$name $node 0 pwl("
-    foreach {time level} $points {
-        set pair "$time $level"
-        if {[string length "$line $pair"] > 76} {
-            lappend lines $line
-            set line "+"
-        }
-        append line " $pair"
-    }
-    append line ")"
-    lappend lines $line
-    return [join $lines "\n"]
-}
 
 set last_cycle [expr {$read_first + $words + 1}]
 
