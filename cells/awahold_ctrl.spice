@@ -175,7 +175,8 @@ XDA1 ACTD1 ACTB  VDD VSS awahold_ctrl_inv wp=0.3u wn=0.15u l=0.26u
 XDA2 ACTD2 ACTD1 VDD VSS awahold_ctrl_inv wp=0.3u wn=0.15u l=0.26u
 XDA3 ACTD3 ACTD2 VDD VSS awahold_ctrl_inv wp=0.3u wn=0.15u l=0.26u
 XDA4 ACTDB ACTD3 VDD VSS awahold_ctrl_inv wp=0.3u wn=0.15u l=0.26u
-XNPR  PREB ACTB ACTDB VDD VSS awahold_ctrl_nand2 wp=4u wn=4u
+XNPI  PIL  SAE  TRIMB VDD VSS awahold_ctrl_nand2                     $ low only for a read's SAE
+XNPR  PREB ACTB ACTDB PIL VDD VSS awahold_ctrl_nand3 wp=4u wn=6u     $ never while a read's SAE is high
 
 * write drive
 XNWD  WDRV ACTB WEQB VDD VSS awahold_ctrl_nor2 wp=4u wn=1u
@@ -191,7 +192,23 @@ XNDD  DET  DIS VSS  VSS sg13_lv_nmos w=0.3u l=0.13u
 * sense enable, from the detector or from CLK in trim
 XNTC  TRIMCK TRIMB CKB VDD VSS awahold_ctrl_nor2
 XNSA  SAEB DET TRIMCK VDD VSS awahold_ctrl_nor2 wp=3u wn=2u
-XISA  SAE  SAEB VDD VSS awahold_ctrl_inv wp=10u wn=4u
+XIRQ  REQ  SAEB VDD VSS awahold_ctrl_inv wp=1u wn=0.5u
+
+* SAE as a pulse as long as seven slow stages. The input pair's
+* channel charge pulls the floating bitlines down to about one threshold while
+* SAE is high and returns it when SAE falls. SAE held until the detector reset
+* had the precharge refill 32 bitlines from VDDA, and the return then drove
+* them above VDD (design note 30). The output latch keeps the decision. In trim
+* the bitlines are precharged and equal, and SAE follows the clock as before.
+XDS1  RD1  REQ VDD VSS awahold_ctrl_inv wp=0.3u wn=0.15u l=0.7u    $ L sets the pulse: the drawn amplifier needs 0.7 um at ss 85 C
+XDS2  RD2  RD1 VDD VSS awahold_ctrl_inv wp=0.3u wn=0.15u l=0.7u
+XDS3  RD3  RD2 VDD VSS awahold_ctrl_inv wp=0.3u wn=0.15u l=0.7u
+XDS4  RD4  RD3 VDD VSS awahold_ctrl_inv wp=0.3u wn=0.15u l=0.7u
+XDS5  RD5  RD4 VDD VSS awahold_ctrl_inv wp=0.3u wn=0.15u l=0.7u
+XDS6  RD6  RD5 VDD VSS awahold_ctrl_inv wp=0.3u wn=0.15u l=0.7u
+XNDT  REQDB RD6 TRIMB VDD VSS awahold_ctrl_nand2 wp=0.4u wn=0.4u
+XNSP  SAEN REQ REQDB VDD VSS awahold_ctrl_nand2 wp=3u wn=3u
+XISA  SAE  SAEN VDD VSS awahold_ctrl_inv wp=10u wn=4u
 
 * header drivers, break before make
 XNVO  VON  RET  RONDEL VDD VSS awahold_ctrl_nor2

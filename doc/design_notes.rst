@@ -386,3 +386,82 @@ macro benches still simulate the amplifier's schematic, because the same bound
 would be needed there. Both items stay open. The access time with the sized
 amplifier is 2.457 ns at ss 85 C (schematic) and 2.688 ns with the extracted
 one, and the active current 517.4 uA at tt (extracted, 100 ps bound).
+
+30. Bitlines pulled to one threshold by the amplifier
+=====================================================
+
+The stops of note 29 came at the precharge after a read. Saving the bitlines,
+VDDA and the amplifier nodes of the sf wake run showed why. When SAE turned the
+tails on, the input pair (about 130 fF of gate on each side) formed its channel
+from the floating bitlines (about 60 fF), and both bitlines of every column fell
+from 1.08 V to 0.3 to 0.45 V within 0.5 ns, keeping their split. SAE then stayed
+high until the detector fell, which needs the precharge to restore RBL, so the
+precharge refilled 32 bitlines from VDDA while the tails still held the charge.
+VDDA fell to 0.73 V. When SAE fell, the charge came back and drove the bitlines
+to 1.19 V and VDDA to 1.15 V, above VDD, through the precharge devices. Newton
+failed at every step in that recovery. Solver changes (no shunt, gmin 1e-10,
+reltol 1e-4, a 0.2 ns step) each let the sf wake run through, since any change
+of the step sequence moves the failure, and none removes the cause.
+
+Two fixes were tried. Isolation switches between bitlines and amplifier,
+sequenced around SAE, kept the bitlines but let the floating amplifier inputs
+take the kick, and the trim bench then gave residual offsets of 8 mV at ss; it
+was reviewed (section 4 of the design review) and not kept. SAE is now a pulse
+from a chain of seven slow stages and the precharge waits for it to end
+(awahold_ctrl), so the charge returns to the bitlines before the precharge
+starts and the precharge restores only what the cell and the kick removed. In
+trim, SAE follows the clock as before. With a five-stage pulse, VDDA at the
+first precharge after a read went from 0.73 V to 0.98 V at sf (the sf wake deck
+rerun with bitlines and VDDA saved), and the five retention runs that stopped
+read 256 of 256 bits. The bitlines still fall to about 0.4 V at each read,
+because the input gates are twice the bitline capacitance, so VDDA still drops
+about 100 mV at the precharge, above MPV's 30 mV budget line. That stays open
+(vdda_read_droop in signoff/pending).
+
+31. Reads cut short with the drawn amplifier
+============================================
+
+With a pulse of seven stages of L 0.5 um (1.67 ns at ss 85 C), the access
+bench with the extracted amplifier read 72 of 96 bits. The amplifier outputs
+were still at 0.43 to 0.57 V when SAE fell in the reads that follow a write,
+where the split is smallest, so the output latch kept its old value. The
+schematic amplifier resolved in time. The chain now uses L 0.7 um; the same
+bench then read 96 of 96 bits with 2.87 ns access (extracted amplifier), and
+2.674 ns with the schematic.
+
+32. Extracted amplifier too slow to simulate in the macro
+=========================================================
+
+The extraction of the drawn amplifier keeps every finger as its own device:
+542 devices against the 57 of the schematic, so sixteen of them add about
+7,800 devices to a macro of about 3,500. With eight runs side by side the
+access bench took 578 s instead of about 240 s and the wake bench 850 s at ss,
+a retention run was still running after 14 minutes, and the sf wake run
+stopped with "time step too small". The macro benches therefore simulate the
+amplifier's schematic. The drawn amplifier is judged in its own configuration
+(signoff/awahold_sa.toml) and the item stays in signoff/pending.
+
+33. Retention run stopped at the wake
+=====================================
+
+With the pulsed SAE, nine of ten retention runs read 256 of 256 bits and the ss
+run of pattern 1 stopped with "time step too small" at 1.204 us, 4 ns after RET
+falls, while the header turns MPV on in stages. The hold before it runs at the
+5 ns step bound, and the stop is of the kind described in note 30: one failed
+step and every smaller one after it. A transient iteration limit of 40 stopped
+at the same instant; without the node shunt, with gmin at 1e-11, or with a 2 ns
+step bound, the run read 256 of 256 bits in 598 to 620 s (four runs side by
+side). The retention bench now bounds the step at 2 ns, which costs about 300
+time points in the hold.
+
+34. First read after a write lost at ss with best-case passives
+==============================================================
+
+The crossing of ss devices with best-case resistors and capacitors at 0 C
+(make crossings, runs/crossings.txt) read 80 of 96 bits in the access bench:
+the first read, of word 0 just after zeros were written to it, returned the
+ones that Q held before. Every other read of that run was right, and the same
+bench at slow_cold (ss devices and worst-case passives) read 96 of 96 bits in
+2.767 ns. The same read was the one left unresolved by the shorter pulse with
+the drawn amplifier (note 31). Its cause has not been found yet; the case is
+listed in signoff/pending (crossing_access_ss_passives_bcs).

@@ -244,7 +244,126 @@ notes 14 to 28 hold the failures met while they were fixed.
      - i_mpv_na summed over both stages, checked against 1 nA at ff 85 C.
      - project row mpv_off_current (0.362 nA).
 
-4. Open items
+4. Review of the sense timing change
+====================================
+
+Note 30 of the design notes found the input pair's channel charge pulling the
+floating bitlines to about one threshold at every read. Two changes were
+planned and each was reviewed before it was kept, by a reviewer who had only
+the specification and the changed plan. The reviewers worked with their own
+small benches (a representative amplifier on lumped 60 fF bitlines, ideal SAE
+edges), so their figures show trends, not the macro's values.
+
+The first plan put PMOS isolation switches between the bitlines and the
+amplifier, with ISO raised before SAE and dropped after it. It was not kept:
+the trim bench with the switches in place gave residual offsets of 8 mV at ss
+(two samples, schematic), and the review found the faults below. They are
+listed for the record and no test covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 10 40
+
+   * - ID
+     - Failing case
+     - Severity
+     - Disposition
+   * - I1
+     - The replica column's sense inputs are undefined once its colperi gains
+       switches, so the detector either keeps the old kick or fires early.
+     - High
+     - Not built.
+   * - I2
+     - SAE waits for ISO and the isolated inputs fall further, adding about
+       0.3 ns at ss 85 C to the access time.
+     - High
+     - Not built.
+   * - I3
+     - The trim bench would build ISO and SAE from kit gates, not from the
+       control block's trim path, and isolation halves the referred latch
+       offset, so every trim figure moves.
+     - Medium
+     - Not built.
+   * - I4
+     - The switch adds kT/C noise of about 0.42 mV differential that the .noise
+       estimate omits.
+     - Medium
+     - Not built.
+   * - I5 to I9
+     - ISO falling before the far tails are off, the inputs not returning to
+       VDD, ISO's rising kick, supply order in retention, and model and noise
+       work not listed.
+     - Low
+     - Not built.
+
+The second plan, built, makes SAE a pulse from a delay chain and holds the
+precharge off while a read's SAE is high (awahold_ctrl, no pin change). Its
+review found the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The cause stays: each input gate (about 130 fF) still pulls its 60 fF
+       bitline to about 0.4 V while SAE is high, and VDDA still falls about
+       100 mV at the precharge after a read, against the 30 mV budget line of
+       MPV.
+     - High
+     - Open. A smaller input pair needs a new offset, trim range and noise
+       sizing and a new layout.
+     - Own pending item vdda_read_droop, with the figure of the retention and
+       wake benches (vdda_min_mv).
+   * - P2
+     - The pulse is shortest cold at ff and the amplifier is slowest cold, so
+       a weak read at ss 0 C could be cut off.
+     - High
+     - Seven stages of L 0.7 um instead of five of L 0.26 um.
+     - access with the extracted amplifier at ss 85 C, 96 of 96 bits
+       (design note 31); retention and retention_wake at ss and sf (0 C).
+   * - P3
+     - The interlock turned the trim mode's precharge off at every pulse, and
+       the pulse cut the trim decision window to about 1 ns.
+     - High
+     - In trim the chain is held off (NAND with TRIMB) and the interlock
+       ignored (NAND of SAE and TRIMB).
+     - No bench runs the macro's own trim mode yet; the trim bench drives the
+       amplifier directly (own pending item trim_logic_bench).
+   * - P4
+     - The wordline is still on during part of the pulse, so the kick acts on
+       the cell like a weak write.
+     - Medium
+     - Kept; the reviewer's cell did not flip at fs 1.32 V 85 C.
+     - retention at fs, every read checked.
+   * - P5
+     - A SAE in a write would kick the high bitline.
+     - Medium
+     - None needed: the detector is disabled in writes (DIS from WEQB), so no
+       SAE fires.
+     - retention, writes read back.
+   * - P6
+     - A glitch on DET makes a runt or a second SAE.
+     - Medium
+     - Open.
+     - Not covered.
+   * - P7
+     - Access time not remeasured.
+     - Medium
+     - Remeasured: 2.684 ns at ss 85 C, from 2.457 ns.
+     - access_time.
+   * - P8 to P10
+     - Output latch state at power-up, solver robustness, residual split before
+       the next precharge, pulse end moving with supply noise, active current.
+     - Low
+     - Solver: the ten retention runs are rerun at every corner.
+     - retention, active_current.
+
+5. Open items
 =============
 
 Items of this table not yet covered at every corner are listed in

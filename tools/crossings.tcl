@@ -25,7 +25,7 @@ set corners {
 
 set signoff [expr {[info exists env(SIGNOFF)] ? $env(SIGNOFF) : "signoff"}]
 set lines [list \
-    "# made by: make crossings (tools/crossings.tcl), schematic, [clock format [clock seconds] -format %Y-%m-%d -gmt 1]" \
+    "# made by: make crossings (tools/crossings.tcl), drawn blocks extracted as signoff/awahold.toml sets, [clock format [clock seconds] -format %Y-%m-%d -gmt 1]" \
     "# corners of tools/crossings.toml, each at its own temperature; lines as signoff sim printed them" \
     ""]
 set failed 0

@@ -21,8 +21,10 @@ and the bench stimuli and the trim bench deck are typed out by
 `tools/gen_stimulus.tcl`, `tools/gen_hold_stimulus.tcl` and
 `tools/trim_deck.tcl`; `make` rebuilds them. The sense amplifier with its trim
 bank is drawn by `layout/awahold_sa.py` from the kit's PCells (2,823 um2,
-doc/awahold_sa_layout.png), and every macro bench simulates its extracted
-netlist (capacitance only).
+doc/awahold_sa_layout.png) and passes DRC, LVS and extraction in its own
+configuration. The macro benches simulate the amplifier's schematic, because
+its extraction keeps every finger as its own device and makes the macro too
+slow to simulate (design note 32).
 
 ## 1. Block diagram
 
