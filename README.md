@@ -56,32 +56,40 @@ slow to simulate (design note 32).
 
 Every figure below is from the schematic (estimated wire loads) of the macro,
 made by `signoff run signoff/awahold.toml` under `.ci/run` on a fresh clone of
-commit 7982995 with an empty HOME on 2026-12-24, at the corners of
+commit 06e42a0 with an empty HOME on 2026-12-25, at the corners of
 signoff/awahold.limits.toml. The drawn sense amplifier passes its own
 configuration (signoff/awahold_sa.toml) with DRC, LVS and a capacitance-only
-extraction, and its noise row is judged on the extracted netlist there, but
-the macro benches still simulate its schematic (design note 29). Rows still
-open are listed in signoff/pending with their reason.
+extraction, and its noise row is judged on the extracted netlist there; the
+macro benches simulate its schematic (design note 32). Rows still open are
+listed in signoff/pending with their reason.
 
 | Row | Limit | Figure | Corners |
 |---|---|---|---|
 | retention_tt, patterns 0 and 1 | 256 bits | 256 and 256 bits | tt |
-| retention, patterns 0 and 1 | 256 bits | 256 bits at tt, fs and sf pattern 0; ss, ff and sf pattern 1 stop with time step too small during the reads | all |
-| sae_split_min and sae_split_max (project rows) | 50 to 350 mV | 80.3 to 140.0 mV where measured | all |
-| wake_time (project row) | at most 20 ns | 9.1 to 12.2 ns where measured | all |
-| access_time | at most 4 ns | 2.457 ns | ss, 85 C |
+| retention, patterns 0 and 1 | 256 bits | 256 bits in all ten runs | all |
+| vdda_retention (project row) | at most 5 mV | 0.01 to 0.23 mV | all |
+| sae_split_min and sae_split_max (project rows) | 50 to 350 mV | 151.6 to 254.3 mV | all |
+| wake_time (project row) | at most 20 ns | 7.09 to 17.03 ns | all |
+| access_time | at most 4 ns | 2.674 ns | ss, 85 C |
 | offset_trimmed | at most 1.5 mV | 0.31 to 1.31 mV, except 4.19 mV at ss samples 1 and 3 | all, 6 samples |
 | offset_untrimmed (reported) | none | 4.5 to 11.5 mV | all, 6 samples |
 | sa_noise | at most 0.8 mV | 0.128 to 0.213 mV | all, 0 and 85 C |
 | noise of the drawn amplifier (signoff/awahold_sa.toml) | at most 0.8 mV | met, extracted | tt, ss, ff |
-| hold_pfail | at most 1 ppm | 4.5e-42 ppm at worst (sf, 0 C) | all, 0 and 85 C |
+| hold_pfail | at most 1 ppm | 4.5e-42 ppm at worst | all, 0 and 85 C |
 | hold_pfail_0v4 (stretch) | at most 1 ppm | 9.3e-17 ppm at worst (sf, 85 C) | all, 0 and 85 C |
 | vssa_retention (project row) | at most 150 mV | 60.8 to 116.5 mV | all, 0 and 85 C |
-| hold_leakage | at most 150 nA | 120.97 nA | ff, 85 C |
+| hold_leakage | at most 150 nA | 120.96 nA | ff, 85 C |
 | mpv_off_current (project row) | at most 1 nA | 0.363 nA | ff, 85 C |
 | header_gap_sleep (project row) | at least 1 ns | 1.456 ns | ff, 85 C |
-| retention_wake, vdda_wake (project rows) | 256 bits, 20 ns | 256 bits, 7.2 to 18.5 ns at tt, ss, ff and fs; the sf run stops at 52.8 ns | all |
-| active_current | at most 600 uA | 402.6 uA | tt |
+| retention_wake, vdda_wake, header_gap_wake (project rows) | 256 bits, 20 ns, 1 ns | 256 bits, 7.19 to 18.51 ns, 1.627 to 4.88 ns | all |
+| active_current | at most 600 uA | 360.8 uA | tt |
+
+With the extracted amplifier in place of its schematic, the access bench read
+96 of 96 bits in 2.87 ns at ss 85 C (`signoff sim` with the layout key of
+awahold_sa set, design note 31). The corner crossings outside CI (`make
+crossings`, runs/crossings.txt, schematic) met every row except the access
+bench at ss devices with best-case passives and 0 C, which read 80 of 96 bits
+(design note 34).
 
 The calculator's agreement with a 2,000-sample Monte Carlo of the whole cell on
 the clamp's array ground (`make mc-compare`, runs/mc_compare.txt) at VRET
@@ -149,21 +157,22 @@ drawn amplifier itself.
 
 ## 6. Bench run times
 
-Each run is one ngspice process on one core; the figures are the analysis
-times that ngspice printed in the fresh-clone run above, with eight runs side
-by side on eight cores. The sign-off of signoff/awahold.toml took 1,855 s of
-spec check and about 34 minutes in all; signoff/awahold_sa.toml ran beside it.
+Each run is one ngspice process on one core; the figures are from the
+fresh-clone run above, with eight runs side by side on eight cores (ngspice's
+analysis time where it prints one, otherwise the run folder's wall time). The
+whole of `make test` took 2,227 s, and the spec check of signoff/awahold.toml
+2,173 s; signoff/awahold_sa.toml ran beside it.
 
 | Bench | Runs | Time of one run |
 |---|---|---|
-| retention | 10 | 9.2 to 9.6 min; the five runs that stopped, 6.4 to 9.6 min |
-| access | 1 | 4.0 min |
-| trim | 30 | 2.8 to 3.9 min |
+| retention | 10 | 11.0 to 12.4 min (analysis) |
+| access | 1 | 5.1 min |
+| trim | 30 | 3.1 to 4.6 min |
 | noise | 10 | under 5 s |
-| holdfail | 20 | under 1 min |
-| leakage | 1 | 5.0 min |
-| active | 1 | 6.5 min |
-| wake | 5 | 5.7 to 6.3 min |
+| holdfail | 20 | 7 to 12 s |
+| leakage | 1 | 4.5 min |
+| active | 1 | 6.3 min |
+| wake | 5 | 5.7 to 6.2 min |
 
 The retention runs are above their 8-minute line with eight side by side
-(design note 14).
+(design notes 14 and 33, signoff/pending).
