@@ -463,5 +463,13 @@ the first read, of word 0 just after zeros were written to it, returned the
 ones that Q held before. Every other read of that run was right, and the same
 bench at slow_cold (ss devices and worst-case passives) read 96 of 96 bits in
 2.767 ns. The same read was the one left unresolved by the shorter pulse with
-the drawn amplifier (note 31). Its cause has not been found yet; the case is
-listed in signoff/pending (crossing_access_ss_passives_bcs).
+the drawn amplifier (note 31). A rerun of that deck with the column's nodes
+saved shows the chain. In the write, the unwritten bitline fell to 0.58 V
+through the flipping cell while the precharge was off; the precharge after the
+write then pulled VDDA down to 0.81 V, and at the read 1.5 ns later the
+bitlines had only reached 0.94 V. The amplifier's inputs, kicked down from that
+lower level, left the pair near threshold, and OUTP was still at 0.38 V, above
+the output latch's trip, when SAE fell 2.2 ns after it rose. The fault is the
+same as in note 30 (input gates against the bitline capacitance) together with
+MPV's recovery after a write, and is not mended; the case is listed in
+signoff/pending (crossing_access_ss_passives_bcs).
