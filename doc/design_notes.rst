@@ -469,7 +469,7 @@ through the flipping cell while the precharge was off; the precharge after the
 write then pulled VDDA down to 0.81 V, and at the read 1.5 ns later the
 bitlines had only reached 0.94 V. The amplifier's inputs, kicked down from that
 lower level, left the pair near threshold, and OUTP was still at 0.38 V, above
-the output latch's trip, when SAE fell 2.2 ns after it rose. The fault is the
+the output latch's trip, when SAE fell 2.1 ns after it rose. The fault is the
 same as in note 30 (input gates against the bitline capacitance) together with
 MPV's recovery after a write, and is not mended; the case is listed in
 signoff/pending (crossing_access_ss_passives_bcs).
