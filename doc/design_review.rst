@@ -317,8 +317,8 @@ review found the faults below.
      - High
      - Open. A smaller input pair needs a new offset, trim range and noise
        sizing and a new layout.
-     - Own pending item vdda_read_droop, with the figure of the retention and
-       wake benches (vdda_min_mv).
+     - Own pending item vdda_read_droop, with the figures of the sf and ff
+       wake decks rerun with VDDA saved (five-stage pulse, schematic).
    * - P2
      - The pulse is shortest cold at ff and the amplifier is slowest cold, so
        a weak read at ss 0 C could be cut off.
