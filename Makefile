@@ -18,9 +18,9 @@ STIMULUS  := benches/checker_stimulus.inc
 HOLDSTIM  := benches/leakage_stimulus.inc benches/wake_stimulus.inc
 TRIMDECK  := benches/trim.sp
 
-.PHONY: all netlists rtl layout rules layout-png test unit signoff pending retention mc-compare margins crossings clean
+.PHONY: all netlists rtl layout pex rules layout-png test unit signoff pending retention mc-compare margins pfail-vret leakage-temp offset-spread crossings clean
 
-all: netlists rtl layout
+all: netlists rtl layout pex
 
 # ------------------------------------------------------------------------------
 # Build
@@ -60,6 +60,14 @@ layout: build/gds/awahold_sa.gds
 build/gds/awahold_sa.gds: layout/awahold_sa.py cells/awahold_sa.spice
 	mkdir -p build/gds
 	$(KLAYOUT) -zz -r layout/awahold_sa.py -rd netlist=cells/awahold_sa.spice -rd gds=$@
+
+# The macro benches simulate the drawn amplifier: signoff's extraction with its
+# parallel fingers merged (tools/merge_fingers.tcl says why).
+pex: build/pex/awahold_sa.spice
+
+build/pex/awahold_sa.spice: build/gds/awahold_sa.gds tools/merge_fingers.tcl signoff/awahold_sa.toml
+	$(SIGNOFF) extract signoff/awahold_sa.toml awahold_sa
+	$(TCLSH) tools/merge_fingers.tcl build/extracted/awahold_sa.spice $@
 
 rules: build/gds/awahold_sa.gds
 	$(KLAYOUT) -zz -r tools/rule_check.py -rd gds=build/gds/awahold_sa.gds
@@ -106,6 +114,15 @@ mc-compare:
 
 margins:
 	$(PYTHON) -m holdfail.margins
+
+pfail-vret:
+	$(PYTHON) -m holdfail.vret_sweep
+
+leakage-temp:
+	$(PYTHON) -m holdfail.leakage_temp
+
+offset-spread:
+	$(TCLSH) tools/offset_spread.tcl
 
 crossings: all
 	$(TCLSH) tools/crossings.tcl

@@ -37,6 +37,14 @@ XPR2 OUTP SAE  VDD  VDD  sg13_lv_pmos w=1.50u l=0.13u
 XPR3 X    SAE  VDD  VDD  sg13_lv_pmos w=2.00u l=0.13u ng=2     $ X back to VDD within 1 ns at ss 0 C
 XPR4 Y    SAE  VDD  VDD  sg13_lv_pmos w=2.00u l=0.13u ng=2
 
+* bank and dummy reset
+* Reset through the steering gates alone, the node holding the extracted bank
+* (53 fF of wiring beside its capacitors) was still 115 mV below the other one
+* when SAE rose in the 3 ns trim cycle at ss 0 C, so that side fell first and
+* the trim moved the trip point the wrong way.
+XPRB BANK  SAE  VDD  VDD  sg13_lv_pmos w=2.00u l=0.13u ng=2     $ as X's reset, for a load of the same order
+XPRD DUMMY SAE  VDD  VDD  sg13_lv_pmos w=2.00u l=0.13u ng=2     $ copies XPRB so X and Y see the same junctions
+
 * side select
 XNSI TC6B TC6  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u    $ holds TC6B against steering gate coupling
 XPSI TC6B TC6  VDD  VDD  sg13_lv_pmos w=0.45u l=0.13u

@@ -42,7 +42,8 @@ ROWS = [
     ("n", [("XN3", "all"), "|", ("XN4", "all")]),
     ("p", [("XPR3", "all"), ("XPR1", "all"), ("XP3", "all"), "|", ("XP4", "all"), ("XPR2", "all"),
            ("XPR4", "all")]),
-    ("p", [("XPXD", "all"), ("XPXB", "all"), "|", ("XPYB", "all"), ("XPYD", "all")]),
+    ("p", [("XPRB", "all"), ("XPXD", "all"), ("XPXB", "all"), "|", ("XPYB", "all"), ("XPYD", "all"),
+           ("XPRD", "all")]),
 ]
 
 # Metal3 trunks run over the rows near the net's own devices. The nets of a
