@@ -18,7 +18,7 @@ STIMULUS  := benches/checker_stimulus.inc
 HOLDSTIM  := benches/leakage_stimulus.inc benches/wake_stimulus.inc
 TRIMDECK  := benches/trim.sp
 
-.PHONY: all netlists rtl layout pex rules layout-png test unit signoff pending retention mc-compare margins pfail-vret leakage-temp offset-spread crossings clean
+.PHONY: all netlists rtl layout pex rules layout-png test unit signoff pending retention mc-compare margins pfail-vret leakage-temp offset-spread plots crossings clean
 
 all: netlists rtl layout pex
 
@@ -123,6 +123,10 @@ leakage-temp:
 
 offset-spread:
 	$(TCLSH) tools/offset_spread.tcl
+
+# datasheet curves from the newest signoff run and the records in runs/
+plots:
+	$(TCLSH) tools/plots.tcl
 
 crossings: all
 	$(TCLSH) tools/crossings.tcl

@@ -333,7 +333,7 @@ review found the faults below.
      - In trim the chain is held off (NAND with TRIMB) and the interlock
        ignored (NAND of SAE and TRIMB).
      - No bench runs the macro's own trim mode yet; the trim bench drives the
-       amplifier directly (own pending item trim_logic_bench).
+       amplifiers directly (own pending item macro_trim_mode).
    * - P4
      - The wordline is still on during part of the pulse, so the kick acts on
        the cell like a weak write.

@@ -48,6 +48,7 @@ def main(argv=None):
                 continue
             lines.append(f"{name:<7} {temp:<7} {1e3 * ground['vssa']:<8.2f} {1e9 * ground['i_array']:<11.3f} "
                          f"{1e9 * ground['i_cell']:<10.5f}")
+    lines.append("")
     lines.append(f"failed points: {failed} of {len(corners) * len(TEMPS)}")
     os.makedirs(os.path.dirname(args.output) or ".", exist_ok=True)
     with open(args.output, "w") as handle:

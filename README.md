@@ -20,11 +20,11 @@ and the top level are regular netlists typed out by `tools/gen_netlists.tcl`,
 and the bench stimuli and the trim bench deck are typed out by
 `tools/gen_stimulus.tcl`, `tools/gen_hold_stimulus.tcl` and
 `tools/trim_deck.tcl`; `make` rebuilds them. The sense amplifier with its trim
-bank is drawn by `layout/awahold_sa.py` from the kit's PCells (2,823 um2,
+bank is drawn by `layout/awahold_sa.py` from the kit's PCells (2,844 um2,
 doc/awahold_sa_layout.png) and passes DRC, LVS and extraction in its own
-configuration. The macro benches simulate the amplifier's schematic, because
-its extraction keeps every finger as its own device and makes the macro too
-slow to simulate (design note 32).
+configuration. Every macro bench simulates that extraction, with the parallel
+fingers of each transistor merged by `tools/merge_fingers.tcl` (`make pex`,
+design note 35).
 
 ## 1. Block diagram
 
@@ -118,9 +118,13 @@ are run by:
     make test
 
 Records outside CI: `make mc-compare` (calculator against a 2,000-sample Monte
-Carlo), `make margins` (write and read-disturb failure probabilities) and
-`make crossings` (each block's shortest bench at the corner crossings, into
-runs/crossings.txt).
+Carlo), `make margins` (write and read-disturb failure probabilities), `make
+crossings` (each block's shortest bench at the corner crossings, into
+runs/crossings.txt), `make pfail-vret` (hold failure against VRET at every
+corner, with the data-retention voltage at 1 ppm), `make leakage-temp` (held
+array current against temperature) and `make offset-spread` (1,008 model
+columns before and after trim). `make plots` draws the datasheet's curves
+from the newest signoff run and these records.
 
 ## 4. Tools
 
@@ -129,11 +133,13 @@ runs/crossings.txt).
 | signoff | The project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is in signoff/pending. |
 | ngspice 45 with OSDI | every bench |
 | IHP SG13G2 kit under `$PDK_ROOT` | device models, standard cells for drivers and loads |
-| Icarus Verilog | the trim logic, run by ngspice's d_cosim in the trim bench |
+| Icarus Verilog | the trim logic, run by ngspice's d_cosim in the trim bench, its own benches and reset test (trimlogic), and the real-number model |
+| OpenROAD flow scripts under `$FLOW_HOME` (OpenROAD, Yosys with read_slang) | the trim logic's place and route and its timing (trimflow) |
 | Tcl 8.6 with tcltest | generators, bench measurements and their tests |
 | Python 3.11 with numpy, pytest | the hold-failure calculator and its tests |
 | KLayout 0.30 and its Python module | the layout script and the own rule script (LU.b and wide-metal spacing) |
 | GNU make | build and tests |
+| gnuplot | the datasheet curves (`make plots`), outside CI |
 
 `.ci/run` installs the Debian and Python packages (the klayout module from PyPI
 where the machine lacks it) and checks that the simulators, KLayout, the kit
@@ -149,6 +155,8 @@ drawn amplifier itself.
 | tools/ | generators of netlists, stimulus and the trim deck, and the bench measurements (Tcl) |
 | holdfail/ | hold-failure calculator (Python) |
 | rtl/ | trim search logic (SystemVerilog) |
+| model/ | real-number SystemVerilog model of the macro; awahold_column is one column's sense amplifier with its trim bank |
+| flow/trim/ | OpenROAD flow configuration, constraints and timing script of the trim logic |
 | layout/ | KLayout script of the drawn sense amplifier and its picture |
 | signoff/ | sign-off configuration, locked limits, open items |
 | tests/ | unit tests; tests/cases holds their inputs, tests/faults the planted faults |
