@@ -473,3 +473,84 @@ the output latch's trip, when SAE fell 2.1 ns after it rose. The fault is the
 same as in note 30 (input gates against the bitline capacitance) together with
 MPV's recovery after a write, and is not mended; the case is listed in
 signoff/pending (crossing_access_ss_passives_bcs).
+
+35. Extracted amplifier merged for the macro benches
+====================================================
+
+Signoff's extraction of the drawn amplifier lists each finger as a device of
+its own (note 32). `tools/merge_fingers.tcl` folds the fingers of one device
+back together: devices of one model with the same gate, bulk, length and
+finger width, whose drain and source nets agree in either order, become one
+device with the widths, junction areas and perimeters summed and ng set to the
+count. The wire capacitances are kept as extracted, and the four dummy
+transistors with every terminal on VSS are dropped. That leaves 42 devices and
+212 capacitors, with the schematic's ports, for 335 extracted devices, so the
+macro benches (`make pex`, the [[cell]] entry of signoff/awahold.toml) now
+simulate the extracted amplifier. The access bench with it read 96 of 96 bits
+in 2.799 ns at ss 85 C in 271 s (`signoff sim ... access --corner ss`, seven
+runs side by side), against 2.674 ns on the schematic.
+
+36. Trim moved the trip point the wrong way with the drawn amplifier
+===================================================================
+
+With the extracted amplifier in the trim bench at ss, every column ran to
+magnitude 63 and its residual offset was beyond the 16 mV span of the final
+bisection, with the side bit chosen right. The same netlist alone, with ideal
+drive and a settled start, moved the trip point by -13 mV at side 0 and
+magnitude 63, the schematic's direction. A rerun with the nodes saved showed the
+cause: in the 3 ns trim cycle the node carrying the bank (53 fF of wiring
+besides its capacitors, 11 fF of it to the dummy) was still 115 mV below the
+other one when SAE rose, because X's reset recharged the bank only through the
+steering gates. The low side then fell first, the opposite of the extra load's
+effect. Each of BANK and DUMMY now has its own reset PMOS (2/0.13 um, as X's).
+The trim bench at ss (two samples, `signoff sim ... trim --corner ss`) then
+left residuals of at most 0.19 mV with the extracted amplifier and 0.56 mV with
+the schematic, where the schematic had left 4.19 mV at sample 1 before, so the
+schematic's shortfall of note 25 came from the same slow reset. Widening X's
+and Y's reset devices to 4 um instead left two columns at magnitude 63 with
+1.1 and 1.8 mV. The extracted trim step is 0.19 to 0.22 mV at ss, smaller than
+the schematic's 0.48 to 0.51 mV, because the bank's wiring adds to X and Y.
+
+37. Looser charge tolerance for the retention run
+=================================================
+
+A retention run with eight side by side takes 11 to 12.4 minutes, above its
+8-minute line. The ss run of pattern 1, cut to its first 200 ns (17 writes),
+was profiled with ngspice's `rusage all`, five runs side by side: 1,765
+accepted and 396 rejected time points, 9,664 Newton iterations, 317 s. An
+absolute voltage tolerance of 0.1 mV (vntol) or a current tolerance of 0.1 nA
+(abstol) changed the count by under 3 %. A charge tolerance of 0.1 pC (chgtol)
+halved the time points (809 accepted, 71 rejected, 228 s), but the whole run
+then stopped with "time step too small" at vdd_pin at 1.242 us, at the wake,
+and 50 fC stopped it at 20 ns. The default charge tolerance stays; the row
+stays in signoff/pending with notes 14, 30 and 33.
+
+38. First read after a write at ss with best-case passives, drawn amplifier
+==========================================================================
+
+With the extracted amplifier (notes 35 and 36) the access bench at ss devices
+with best-case resistors and capacitors, 0 C, read 96 of 96 bits in 2.786 ns
+(`make crossings`, runs/crossings.txt). The schematic amplifier, with the bank
+reset of note 36, still read 80 of 96 bits there, losing the same first read
+as in note 34 (`signoff sim tools/crossings.toml access --corner
+ss_passives_bcs --at temp=0 --schematic`). The read's margin therefore rests on
+the amplifier's parasitics, and its cause (note 34) is not mended: the row is
+met on the extracted netlist, which the specification judges, and the read
+stays a known weak point of the precharge after a write.
+
+39. Model's block decks: loads left out
+=======================================
+
+The model bench takes its block delays from three small decks (benches/
+model_timing.sp, model_sense.sp) and compares their sum with a run of the
+whole macro (model_macro.sp). Three first cuts of those decks missed the
+macro's figure. Gate stand-ins on SAE left out the extracted amplifiers'
+wiring (about 12 fF each), and the replica wordline without its wire made
+wordline to SAE 21 ps short; the timing deck now loads SAE with the sixteen
+extracted amplifiers and carries the array's RWL, RBL and VSSA wire loads. A
+sense read with no read before it resolved about 60 ps slowly at ss, because
+the amplifier's internal nodes started fully charged, so the sense deck reads
+twice, 10 ns apart, as the macro does. A wordline that fell before SAE halved
+the split; the sense deck takes the wordline's lead from the timing deck. The
+model then agreed with the macro within 0.05 to 0.75 % at the five corners
+(`signoff sim ... model`, one corner at a time, extracted amplifier).
