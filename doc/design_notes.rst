@@ -522,8 +522,11 @@ absolute voltage tolerance of 0.1 mV (vntol) or a current tolerance of 0.1 nA
 (abstol) changed the count by under 3 %. A charge tolerance of 0.1 pC (chgtol)
 halved the time points (809 accepted, 71 rejected, 228 s), but the whole run
 then stopped with "time step too small" at vdd_pin at 1.242 us, at the wake,
-and 50 fC stopped it at 20 ns. The default charge tolerance stays; the row
-stays in signoff/pending with notes 14, 30 and 33.
+and 50 fC stopped it at 20 ns. With the bank reset of note 36, a relative
+tolerance of 2e-3 instead of 1e-3 cut the same 200 ns from 9,771 to 8,091
+iterations and from 306 to 255 s (two runs side by side), short of the third
+that the 8-minute line needs, and was not tried on whole runs. The default
+tolerances stay; the row stays in signoff/pending with notes 14, 30 and 33.
 
 38. First read after a write at ss with best-case passives, drawn amplifier
 ==========================================================================
