@@ -557,3 +557,46 @@ twice, 10 ns apart, as the macro does. A wordline that fell before SAE halved
 the split; the sense deck takes the wordline's lead from the timing deck. The
 model then agreed with the macro within 0.05 to 0.75 % at the five corners
 (`signoff sim ... model`, one corner at a time, extracted amplifier).
+
+40. Sign-off over its 40-minute line: initial conditions and the trim step
+==========================================================================
+
+The release run of commit 8b681fc on 8 cores (`signoff run
+signoff/awahold.toml --release`, fresh clone) took 2,201 s for its rows and
+272 s for its planted faults, 2,473 s in all, so `make test`, which adds the
+build, the unit tests and the amplifier's own configuration beside it, would
+not have kept within its 40-minute line. The runs' CPU time was 16,560 s: retention
+6,500, trim 6,391, wake 1,748, model 575, active 384, access 291, leakage 272,
+trimflow 200, holdfail 172, noise 25. The fault that lengthens the replica
+bitline wire reruns the model bench at five corners two at a time.
+
+Every macro bench spent about 50 s in its operating point. ngspice's `rusage
+all` on the model bench's macro deck at ss gave 77 s of analysis, 74.5 s of it
+loading the matrix, over 1,782 iterations (443 of them in the operating point,
+by dynamic gmin stepping). The same operating point without the array's
+initial conditions took 12 s for 595 iterations; with one condition a cell
+(node Q, 256 in all) 29 s; with both nodes (512) 52 s. Each initial condition
+costs a pass over its matrix row at every iteration of the operating point
+with KLU, so the array's power-up state and the wake bench's settled state
+now hold node Q alone, and QB follows through the cell's own inverter: the
+printed operating point had every cell on its intended side. Skipping the
+first plain Newton attempt (noopiter) and dividing gmin by 100 a step saved
+another 1.5 s and was not kept.
+
+The trim bench's time step was bounded at 25 ps and its 102 ns took about
+4,800 time points, so the bound, not the truncation error, set the step. At
+50 ps, about the latch's regeneration time constant at ss 0 C, the six ss
+samples and two each at ff and fs converged, and an ss run took 148 s instead
+of 210 s with eight side by side. The trip points moved: after trim by at most
+0.25 mV (two post-search bisection steps) in a column, before trim by one
+pre-search step (0.39 mV), one code by one step, and the printed trim step by
+up to 7 %. The bench's resolution is therefore about 0.25 mV, against the
+1.5 mV row, where the worst figure is 0.81 mV.
+
+Checked one run at one corner each, with the change (`signoff sim`): access ss
+85 C 96 of 96 bits in 2.799 ns, as before; model ss 0.05 %; leakage ff the
+same figures except the periphery's VDD current in retention, 1.467 instead of
+1.512 uA; active tt 430.3 uA, as before; wake sf 256 bits in 12.93 ns, as
+before; retention ss pattern 1 256 bits, wake 17.17 instead of 17.21 ns, the
+other figures as before, in 518 s of analysis instead of 658 s (seven runs
+side by side instead of eight).

@@ -18,9 +18,12 @@ set post_span  0.016
 # Time step bound. A step that grew past about 100 ps over the flat start of
 # an evaluation and then spanned the regeneration of the 16 amplifiers failed
 # to converge, and ngspice then failed at every smaller step (time step too
-# small), so the step is bounded at 25 ps, half the latch's regeneration
-# time constant at ss 0 C.
-set max_step   25e-12
+# small). The bound is 50 ps, about the latch's regeneration time constant at
+# ss 0 C, so no step spans a regeneration; inside one the truncation error
+# sets the step. 25 ps took 210 s a run at ss with eight side by side and
+# 50 ps 148 s; trip points moved by at most 0.25 mV after trim and 0.4 mV
+# before, and one code by one step (design note 40).
+set max_step   50e-12
 
 # The transistor bench runs the logic built with one vote per code, because
 # devices are silent in a transient and every repeat decides alike.

@@ -71,18 +71,18 @@ puts $deck "* The array charges VSSA only by leakage, which takes up to a millis
 puts $deck "* 0 C, so the run starts in the state that the hold settles to: each cell"
 puts $deck "* holding (r + c + pattern) mod 2 between VRET and VSSA, and VSSA at the level"
 puts $deck [format "* of the two DC sweeps at this corner (%.2f mV). The conditions hold while" $vssa_mv]
-puts $deck "* the operating point is found and are released at time 0."
+puts $deck "* the operating point is found and are released at time 0. Only node Q of a"
+puts $deck "* cell is held; QB follows through the cell's own inverter, since each held"
+puts $deck "* node costs a pass over its matrix row at every iteration."
 puts $deck [format ".ic v(xdut.vssa)=%.6g v(xdut.vssah)=%.6g v(xdut.vdda)=%.6g" $vssa $vssa $vret]
 for {set r 0} {$r < 16} {incr r} {
     for {set c 0} {$c < 16} {incr c} {
         if {($r + $c + $pattern) % 2} {
             set q $vret
-            set qb $vssa
         } else {
             set q $vssa
-            set qb $vret
         }
-        puts $deck [format ".ic v(xdut.xarr.xc%d_%d.q)=%.6g v(xdut.xarr.xc%d_%d.qb)=%.6g" $r $c $q $r $c $qb]
+        puts $deck [format ".ic v(xdut.xarr.xc%d_%d.q)=%.6g" $r $c $q]
     }
 }
 puts $deck ""
