@@ -29,6 +29,11 @@ VWE  we_src  0 pwl(0 0 20n 0 20.1n {vdd} 180n {vdd} 180.1n 0)
 VRET ret_src 0 pwl(0 0 200n 0 200.1n {vdd} 1200n {vdd} 1200.1n 0)
 VTRM trim_en_src 0 0
 
+* Relative tolerance 2e-3 here alone: 1e-3 took 11 minutes a run with eight
+* side by side, and 2e-3 moved no figure of the run by more than its noise
+* (design note 41).
+.options reltol=2e-3
+
 * Step bound 2 ns: with 5 ns the ss run of pattern 1 stopped with time step
 * too small in the header's staged turn-on after RET falls (design note 33).
 .tran 1n 1400n 0 2n

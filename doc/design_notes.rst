@@ -600,3 +600,22 @@ same figures except the periphery's VDD current in retention, 1.467 instead of
 before; retention ss pattern 1 256 bits, wake 17.17 instead of 17.21 ns, the
 other figures as before, in 518 s of analysis instead of 658 s (seven runs
 side by side instead of eight).
+
+41. Retention run above 8 minutes: relative tolerance on whole runs
+===================================================================
+
+With one initial condition a cell (note 40) a retention run at ss still took
+518 s of analysis with seven side by side, above its 8-minute line. Note 37
+had cut the first 200 ns by 17 % with a relative tolerance of 2e-3 but had not
+tried whole runs. The retention deck alone now sets reltol=2e-3; the other
+macro benches keep 1e-3, because the model bench compares the model with the
+macro to a few tenths of a percent and the access bench times single reads.
+All ten retention runs (`signoff sim signoff/awahold.toml retention --corner
+C --at pattern=0,1`, eight side by side, then two) read 256 of 256 bits in
+422 to 450 s of analysis, 379 to 386 s for the last two. Against the runs of
+the release run of commit 8b681fc at 1e-3, the bits, VDDA in retention and
+the VDD minimum at wake stayed the same; the smallest split at SAE moved by at
+most 6.4 mV (ss 225.1 to 231.5 mV), the largest by at most 6.7 mV (fs 337.8
+mV against its 350 mV row, 0.7 mV more than before), the wake time by at most
+0.21 ns (ss 17.21 to 17.42 ns), the in-rush current by at most 11 % (sf 0.480
+to 0.532 mA), and VDDA's minimum in the reads by at most 4.3 mV.
