@@ -30,8 +30,8 @@ VRET ret_src 0 pwl(0 0 200n 0 200.1n {vdd} 1200n {vdd} 1200.1n 0)
 VTRM trim_en_src 0 0
 
 * Relative tolerance 2e-3 here alone: 1e-3 took 11 minutes a run with eight
-* side by side, and 2e-3 moved no figure of the run by more than its noise
-* (design note 41).
+* side by side; 2e-3 takes about 7.5 and moved the splits at SAE by at most
+* 7 mV and the wake time by at most 0.21 ns (design note 41).
 .options reltol=2e-3
 
 * Step bound 2 ns: with 5 ns the ss run of pattern 1 stopped with time step

@@ -619,3 +619,20 @@ most 6.4 mV (ss 225.1 to 231.5 mV), the largest by at most 6.7 mV (fs 337.8
 mV against its 350 mV row, 0.7 mV more than before), the wake time by at most
 0.21 ns (ss 17.21 to 17.42 ns), the in-rush current by at most 11 % (sf 0.480
 to 0.532 mA), and VDDA's minimum in the reads by at most 4.3 mV.
+
+42. The macro's own trim mode at transistor level
+=================================================
+
+No bench had run the macro with TRIM_EN high (design review P3). The trimmode
+bench (benches/trimmode.sp) drives the side bit of every column on one
+buffered net and the six magnitude bits on another, holds CE low, and gives
+five clock edges in trim mode with the side at 0, 0, 1, 1, 0, then reads words
+0 and 15 after TRIM_EN falls. The first runs gave no value: the last read's
+sample lay after the end of the run, and then CE stayed high into a third
+edge whose sample did too; the measurement failed both times rather than
+scoring a short run, and CE now falls after the second read. At every corner
+(`signoff sim signoff/awahold.toml trimmode --corner C`, extracted amplifier)
+all 80 decisions followed the side bit (side 0 reads 1), the highest wordline
+in trim mode was 4.15 to 7.42 mV and the replica wordline 2.54 to 4.29 mV, and
+both words read back right, 111 to 125 s of analysis a run with five side by
+side.

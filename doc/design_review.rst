@@ -332,8 +332,9 @@ review found the faults below.
      - High
      - In trim the chain is held off (NAND with TRIMB) and the interlock
        ignored (NAND of SAE and TRIMB).
-     - No bench runs the macro's own trim mode yet; the trim bench drives the
-       amplifiers directly (own pending item macro_trim_mode).
+     - trimmode bench at every corner (benches/trimmode.sp): rows
+       trim_mode_decisions (every column follows a full trim code at every
+       clock edge), trim_mode_wordlines and trim_mode_reads.
    * - P4
      - The wordline is still on during part of the pulse, so the kick acts on
        the cell like a weak write.

@@ -5,7 +5,7 @@
 namespace eval ::awahold::meas {
     namespace export read_table column crossings value_at window_mean window_min \
         scoreboard access_times retention_settle wake_figures smallest_split trim_figures \
-        settled_level pattern_reads wake_time first_access
+        settled_level pattern_reads wake_time first_access window_max trim_decisions
 }
 
 # Decimal numbers only: Tcl's own test takes NaN and Inf.
@@ -160,6 +160,56 @@ proc ::awahold::meas::window_min {times values from to} {
         }
     }
     return [expr {min($lowest, [value_at $times $values $to])}]
+}
+
+proc ::awahold::meas::window_max {times values from to} {
+    set negated {}
+    foreach value $values {
+        lappend negated [expr {-$value}]
+    }
+    return [expr {-[window_min $times $negated $from $to]}]
+}
+
+# ------------------------------------------------------------------------------
+# Trim mode
+# ------------------------------------------------------------------------------
+# Every rising CLK edge with TRIM_EN high is a decision of all columns on
+# shorted bitlines. With the whole magnitude of the trim bank on one side, Q
+# must read the inverse of the side bit (side 0 moves the trip point below
+# zero, so Q reads 1), sampled at the next rising edge (or one period later
+# for the last edge). side names the column of the side bit.
+
+proc ::awahold::meas::trim_decisions {table side {bits 16}} {
+    set times [column $table time]
+    set level [expr {0.5 * [lindex [column $table vio] end]}]
+    set edges [crossings $times [column $table clk] $level rise]
+    if {[llength $edges] < 2} {
+        error "the clock has fewer than two rising edges"
+    }
+    set period [expr {[lindex $edges 1] - [lindex $edges 0]}]
+    set end_time [lindex $times end]
+    set decisions_ok 0
+    set decisions 0
+    set count [llength $edges]
+    for {set index 0} {$index < $count} {incr index} {
+        set edge [lindex $edges $index]
+        if {[value_at $times [column $table trim_en] $edge] < $level} {
+            continue
+        }
+        set side_bit [expr {[value_at $times [column $table $side] $edge] > $level}]
+        set sample [expr {$index + 1 < $count ? [lindex $edges [expr {$index + 1}]] : $edge + $period}]
+        if {$sample > $end_time} {
+            error "the decision at [format %.3g $edge] s ends after the waveform"
+        }
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            set read [expr {[value_at $times [column $table q$bit] $sample] > $level}]
+            incr decisions
+            if {$read != $side_bit} {
+                incr decisions_ok
+            }
+        }
+    }
+    return [dict create decisions_ok $decisions_ok decisions $decisions]
 }
 
 # ------------------------------------------------------------------------------

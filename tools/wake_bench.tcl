@@ -35,7 +35,8 @@ if {$pattern != 0 && $pattern != 1} {
     fail "pattern must be 0 or 1, not $pattern"
 }
 set pattern [expr {int($pattern)}]
-foreach path [list $header $netlist [file join $root benches macro_harness.inc]] {
+foreach path [list $header $netlist [file join $root benches macro_harness.inc] \
+                   [file join $root benches macro_drivers.inc]] {
     if {![file readable $path]} {
         fail "no file $path"
     }

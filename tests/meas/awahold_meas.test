@@ -492,4 +492,126 @@ test leakage-post-unsettled {VSSA still rising more than 2 mV short fails} -setu
     removeDirectory leakslow
 } -returnCodes error -match glob -result {*VSSA still * mV from its settled level*}
 
+# ------------------------------------------------------------------------------
+# Trim mode
+# ------------------------------------------------------------------------------
+# Two bits in trim mode from 1 ns to 12 ns: decisions at 5 ns (side 0) and
+# 10 ns (side 1, moved at 7.5 ns), sampled at the next edge. The decision
+# lands 1 ns after its edge, so a sample at the deciding edge would read the
+# level before it.
+
+proc trim_table {q0 q1 {side {0 0 7.5e-9 1.2}}} {
+    return [make_table 16e-9 [list \
+        vio {0 1.2} \
+        clk [clock_points {5e-9 10e-9 15e-9}] \
+        trim_en {0 0 1e-9 1.2 12e-9 0} \
+        tc_s $side \
+        q0  $q0 \
+        q1  $q1]]
+}
+
+test window-max-orders {the highest point is found wherever it lies} -body {
+    list [window_max {0 1 2 3} {0 4 2 0} 0 3] [window_max {0 1 2 3} {0 2 4 0} 0 3]
+} -result {4 4}
+
+test trim-decisions-known {Q the inverse of the side bit at every edge} -body {
+    set decided [trim_decisions [trim_table {0 0 6e-9 1.2 11e-9 0} {0 0 6e-9 1.2 11e-9 0}] tc_s 2]
+    list [dict get $decided decisions_ok] [dict get $decided decisions]
+} -result {4 4}
+
+test trim-decisions-swapped {Q that follows the side bit scores nothing} -body {
+    dict get [trim_decisions [trim_table {0 1.2 6e-9 0 11e-9 1.2} {0 1.2 6e-9 0 11e-9 1.2}] tc_s 2] decisions_ok
+} -result 0
+
+test trim-decisions-one-wrong {a column that stays at 1 misses the side-1 decision} -body {
+    dict get [trim_decisions [trim_table {0 0 6e-9 1.2 11e-9 0} {0 0 6e-9 1.2}] tc_s 2] decisions_ok
+} -result 3
+
+test trim-decisions-early-sample {a decision that lands only after the next edge is missed} -body {
+    dict get [trim_decisions [trim_table {0 0 6e-9 1.2 11e-9 0} {0 0 10.5e-9 1.2 15.5e-9 0}] tc_s 2] decisions_ok
+} -result 2
+
+test trim-decisions-none {no edge in trim mode gives no decision} -body {
+    set table [trim_table {0 0} {0 0}]
+    dict set table trim_en [lrepeat [llength [dict get $table time]] 0]
+    dict get [trim_decisions $table tc_s 2] decisions
+} -result 0
+
+test trim-decisions-no-side {a missing side column fails} -body {
+    trim_decisions [trim_table {0 0} {0 0}] tc_x 2
+} -returnCodes error -match glob -result {*no column tc_x}
+
+# The post script on a whole bench table: 16 columns decide at 5 ns (side 0)
+# and 15 ns (side 1), trim mode ends at 20 ns, word 0 is read at 25 ns and
+# sampled at 35 ns. Wordlines 3 and 12 lift by the two levels given and the
+# replica wordline by 10 mV in trim mode; wordline 0 and the replica wordline
+# rise in the read.
+
+proc trimmode_table {lift3 lift12} {
+    set signals [list \
+        vio {0 1.2} \
+        clk [clock_points {5e-9 15e-9 25e-9 35e-9}] \
+        ce {0 0 20e-9 1.2 32e-9 0} \
+        we {0 0} \
+        trim_en {0 0 1e-9 1.2 20e-9 0} \
+        tc_s {0 0 10e-9 1.2 20e-9 0} \
+        xdut.rwl {0 0 8e-9 0.01 9e-9 0 26e-9 1.2 28e-9 0}]
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend signals a$bit {0 0}
+    }
+    for {set bit 0} {$bit < 16} {incr bit} {
+        lappend signals q$bit [list 0 0 6e-9 1.2 16e-9 0 26e-9 [expr {1.2 * ($bit % 2)}]]
+    }
+    for {set row 0} {$row < 16} {incr row} {
+        switch $row {
+            0 { set points {0 0 26e-9 1.2 28e-9 0} }
+            3 { set points [list 0 0 12e-9 $lift3 13e-9 0] }
+            12 { set points [list 0 0 4e-9 $lift12 5e-9 0] }
+            default { set points {0 0} }
+        }
+        lappend signals xdut.wl$row $points
+    }
+    set table [make_table 36e-9 $signals]
+    set names [dict keys $table]
+    set lines [list [join $names " "]]
+    set count [llength [dict get $table time]]
+    for {set i 0} {$i < $count} {incr i} {
+        set row {}
+        foreach name $names {
+            lappend row [format %.6e [lindex [dict get $table $name] $i]]
+        }
+        lappend lines [join $row " "]
+    }
+    return [join $lines "\n"]
+}
+
+proc trimmode_post {lift3 lift12} {
+    set folder [makeDirectory trimmodepost]
+    set channel [open [file join $folder trimmode.dat] w]
+    puts $channel [trimmode_table $lift3 $lift12]
+    close $channel
+    try {
+        return [exec [info nameofexecutable] [file join $::root tools trimmode_post.tcl] \
+                    [file join $folder trimmode.dat]]
+    } finally {
+        removeDirectory trimmodepost
+    }
+}
+
+test trimmode-post-script {the post prints decisions, wordlines and reads} -body {
+    trimmode_post 0.02 0.015
+} -result "decisions_ok = 32\ndecisions = 32\nwl_max_mv = 20.00\nrwl_max_mv = 10.00\nbits_ok = 16\nbits_read = 16"
+
+test trimmode-post-later-row {the higher wordline is found in a later row too} -body {
+    lindex [split [trimmode_post 0.015 0.02] "\n"] 2
+} -result "wl_max_mv = 20.00"
+
+test trimmode-post-missing {no table fails} -body {
+    exec [info nameofexecutable] [file join $root tools trimmode_post.tcl] [file join $cases no_such.dat]
+} -returnCodes error -match glob -result {*no waveform table*}
+
+test trimmode-post-garbled {a garbled table fails} -body {
+    exec [info nameofexecutable] [file join $root tools trimmode_post.tcl] [file join $cases garbled.dat]
+} -returnCodes error -match glob -result {*is not a number*}
+
 cleanupTests
