@@ -171,6 +171,27 @@ proc ::awahold::meas::window_max {times values from to} {
 }
 
 # ------------------------------------------------------------------------------
+# Clock edges and their samples
+# ------------------------------------------------------------------------------
+# Every rising CLK edge through half the logic level, each with the time its
+# result is sampled: the next rising edge, or one period later for the last.
+
+proc ::awahold::meas::clock_samples {table} {
+    set times [column $table time]
+    set level [expr {0.5 * [lindex [column $table vio] end]}]
+    set edges [crossings $times [column $table clk] $level rise]
+    if {[llength $edges] < 2} {
+        error "the clock has fewer than two rising edges"
+    }
+    set period [expr {[lindex $edges 1] - [lindex $edges 0]}]
+    set pairs {}
+    foreach edge $edges next [lrange $edges 1 end] {
+        lappend pairs $edge [expr {$next eq "" ? $edge + $period : $next}]
+    }
+    return [dict create times $times level $level pairs $pairs]
+}
+
+# ------------------------------------------------------------------------------
 # Trim mode
 # ------------------------------------------------------------------------------
 # Every rising CLK edge with TRIM_EN high is a decision of all columns on
@@ -180,27 +201,19 @@ proc ::awahold::meas::window_max {times values from to} {
 # for the last edge). side names the column of the side bit.
 
 proc ::awahold::meas::trim_decisions {table side {bits 16}} {
-    set times [column $table time]
-    set level [expr {0.5 * [lindex [column $table vio] end]}]
-    set edges [crossings $times [column $table clk] $level rise]
-    if {[llength $edges] < 2} {
-        error "the clock has fewer than two rising edges"
-    }
-    set period [expr {[lindex $edges 1] - [lindex $edges 0]}]
-    set end_time [lindex $times end]
+    set clock [clock_samples $table]
+    set times [dict get $clock times]
+    set level [dict get $clock level]
     set decisions_ok 0
     set decisions 0
-    set count [llength $edges]
-    for {set index 0} {$index < $count} {incr index} {
-        set edge [lindex $edges $index]
+    foreach {edge sample} [dict get $clock pairs] {
         if {[value_at $times [column $table trim_en] $edge] < $level} {
             continue
         }
-        set side_bit [expr {[value_at $times [column $table $side] $edge] > $level}]
-        set sample [expr {$index + 1 < $count ? [lindex $edges [expr {$index + 1}]] : $edge + $period}]
-        if {$sample > $end_time} {
+        if {$sample > [lindex $times end]} {
             error "the decision at [format %.3g $edge] s ends after the waveform"
         }
+        set side_bit [expr {[value_at $times [column $table $side] $edge] > $level}]
         for {set bit 0} {$bit < $bits} {incr bit} {
             set read [expr {[value_at $times [column $table q$bit] $sample] > $level}]
             incr decisions
@@ -571,20 +584,13 @@ proc ::awahold::meas::pattern_reads {table pattern {bits 16} {address_bits 4}} {
     if {$pattern ni {0 1}} {
         error "pattern must be 0 or 1, not $pattern"
     }
-    set times [column $table time]
-    set level [expr {0.5 * [lindex [column $table vio] end]}]
-    set edges [crossings $times [column $table clk] $level rise]
-    if {[llength $edges] < 2} {
-        error "the clock has fewer than two rising edges"
-    }
-    set period [expr {[lindex $edges 1] - [lindex $edges 0]}]
-    set end_time [lindex $times end]
+    set clock [clock_samples $table]
+    set times [dict get $clock times]
+    set level [dict get $clock level]
     set bits_ok 0
     set bits_read 0
     set words {}
-    set count [llength $edges]
-    for {set index 0} {$index < $count} {incr index} {
-        set edge [lindex $edges $index]
+    foreach {edge sample} [dict get $clock pairs] {
         if {[value_at $times [column $table ce] $edge] < $level
             || [value_at $times [column $table we] $edge] > $level} {
             continue
@@ -595,8 +601,7 @@ proc ::awahold::meas::pattern_reads {table pattern {bits 16} {address_bits 4}} {
                 incr word [expr {1 << $bit}]
             }
         }
-        set sample [expr {$index + 1 < $count ? [lindex $edges [expr {$index + 1}]] : $edge + $period}]
-        if {$sample > $end_time} {
+        if {$sample > [lindex $times end]} {
             error "the read at [format %.3g $edge] s ends after the waveform"
         }
         lappend words $word
