@@ -636,3 +636,29 @@ all 80 decisions followed the side bit (side 0 reads 1), the highest wordline
 in trim mode was 4.15 to 7.42 mV and the replica wordline 2.54 to 4.29 mV, and
 both words read back right, 111 to 125 s of analysis a run with five side by
 side.
+
+43. Planted replica-wire fault no longer caught
+===============================================
+
+The planted fault replica_bitline_wire_tenfold (the replica bitline's wire
+typed as 80 fF for 8 fF) was caught in the release run of commit 8b681fc only
+at ss, where the model's access time came out 13.37 % short of the macro's
+(the row allows 10 %; 7.1 to 8.9 % at the other corners). In the release run
+of commit 6c4a6e9, after the array's power-up state was cut to one initial
+condition a cell (note 40), the same fault gave 9.58 % at ss (3.046 ns
+against the model's 2.754 ns, 3.179 ns before) and was not caught; the other
+corners moved by under 0.1 %. Without the fault both commits gave the same
+2.755 ns at ss. The two faulty ss runs differed from the start: the output
+latches came out of the operating point with Q at 1.08 V in the first and at
+0.26 V in the second, the first read left them in opposite states, and the
+timed read's SAE rose 0.12 ns earlier in the second. The slip therefore sits
+at the edge of the 10 % row at one corner, and which side it lands on follows
+the operating point of the macro's bistable nodes, not the design. It stays
+in the configuration as a listed miss (signoff/pending). Two other slips were
+tried on the model bench at all five corners: the count of replica cells that
+pull RBL typed as 4 for 8 moved the error to 4.05 to 4.45 %, and the wordline
+wire typed as 300 um for 30 um to 0.87 to 1.29 %, neither caught. The wire
+capacitance per micron typed as 2 fF for 0.2 fF in the netlist generator moved
+it to 15.72 to 17.87 % at every corner, and is the planted circuit fault
+wire_cap_per_um_tenfold on the model (`signoff sim signoff/awahold.toml model
+--corner C` on a patched copy).
