@@ -163,7 +163,9 @@ notes 14 to 28 hold the failures met while they were fixed.
      - The met row failed; CI near its cap.
      - KLU, fewer clocked cycles in the retention bench, a 3 ns trim cycle with
        one vote per code, shorter bisections, own hold stimulus for the
-       leakage bench (design notes 14, 17, 21).
+       leakage bench (design notes 14, 17, 21); one initial condition a
+       cell, a 50 ps step bound in the trim bench and a relative tolerance of
+       2e-3 in the retention deck (design notes 40 and 41).
      - README table of run times from the fresh-clone run.
    * - D2
      - Untrimmed offset up to 52 mV against a 39 to 43 mV trim range, the

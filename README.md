@@ -13,7 +13,8 @@ butterfly sweeps give the hold failure boundary over the two inverters'
 threshold imbalances, and that boundary is integrated against the kit's
 mismatch statistics. In retention the array's NMOS sources sit on their own
 ground VSSA, which a diode clamp holds 61 to 117 mV above VSS, so the held
-cells leak 0.28 nA each at ff 85 C instead of 0.645 nA.
+cells leak 0.28 nA each at ff 85 C instead of 0.645 nA (DC sweeps of the cell
+and clamp, runs/hold_leakage_temp.txt).
 
 Every block is a hand-written SPICE subcircuit on the kit's devices. The array
 and the top level are regular netlists typed out by `tools/gen_netlists.tcl`,
@@ -54,42 +55,60 @@ design note 35).
 
 ## 2. Results
 
-Every figure below is from the schematic (estimated wire loads) of the macro,
-made by `signoff run signoff/awahold.toml` under `.ci/run` on a fresh clone of
-commit 06e42a0 with an empty HOME on 2026-12-25, at the corners of
-signoff/awahold.limits.toml. The drawn sense amplifier passes its own
-configuration (signoff/awahold_sa.toml) with DRC, LVS and a capacitance-only
-extraction, and its noise row is judged on the extracted netlist there; the
-macro benches simulate its schematic (design note 32). Rows still open are
-listed in signoff/pending with their reason.
+Every figure below is from the release run of commit 48afc6e, `signoff run
+signoff/awahold.toml --release` on a fresh clone with an empty HOME and 8
+cores on 2026-12-25, at the corners of signoff/awahold.limits.toml. Its
+verdict: SIGNOFF FAIL. The lock and all 26 spec items passed; the faults check
+failed on the one planted fault listed as a miss in signoff/pending
+(replica_bitline_wire_tenfold, design note 43), since a release takes no open
+item. The fresh-clone CI of section 6 ran the same
+benches. "Schematic" below means the macro's hand-written netlists with
+estimated wire loads, with the drawn sense amplifier's extraction (fingers
+merged, design note 35) in place of its schematic in every macro bench; the
+hold rows come from the calculator on the schematic cell and clamp. Rows
+still open are listed in signoff/pending with their reason. doc/datasheet.rst
+section 4 gives each row's margin and the figures behind it.
 
-| Row | Limit | Figure | Corners |
-|---|---|---|---|
-| retention_tt, patterns 0 and 1 | 256 bits | 256 and 256 bits | tt |
-| retention, patterns 0 and 1 | 256 bits | 256 bits in all ten runs | all |
-| vdda_retention (project row) | at most 5 mV | 0.01 to 0.23 mV | all |
-| sae_split_min and sae_split_max (project rows) | 50 to 350 mV | 151.6 to 254.3 mV | all |
-| wake_time (project row) | at most 20 ns | 7.09 to 17.03 ns | all |
-| access_time | at most 4 ns | 2.674 ns | ss, 85 C |
-| offset_trimmed | at most 1.5 mV | 0.31 to 1.31 mV, except 4.19 mV at ss samples 1 and 3 | all, 6 samples |
-| offset_untrimmed (reported) | none | 4.5 to 11.5 mV | all, 6 samples |
-| sa_noise | at most 0.8 mV | 0.128 to 0.213 mV | all, 0 and 85 C |
-| noise of the drawn amplifier (signoff/awahold_sa.toml) | at most 0.8 mV | met, extracted | tt, ss, ff |
-| hold_pfail | at most 1 ppm | 4.5e-42 ppm at worst | all, 0 and 85 C |
-| hold_pfail_0v4 (stretch) | at most 1 ppm | 9.3e-17 ppm at worst (sf, 85 C) | all, 0 and 85 C |
-| vssa_retention (project row) | at most 150 mV | 60.8 to 116.5 mV | all, 0 and 85 C |
-| hold_leakage | at most 150 nA | 120.96 nA | ff, 85 C |
-| mpv_off_current (project row) | at most 1 nA | 0.363 nA | ff, 85 C |
-| header_gap_sleep (project row) | at least 1 ns | 1.456 ns | ff, 85 C |
-| retention_wake, vdda_wake, header_gap_wake (project rows) | 256 bits, 20 ns, 1 ns | 256 bits, 7.19 to 18.51 ns, 1.627 to 4.88 ns | all |
-| active_current | at most 600 uA | 360.8 uA | tt |
+| Row | Limit | Figure (worst) | Where | Netlist |
+|---|---|---|---|---|
+| retention_tt | 256 bits | 256 bits, both patterns | tt | schematic |
+| retention | 256 bits | 256 bits in all ten runs | all | schematic |
+| access_time | at most 4 ns | 2.799 ns | ss, 85 C | schematic |
+| offset_trimmed | at most 1.5 mV | 0.8125 mV (0.1875 to 0.8125) | ff sample 3, 30 runs | schematic (trim bench) |
+| offset_untrimmed (reported) | none | 11.52 mV (5.66 to 11.52) | ff sample 4, 30 runs | schematic (trim bench) |
+| sa_noise | at most 0.8 mV | 0.2131 mV (0.1245 to 0.2131) | ff 85 C, all at 0 and 85 C | extracted amplifier |
+| hold_pfail | at most 1 ppm | 4.5e-42 ppm | sf, 0 C | calculator |
+| hold_pfail_0v4 (stretch) | at most 1 ppm | 9.3e-17 ppm | sf, 85 C | calculator |
+| hold_leakage | at most 150 nA | 103.87 nA | ff, 85 C | schematic |
+| active_current | at most 600 uA | 430.3 uA | tt | schematic |
+| model_access | at most 10 % | 0.75 % (0.05 to 0.75) | sf, all | model against schematic |
+| trim_logic | 0 failures | 0 | Icarus | RTL |
+| trim_setup_slack | at least 0 ns | 0.8794 ns | flow's slow corner | routed |
+| trim_hold_slack | at least 0 ns | 0.0991 ns | flow's fast corner | routed |
+| trim_route | 0 violations | 0 | | routed |
+| vdda_retention (project) | at most 5 mV | 0.20 mV | fs | schematic |
+| sae_split_min, sae_split_max (project) | 50 to 350 mV | 191.5 to 337.8 mV | sf, fs | schematic |
+| wake_time (project) | at most 20 ns | 17.42 ns (7.11 to 17.42) | ss | schematic |
+| retention_wake, vdda_wake, header_gap_wake (project) | 256 bits, 20 ns, 1 ns | 256 bits, 18.69 ns, 1.628 ns | all; ss; ff | schematic |
+| header_gap_sleep (project) | at least 1 ns | 1.456 ns | ff, 85 C | schematic |
+| vssa_retention (project) | at most 150 mV | 116.53 mV (60.77 to 116.53) | sf 85 C, all at 0 and 85 C | calculator |
+| mpv_off_current (project) | at most 1 nA | 0.363 nA | ff, 85 C | schematic |
+| trim_mode_decisions, trim_mode_wordlines, trim_mode_reads (project) | 80, 100 mV, 32 bits | 80, 7.42 mV, 32 bits | all | schematic |
 
-With the extracted amplifier in place of its schematic, the access bench read
-96 of 96 bits in 2.87 ns at ss 85 C (`signoff sim` with the layout key of
-awahold_sa set, design note 31). The corner crossings outside CI (`make
-crossings`, runs/crossings.txt, schematic) met every row except the access
-bench at ss devices with best-case passives and 0 C, which read 80 of 96 bits
-(design note 34).
+The drawn amplifier's own configuration, signoff/awahold_sa.toml, passes DRC,
+LVS and a capacitance-only extraction; its noise row on the extraction alone
+gives 0.113 to 0.194 mV (`signoff run signoff/awahold_sa.toml` on the same clone, SIGNOFF PASS). Of the five planted faults, four are
+caught: the clamp's width with a digit dropped (vssa_retention), the trim
+logic's last vote dropped (trim_logic), the netlist generator's wire
+capacitance per micron typed tenfold (model_access), and the drawn
+amplifier's end ties left out (the own rule script's LU.b). The replica
+bitline's wire typed tenfold moved model_access to 9.58 % at ss, under its
+10 % bar, and stands in signoff/pending as a listed miss (design note 43).
+
+The corner crossings outside CI (`make crossings`, runs/crossings.txt, run
+before the changes of design notes 40 and 41) met every row; with the
+extracted amplifier the access bench at ss devices with best-case passives
+and 0 C read 96 of 96 bits in 2.786 ns (design note 38).
 
 The calculator's agreement with a 2,000-sample Monte Carlo of the whole cell on
 the clamp's array ground (`make mc-compare`, runs/mc_compare.txt) at VRET
@@ -101,7 +120,10 @@ read-disturb failure probabilities with mismatch (`make margins`,
 runs/cell_margins.txt) are below 4.1e-79 ppm at sf, 1.08 V, 0 C and 3.2e-7 ppm
 at fs, 1.32 V, 85 C. The offset shares of the amplifier by device group are in
 runs/sa_offset_shares.txt (3.33 mV sigma at tt, 2.59 mV of it from the latch
-NMOS).
+NMOS). The data-retention voltage at 1 ppm is 301.6 mV at worst (sf, 85 C;
+`make pfail-vret`, runs/pfail_vret.txt), and 1,008 model columns were all
+within 1.5 mV after trim at the tt and ss trim steps (`make offset-spread`,
+runs/offset_spread.txt).
 
 ## 3. Use
 
@@ -161,7 +183,7 @@ drawn amplifier itself.
 | signoff/ | sign-off configuration, locked limits, open items |
 | tests/ | unit tests; tests/cases holds their inputs, tests/faults the planted faults |
 | runs/ | committed results of the long records |
-| doc/ | design review, design notes and the layout picture |
+| doc/ | datasheet with its curves (doc/plots, drawn by tools/plots.tcl), design review, design notes and the layout picture |
 
 ## 6. Bench run times
 
