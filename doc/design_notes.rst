@@ -455,7 +455,7 @@ side). The retention bench now bounds the step at 2 ns, which costs about 300
 time points in the hold.
 
 34. First read after a write lost at ss with best-case passives
-==============================================================
+===============================================================
 
 The crossing of ss devices with best-case resistors and capacitors at 0 C
 (make crossings, runs/crossings.txt) read 80 of 96 bits in the access bench:
@@ -491,7 +491,7 @@ in 2.799 ns at ss 85 C in 271 s (`signoff sim ... access --corner ss`, seven
 runs side by side), against 2.674 ns on the schematic.
 
 36. Trim moved the trip point the wrong way with the drawn amplifier
-===================================================================
+====================================================================
 
 With the extracted amplifier in the trim bench at ss, every column ran to
 magnitude 63 and its residual offset was beyond the 16 mV span of the final
@@ -529,7 +529,7 @@ that the 8-minute line needs, and was not tried on whole runs. The default
 tolerances stay; the row stays in signoff/pending with notes 14, 30 and 33.
 
 38. First read after a write at ss with best-case passives, drawn amplifier
-==========================================================================
+===========================================================================
 
 With the extracted amplifier (notes 35 and 36) the access bench at ss devices
 with best-case resistors and capacitors, 0 C, read 96 of 96 bits in 2.786 ns
