@@ -502,6 +502,9 @@ The items below stand in signoff/pending with their figures.
 * VDDA falls about 100 mV at the precharge after a read, against the 30 mV
   budget line of the VDD header, because the amplifier's input gates pull the
   bitlines down while SAE is high.
+* A retention run of the signoff bench takes about 8 minutes with eight runs
+  side by side: two runs of the fresh-clone CI took 480.4 and 481.0 s, just
+  above the 8-minute line.
 * The planted fault that types the replica bitline's wire tenfold moves the
   model's agreement to 9.58 % at ss, under the 10 % bar, so it is not caught
   (design note 43).

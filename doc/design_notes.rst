@@ -618,7 +618,11 @@ the VDD minimum at wake stayed the same; the smallest split at SAE moved by at
 most 6.4 mV (ss 225.1 to 231.5 mV), the largest by at most 6.7 mV (fs 337.8
 mV against its 350 mV row, 0.7 mV more than before), the wake time by at most
 0.21 ns (ss 17.21 to 17.42 ns), the in-rush current by at most 11 % (sf 0.480
-to 0.532 mA), and VDDA's minimum in the reads by at most 4.3 mV.
+to 0.532 mA), and VDDA's minimum in the reads by at most 4.3 mV. In the
+release run of commit 48afc6e the ten runs took 409 to 437 s; in the
+fresh-clone CI of commit 25d325e 449.5 to 481.0 s, two of them (ss pattern 1,
+tt pattern 0) just above the 8-minute line, so the row stays in
+signoff/pending.
 
 42. The macro's own trim mode at transistor level
 =================================================

@@ -187,22 +187,33 @@ drawn amplifier itself.
 
 ## 6. Bench run times
 
-Each run is one ngspice process on one core; the figures are from the
-fresh-clone run above, with eight runs side by side on eight cores (ngspice's
-analysis time where it prints one, otherwise the run folder's wall time). The
-whole of `make test` took 2,227 s, and the spec check of signoff/awahold.toml
-2,173 s; signoff/awahold_sa.toml ran beside it.
+Each run is one ngspice process on one core. The figures are from `bash
+.ci/run` on a fresh clone of commit 25d325e with an empty HOME on 8 cores on
+2026-12-25, with eight runs side by side: ngspice's analysis time where it
+prints one, the bench's own CPU time for wake, otherwise the run folder's wall
+time. `make test` took 2,166 s (36.1 minutes, against its 40-minute line);
+signoff/awahold.toml took 1,892 s for its rows and 240 s for its planted
+faults, and signoff/awahold_sa.toml (DRC, LVS, extraction, noise and its
+layout fault) ran beside it. The CI verdicts: SIGNOFF OPEN for awahold (all
+that failed is the listed fault miss of signoff/pending) and SIGNOFF PASS for
+awahold_sa.
 
-| Bench | Runs | Time of one run |
-|---|---|---|
-| retention | 10 | 11.0 to 12.4 min (analysis) |
-| access | 1 | 5.1 min |
-| trim | 30 | 3.1 to 4.6 min |
-| noise | 10 | under 5 s |
-| holdfail | 20 | 7 to 12 s |
-| leakage | 1 | 4.5 min |
-| active | 1 | 6.3 min |
-| wake | 5 | 5.7 to 6.2 min |
+| Bench | Runs | Time of one run | Sum |
+|---|---|---|---|
+| retention | 10 | 449.5 to 481.0 s (analysis) | 4,758 s |
+| trim | 30 | 155 to 212 s | 5,311 s |
+| wake | 5 | 377.1 to 405.5 s (CPU) | 1,971 s |
+| trimmode | 5 | 122.7 to 160.7 s (analysis) | 728 s |
+| model | 5 | 76 to 96 s | 418 s |
+| active | 1 | 386.6 s (analysis) | 394 s |
+| leakage | 1 | 232.1 s (analysis) | 240 s |
+| access | 1 | 229.6 s (analysis) | 238 s |
+| trimflow | 1 | 235 s | 235 s |
+| holdfail | 20 | 7 to 11 s | 185 s |
+| noise | 10 | 2 to 3 s | 23 s |
+| trimlogic | 1 | 2 s | 2 s |
 
-The retention runs are above their 8-minute line with eight side by side
-(design notes 14 and 33, signoff/pending).
+The sums are the run folders' wall times. Two retention runs, ss pattern 1
+(481.0 s) and tt pattern 0 (480.4 s), came out just above their 8-minute line
+here, although all ten took 409 to 437 s in the release run of section 2
+(signoff/pending, design notes 40 and 41).
