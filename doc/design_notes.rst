@@ -575,11 +575,14 @@ all` on the model bench's macro deck at ss gave 77 s of analysis, 74.5 s of it
 loading the matrix, over 1,782 iterations (443 of them in the operating point,
 by dynamic gmin stepping). The same operating point without the array's
 initial conditions took 12 s for 595 iterations; with one condition a cell
-(node Q, 256 in all) 29 s; with both nodes (512) 52 s. Each initial condition
-costs a pass over its matrix row at every iteration of the operating point
-with KLU, so the array's power-up state and the wake bench's settled state
+(node Q, 256 in all) 29 s; with both nodes (512) 52 s. The cost grows with the
+count of initial conditions at a like count of iterations, almost all of it
+in loading the matrix; ngspice's source was not read for the cause. So the
+array's power-up state and the wake bench's settled state
 now hold node Q alone, and QB follows through the cell's own inverter: the
-printed operating point had every cell on its intended side. Skipping the
+operating point printed for the two cells looked at (row 0, columns 0 and 1)
+had both nodes at the rails on their intended sides, and the benches below
+read every word as written. Skipping the
 first plain Newton attempt (noopiter) and dividing gmin by 100 a step saved
 another 1.5 s and was not kept.
 

@@ -159,9 +159,9 @@ puts $out "* small); nodesets did not move the operating point off it. These ini
 puts $out "* conditions hold node Q of cell (r, c) of instance XDUT at"
 puts $out "* (r + c + powerup) mod 2 while the operating point is found and release it at"
 puts $out "* time 0; the bench sets powerup. QB follows through the cell's own inverter."
-puts $out "* One condition a cell, not two: each costs a pass over its matrix row at every"
-puts $out "* iteration of the operating point, and 512 of them took 40 s of a 52 s"
-puts $out "* operating point of the macro with KLU."
+puts $out "* One condition a cell, not two: each adds to every iteration of the operating"
+puts $out "* point, and 512 of them took 40 s of a 52 s operating point of the macro with"
+puts $out "* KLU (design note 40)."
 puts $out ""
 for {set r 0} {$r < $words} {incr r} {
     for {set c 0} {$c < $bits} {incr c} {

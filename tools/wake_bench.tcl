@@ -74,7 +74,7 @@ puts $deck "* holding (r + c + pattern) mod 2 between VRET and VSSA, and VSSA at
 puts $deck [format "* of the two DC sweeps at this corner (%.2f mV). The conditions hold while" $vssa_mv]
 puts $deck "* the operating point is found and are released at time 0. Only node Q of a"
 puts $deck "* cell is held; QB follows through the cell's own inverter, since each held"
-puts $deck "* node costs a pass over its matrix row at every iteration."
+puts $deck "* node adds to every iteration of the operating point (design note 40)."
 puts $deck [format ".ic v(xdut.vssa)=%.6g v(xdut.vssah)=%.6g v(xdut.vdda)=%.6g" $vssa $vssa $vret]
 for {set r 0} {$r < 16} {incr r} {
     for {set c 0} {$c < 16} {incr c} {
