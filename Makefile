@@ -18,7 +18,7 @@ STIMULUS  := benches/checker_stimulus.inc
 HOLDSTIM  := benches/leakage_stimulus.inc benches/wake_stimulus.inc
 TRIMDECK  := benches/trim.sp
 
-.PHONY: all netlists rtl layout pex rules layout-png test unit signoff pending retention mc-compare margins pfail-vret leakage-temp offset-spread plots crossings clean
+.PHONY: all netlists rtl layout pex rules layout-png test unit signoff pending retention mc-compare margins pfail-vret leakage-temp offset-spread fused-drift plots crossings clean
 
 all: netlists rtl layout pex
 
@@ -123,6 +123,11 @@ leakage-temp:
 
 offset-spread:
 	$(TCLSH) tools/offset_spread.tcl
+
+# codes found at 25 C and 1.2 V, residual at every corner's own temperature
+# and supply, into runs/fused_drift.txt
+fused-drift: all
+	$(TCLSH) tools/fused_drift.tcl -jobs 1
 
 # datasheet curves from the newest signoff run and the records in runs/
 plots:

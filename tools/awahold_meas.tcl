@@ -677,3 +677,282 @@ proc ::awahold::meas::first_access {table} {
     }
     error "no clock edge with CE high"
 }
+
+# ------------------------------------------------------------------------------
+# Kick and rail droop
+# ------------------------------------------------------------------------------
+# Every rising CLK edge with CE high is a write or a read, as in the
+# scoreboard. A read's sense enable starts at SAE's last rising crossing of a
+# tenth of the logic level before its rising crossing of half, so the kick
+# that begins while the tail turns on is counted. From that instant two
+# windows open: the kick of each column, the higher of BL and BLB there (the
+# line its cell does not pull) less that line's lowest value until SAE falls
+# through half again, and the droop of VDDA, its value there less its lowest
+# value until the next rising CLK edge (one period on for the last). A write's
+# droop is taken from its own CLK edge instead. Figures are the worst over
+# every access; a kind with no access stays empty.
+
+namespace eval ::awahold::meas {
+    namespace export kick_droop
+}
+
+proc ::awahold::meas::kick_droop {table pairs sae vdda} {
+    if {![llength $pairs]} {
+        error "no bitline pair to judge"
+    }
+    foreach pair $pairs {
+        if {[llength $pair] != 2} {
+            error "bitline pair '$pair' is not two names"
+        }
+    }
+    set clock [clock_samples $table]
+    set times [dict get $clock times]
+    set level [dict get $clock level]
+    set end_time [lindex $times end]
+    set rail [column $table $vdda]
+    set enable [column $table $sae]
+    set sae_rises [crossings $times $enable $level rise]
+    set sae_starts [crossings $times $enable [expr {0.2 * $level}] rise]
+    set sae_falls [crossings $times $enable $level fall]
+
+    set kick ""
+    set read_droop ""
+    set write_droop ""
+    set reads 0
+    set writes 0
+    foreach {edge next} [dict get $clock pairs] {
+        if {[value_at $times [column $table ce] $edge] < $level} {
+            continue
+        }
+        if {$next > $end_time} {
+            error "the access at [format %.4g $edge] s ends after the waveform"
+        }
+
+        if {[value_at $times [column $table we] $edge] > $level} {
+            incr writes
+            set droop [expr {[value_at $times $rail $edge] - [window_min $times $rail $edge $next]}]
+            if {$write_droop eq "" || $droop > $write_droop} {
+                set write_droop $droop
+            }
+            continue
+        }
+
+        incr reads
+        set rise ""
+        foreach time $sae_rises {
+            if {$time > $edge && $time < $next} {
+                set rise $time
+                break
+            }
+        }
+        if {$rise eq ""} {
+            error "no sense enable after the read at [format %.4g $edge] s"
+        }
+        set start ""
+        foreach time $sae_starts {
+            if {$time > $edge && $time <= $rise} {
+                set start $time
+            }
+        }
+        if {$start eq ""} {
+            error "sense enable was already up at the read at [format %.4g $edge] s"
+        }
+        set fall ""
+        foreach time $sae_falls {
+            if {$time > $rise} {
+                set fall $time
+                break
+            }
+        }
+        if {$fall eq ""} {
+            error "sense enable never fell after the read at [format %.4g $edge] s"
+        }
+
+        set droop [expr {[value_at $times $rail $start] - [window_min $times $rail $start $next]}]
+        if {$read_droop eq "" || $droop > $read_droop} {
+            set read_droop $droop
+        }
+        foreach pair $pairs {
+            set high ""
+            set line ""
+            foreach name $pair {
+                set value [value_at $times [column $table $name] $start]
+                if {$high eq "" || $value > $high} {
+                    set high $value
+                    set line $name
+                }
+            }
+            set dip [expr {$high - [window_min $times [column $table $line] $start $fall]}]
+            if {$kick eq "" || $dip > $kick} {
+                set kick $dip
+            }
+        }
+    }
+    return [dict create kick $kick read_droop $read_droop write_droop $write_droop \
+                reads $reads writes $writes]
+}
+
+# ------------------------------------------------------------------------------
+# Trim range of one amplifier
+# ------------------------------------------------------------------------------
+# The trim range bench writes a line "code side magnitude trip edge" for each
+# of the 128 codes (trip point INP - INN in volts, edge nonzero where the
+# bisection ran into the edge of its span). Side 1 must raise the trip point
+# and side 0 lower it, so each side's shifts are signed by its direction:
+# ranges holds each side's shift at magnitude 63 against code 0 (side 0,
+# magnitude 0), range the smaller, steps the shifts of the 126 magnitude
+# steps, and reversals the steps below zero. side_step is the trip point at
+# side 1 magnitude 0 less that at code 0, unsigned.
+
+namespace eval ::awahold::meas {
+    namespace export code_trips
+}
+
+proc ::awahold::meas::code_trips {path} {
+    set lines [text_lines $path "code trip table"]
+    set trip [dict create]
+    foreach line $lines {
+        if {[llength $line] != 5 || [lindex $line 0] ne "code"} {
+            error "$path: unreadable line '$line'"
+        }
+        lassign $line tag side magnitude value edge
+        if {![string is integer -strict $side] || ![string is integer -strict $magnitude]
+            || ![is_decimal $value] || ![is_decimal $edge]} {
+            error "$path: unreadable line '$line'"
+        }
+        if {$side ni {0 1} || $magnitude < 0 || $magnitude > 63} {
+            error "$path: code out of range in '$line'"
+        }
+        if {[dict exists $trip "$side $magnitude"]} {
+            error "$path: code $side $magnitude given twice"
+        }
+        if {$edge != 0} {
+            error "$path: the trip point of code $side $magnitude lies at the edge of its span"
+        }
+        dict set trip "$side $magnitude" $value
+    }
+    if {[dict size $trip] != 128} {
+        error "$path holds [dict size $trip] codes, not 128"
+    }
+
+    set zero [dict get $trip "0 0"]
+    set ranges {}
+    set steps {}
+    set reversals 0
+    foreach side {0 1} sign {-1 1} {
+        lappend ranges [expr {$sign * ([dict get $trip "$side 63"] - $zero)}]
+        for {set magnitude 0} {$magnitude < 63} {incr magnitude} {
+            set step [expr {$sign * ([dict get $trip "$side [expr {$magnitude + 1}]"]
+                                     - [dict get $trip "$side $magnitude"])}]
+            lappend steps $step
+            if {$step < 0} {
+                incr reversals
+            }
+        }
+    }
+    set sorted [lsort -real $steps]
+    return [dict create range [expr {min([lindex $ranges 0], [lindex $ranges 1])}] ranges $ranges \
+                steps $steps step_min [lindex $sorted 0] step_max [lindex $sorted end] \
+                reversals $reversals side_step [expr {[dict get $trip "1 0"] - $zero}]]
+}
+
+# ------------------------------------------------------------------------------
+# Fused trim codes and their drift
+# ------------------------------------------------------------------------------
+# The fused bench writes a line a column,
+#   fused column pre pre_edge side magnitude post post_edge trip trip_edge
+# (the untrimmed trip point at the tester's 25 C and 1.2 V, the code the
+# search found there, the trip point with that code there and at the corner's
+# own temperature and supply, in volts). fused_columns gives a dict from
+# column to a dict of pre, side, magnitude, post and trip. Every trip point
+# must lie inside its span.
+
+namespace eval ::awahold::meas {
+    namespace export fused_columns line_fit drift_fit
+}
+
+proc ::awahold::meas::fused_columns {path columns} {
+    set result [dict create]
+    foreach line [text_lines $path "fused code table"] {
+        if {[llength $line] != 10 || [lindex $line 0] ne "fused"} {
+            error "$path: unreadable line '$line'"
+        }
+        lassign $line tag column pre pre_edge side magnitude post post_edge trip trip_edge
+        if {![string is integer -strict $column]} {
+            error "$path: unreadable line '$line'"
+        }
+        foreach value [list $pre $pre_edge $side $magnitude $post $post_edge $trip $trip_edge] {
+            if {![is_decimal $value]} {
+                error "$path: unreadable line '$line'"
+            }
+        }
+        if {$column < 0 || $column >= $columns || [dict exists $result $column]} {
+            error "$path: bad or repeated column in '$line'"
+        }
+        if {$pre_edge != 0 || $post_edge != 0 || $trip_edge != 0} {
+            error "$path: a trip point of column $column lies at the edge of its span"
+        }
+        if {$side != 0 && $side != 1 || $magnitude != int($magnitude) || $magnitude < 0 || $magnitude > 63} {
+            error "$path: code out of range in '$line'"
+        }
+        dict set result $column [dict create pre $pre side [expr {int($side)}] \
+            magnitude [expr {int($magnitude)}] post $post trip $trip]
+    }
+    if {[dict size $result] != $columns} {
+        error "$path holds [dict size $result] columns, not $columns"
+    }
+    return $result
+}
+
+# Least-squares line y = slope x + intercept over pairs {x y}, with the rms
+# of what the line leaves.
+proc ::awahold::meas::line_fit {pairs} {
+    set count [llength $pairs]
+    if {$count < 3} {
+        error "$count points are too few for a fit"
+    }
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    foreach pair $pairs {
+        if {[llength $pair] != 2 || ![is_decimal [lindex $pair 0]] || ![is_decimal [lindex $pair 1]]} {
+            error "unreadable point '$pair'"
+        }
+        lassign $pair x y
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set spread [expr {$count * $sxx - $sx * $sx}]
+    if {$spread <= 1e-12 * $count * $sxx} {
+        error "the x values are all alike, no slope can be fitted"
+    }
+    set slope [expr {($count * $sxy - $sx * $sy) / $spread}]
+    set intercept [expr {($sy - $slope * $sx) / $count}]
+    set square 0.0
+    foreach pair $pairs {
+        lassign $pair x y
+        set left [expr {$y - $slope * $x - $intercept}]
+        set square [expr {$square + $left * $left}]
+    }
+    return [dict create slope $slope intercept $intercept rms [expr {sqrt($square / $count)}] count $count]
+}
+
+# The drift law over pairs {offset residual}: the line of |residual| against
+# |offset|, and the worst |residual|.
+proc ::awahold::meas::drift_fit {pairs} {
+    set magnitudes {}
+    set worst 0.0
+    foreach pair $pairs {
+        if {[llength $pair] != 2 || ![is_decimal [lindex $pair 0]] || ![is_decimal [lindex $pair 1]]} {
+            error "unreadable point '$pair'"
+        }
+        lappend magnitudes [list [expr {abs([lindex $pair 0])}] [expr {abs([lindex $pair 1])}]]
+        set worst [expr {max($worst, abs([lindex $pair 1]))}]
+    }
+    set fit [line_fit $magnitudes]
+    dict set fit worst $worst
+    return $fit
+}

@@ -38,3 +38,12 @@ puts [format "vdda_min_mv = %.1f" [expr {1e3 * [dict get $board vdda_min]}]]
 puts [format "wake_ns = %.2f" [expr {1e9 * [dict get $wake wake]}]]
 puts [format "inrush_ma = %.3f" [expr {1e3 * [dict get $wake inrush]}]]
 puts [format "vdd_wake_min_mv = %.1f" [expr {1e3 * [dict get $wake vdd_min]}]]
+
+# kick at SAE and VDDA droop
+set disturbance [kick_droop $table $pairs xdut.sae xdut.vdda]
+foreach {key name} {kick kick_mv read_droop vdda_droop_mv write_droop vdda_droop_write_mv} {
+    if {[dict get $disturbance $key] eq ""} {
+        error "no figure for $name: the run holds no [expr {$key eq "write_droop" ? "write" : "read"}]"
+    }
+    puts [format "%s = %.1f" $name [expr {1e3 * [dict get $disturbance $key]}]]
+}
