@@ -126,8 +126,9 @@ offset-spread:
 
 # codes found at 25 C and 1.2 V, residual at every corner's own temperature
 # and supply, into runs/fused_drift.txt
+FUSED_WORK ?= build/fused_drift
 fused-drift: all
-	$(TCLSH) tools/fused_drift.tcl -jobs 1
+	$(TCLSH) tools/fused_drift.tcl -jobs 1 -work $(FUSED_WORK)
 
 # datasheet curves from the newest signoff run and the records in runs/
 plots:
