@@ -669,3 +669,68 @@ capacitance per micron typed as 2 fF for 0.2 fF in the netlist generator moved
 it to 15.72 to 17.87 % at every corner, and is the planted circuit fault
 wire_cap_per_um_tenfold on the model (`signoff sim signoff/awahold.toml model
 --corner C` on a patched copy).
+
+44. Kick at SAE and VDDA droop ten times their lines
+====================================================
+
+The retention runs now print the kick of the bitlines at SAE (kick_mv, row of
+50 mV), the droop of VDDA after a read (vdda_droop_mv, row of 30 mV) and after
+a write (vdda_droop_write_mv, no row). A read's sense enable is taken to start
+at SAE's rising crossing of 10 % of the logic level. The kick is the fall of
+the bitline that the cell does not pull (the higher of the pair at that
+instant) until SAE falls through 50 %, and the droop is VDDA's fall from that
+instant to its lowest before the next rising clock edge. Each is the worst
+over every read and every column, and the write droop is taken from the
+write's own clock edge. The 50 % crossing was tried first and missed part of
+the kick: in the tt run below, between SAE's 10 % and 50 % crossings (130 ps)
+the free bitline of column 0 had already fallen 20 mV and the pulled one
+143 mV, so the split printed at 50 % (266.6 mV smallest) holds about 120 mV
+that the amplifier itself added to the 144.8 mV split of that read at 10 %.
+
+At tt, pattern 0, with the drawn amplifier's extraction of this tree
+(`signoff sim signoff/awahold.toml retention --corner tt --at pattern=0`,
+419 s of CPU alone), every bit read back, and the kick was 735.5 mV, the read
+droop 133.2 mV and the write droop 334.3 mV. The cause is the one of design
+review D12: the input pair's gates, about 130 fF a side, pull the 60 fF
+bitlines to about 0.47 V at every read, and precharge refills 32 of them from
+VDDA. The fix is the amplifier at the bitline's scale, and both rows stand in
+signoff/pending until it lands.
+
+45. Trim range and step of the drawn amplifier
+==============================================
+
+The trimrange bench (tools/trimrange_bench.tcl) runs one extracted amplifier
+without mismatch, with its column's precharge and output latch, through all
+128 codes in one ngspice run, and bisects each code's trip point in a window
+of 4 mV around the one extrapolated from the two codes before it (1 + 7
+cycles a code, 31.25 uV). It prints the range (the smaller of the two sides'
+shifts at magnitude 63 against code 0), the largest and smallest magnitude
+step and the steps that move against their side bit. A first version bisected
+to 7.8 uV and took 172.6 s of analysis at tt; at 31.25 uV it took 146.8 s and
+gave the same range and steps within 31 uV.
+
+The table gives the figures at each corner (`signoff sim
+signoff/awahold.toml trimrange --corner C`, one run at a time). The side bit
+alone moves the trip point by the side step, against the direction in which
+side 1 trims, so side 1 always has the smaller range.
+
+====== ========= ========= ========= ========= ========= ========= ======
+Corner Range     Side 0    Side 1    Step max  Step min  Side step CPU
+====== ========= ========= ========= ========= ========= ========= ======
+tt     20.969 mV 24.813 mV 20.969 mV 0.719 mV  0.156 mV  -5.938 mV 146.8 s
+ss     14.281 mV 17.188 mV 14.281 mV 0.500 mV  0.094 mV  -4.281 mV 119.7 s
+ff     29.125 mV 34.406 mV 29.125 mV 1.031 mV  0.000 mV  -8.000 mV 151.4 s
+sf     17.625 mV 21.094 mV 17.625 mV 0.563 mV  0.156 mV  -4.813 mV 124.8 s
+fs     24.188 mV 28.625 mV 24.188 mV 0.906 mV  0.125 mV  -7.188 mV 127.0 s
+====== ========= ========= ========= ========= ========= ========= ======
+
+No step moved against its side bit. The range misses its row (6 sigma plus
+the mean of the untrimmed offset, 21.42 mV) at tt, ss and sf, as design review
+D13 found, and at ff the step misses its 1 mV row. There the steps at which
+bits 0 and 1 turn off (3 to 4, 7 to 8, 43 to 44) reach 1.03 mV, those at
+which bit 0 turns off and bit 1 on average 0.36 mV, and two of those on side 1
+(37 to 38, 41 to 42) did not move the trip point by 31 uV. Averaged over the
+code pairs that differ in one bit alone, bit 1 weighs 1.64 times bit 0 and
+bit 2 2.40 times bit 1 on side 0 (1.66 and 2.41 on side 1), so the bank's low
+bits are not binary at ff. Both rows stand in signoff/pending with these
+figures until the amplifier at the bitline's scale and its bank land.

@@ -198,9 +198,12 @@ line "save [join $saves]"
 line "option temp = $tester_temp"
 line "let supply = $tester_vdd"
 line "let half = supply / 2"
-for {set c 0} {$c < $columns} {incr c} {
-    line "let side$c = 0"
-    line "let magnitude$c = 0"
+line "* Vectors made before the first analysis live in the constant plot; those"
+line "* made during it are lost when the corner's analysis starts a new plot."
+foreach name {side magnitude pre pre_edge post post_edge trip trip_edge} {
+    for {set c 0} {$c < $columns} {incr c} {
+        line "let $name$c = 0"
+    }
 }
 codes_out
 transient $tester_cycles
