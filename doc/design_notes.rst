@@ -724,9 +724,11 @@ sf     17.625 mV 21.094 mV 17.625 mV 0.563 mV  0.156 mV  -4.813 mV 124.8 s
 fs     24.188 mV 28.625 mV 24.188 mV 0.906 mV  0.125 mV  -7.188 mV 127.0 s
 ====== ========= ========= ========= ========= ========= ========= ======
 
-No step moved against its side bit. The range misses its row (6 sigma plus
-the mean of the untrimmed offset, 21.42 mV) at tt, ss and sf, as design review
-D13 found, and at ff the step misses its 1 mV row. There the steps at which
+No step moved against its side bit. The range row is 6 sigma plus the mean
+of the untrimmed offset of the bitline-scale amplifier, 6 x 6.282 + 3.842 =
+41.54 mV from its offset shares at tt, and the landed amplifier misses it at
+every corner. Against its own 21.42 mV (6 x 3.327 + 1.459 mV) it misses at tt,
+ss and sf, as design review D13 found. At ff the step misses its 1 mV row. There the steps at which
 bits 0 and 1 turn off (3 to 4, 7 to 8, 43 to 44) reach 1.03 mV, those at
 which bit 0 turns off and bit 1 on average 0.36 mV, and two of those on side 1
 (37 to 38, 41 to 42) did not move the trip point by 31 uV. Averaged over the

@@ -4,8 +4,9 @@
 # ==============================================================================
 # Usage: tclsh tools/fused_drift.tcl ?-corners tt,ss,ff,sf,fs? ?-samples 6?
 #            ?-jobs 1? ?-out runs/fused_drift.txt? ?-noise_mv 0.2131?
-#            ?-work build/fused_drift? ?-run 1?
-# With -run 0 the record is written from the runs already in -work.
+#            ?-work build/fused_drift? ?-run 1? ?-tree COMMIT?
+# With -run 0 the record is written from the runs already in -work, and -tree
+# names the tree they were run from.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -20,6 +21,7 @@ array set option {
     -noise_mv 0.2131
     -work     build/fused_drift
     -run      1
+    -tree     ""
 }
 array set option $argv
 set corners [lsearch -all -inline -not [split $option(-corners) ", "] {}]
@@ -32,7 +34,7 @@ set work $option(-work)
 
 set command [list $signoff sim tools/fused_drift.toml fused --corner [join $corners ,] \
                  --samples $option(-samples) -j $option(-jobs) --out $work]
-set tree [string trim [exec git describe --always --dirty]]
+set tree [expr {$option(-tree) ne "" ? $option(-tree) : [string trim [exec git describe --always --dirty]]}]
 set status 0
 set wall ""
 if {$option(-run)} {
@@ -63,11 +65,18 @@ foreach corner $corners {
             lappend failures "$corner sample $sample: $table"
             continue
         }
-        set log [read [set channel [open [file join $folder fused.log]]]]
-        close $channel
-        if {![regexp -line {Total analysis time \(seconds\) = ([0-9.]+)} $log -> seconds]} {
-            lappend failures "$corner sample $sample: no analysis time in fused.log"
-            continue
+        # CPU of the ngspice run where the bench timed it, else its wall time
+        # from the deck's and the log's file times (one run at a time)
+        set timing [file join $folder cpu.txt]
+        if {[file readable $timing]} {
+            set seconds 0.0
+            foreach value [string trim [read [set channel [open $timing]]]] {
+                set seconds [expr {$seconds + $value}]
+            }
+            close $channel
+        } else {
+            set seconds [expr {[file mtime [file join $folder fused.log]] - [file mtime [file join $folder fused.sp]]}]
+            set timed_by_wall 1
         }
         set cpu [expr {$cpu + $seconds}]
         dict for {column entry} $table {
@@ -145,8 +154,9 @@ set lines [list \
         [expr {1e3 * [lindex $overall 0]}] [lindex $overall 3] [lindex $overall 1] [lindex $overall 2]] \
     [format "split needed at SAE: 2 x %.4f + 5 x %.4f mV noise = %.3f mV" \
         [expr {1e3 * [lindex $overall 0]}] $option(-noise_mv) $split_bar] \
-    [format "runs: %d ngspice runs, %d at a time, %.1f s of analysis in all%s" $runs $option(-jobs) $cpu \
-        [expr {$wall eq "" ? "" : ", $wall s of wall time"}]] \
+    [format "runs: %d ngspice runs, %d at a time, one thread each, %.0f s of %s in all%s" $runs $option(-jobs) $cpu \
+        [expr {[info exists timed_by_wall] ? "wall time (file times)" : "ngspice CPU"}] \
+        [expr {$wall eq "" ? "" : ", $wall s of wall time for the whole"}]] \
     "" \
     "## Columns: pre and tester at 25 C and 1.2 V, residual at the corner, mV" \
     [format "%-6s %6s %6s %9s %4s %9s %9s %9s" corner sample column pre side magnitude tester residual] \
