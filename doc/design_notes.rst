@@ -736,3 +736,35 @@ code pairs that differ in one bit alone, bit 1 weighs 1.64 times bit 0 and
 bit 2 2.40 times bit 1 on side 0 (1.66 and 2.41 on side 1), so the bank's low
 bits are not binary at ff. Both rows stand in signoff/pending with these
 figures until the amplifier at the bitline's scale and its bank land.
+
+46. Residual of codes fused at 25 C and 1.2 V
+=============================================
+
+`make fused-drift` (tools/fused_drift.tcl, the fused bench of
+tools/fused_drift.toml) finds each column's code as the tester will, at 25 C
+and 1.2 V on the corner's process, and bisects the residual with that code at
+the corner's own temperature and supply, in one ngspice run a sample. The
+circuit is the trim bench's, line for line up to its trim logic, and the
+search is awahold_trim's with one vote in the deck's control language, so the
+temperature and supply can change inside the run (`option temp` and
+`alterparam vdd` with `reset`, which keep the sample's mismatch). At tt,
+seed 1, the untrimmed trip points of the 16 columns agreed with the trim
+bench's within that bench's 0.39 mV step, and 15 of the 16 codes were the
+same; the sixteenth was one step off at a trip point 16 uV from zero. The
+first full run lost the trip points of the tester's analysis when the
+corner's analysis opened a new plot, so every vector that must outlive it is
+now made before the first analysis.
+
+The run of commit 27f2313 (runs/fused_drift.txt, the landed amplifier's
+extraction, 30 runs one at a time, 4,235 s of CPU) gave the worst fused
+residual as 2.922 mV (ff, sample 3), against 0.516 mV at the tester's own
+point. A line through |residual| against the untrimmed offset has slopes of
+0.005 to 0.150 at the far corners, with 0.40 to 0.78 mV left at zero offset
+and 0.44 to 0.64 mV rms about it. Against the code's own shift the residual
+moves by -0.24 (ss) to +0.23 (fs) of that shift, so the code's step scales
+with the pair's I/gm as design review D19 expects. One run (ff, sample 2)
+stopped with a time step too small on node VDD in the corner's analysis at
+85 C and 1.32 V, and the record lists it as failed.
+
+Twice the worst residual plus 5 sigma of the noise (0.2131 mV) is 6.91 mV,
+far under the 50 mV of sae_split_min, so that row is unchanged.

@@ -233,6 +233,7 @@ for {set step 1} {$step <= 6} {incr step} {
 bisect $post_steps $post_span post
 
 if {$again} {
+    line "rusage time"
     line "alterparam vdd = $corner_vdd"
     line "reset"
     line "save [join $saves]"
@@ -319,6 +320,12 @@ dict for {column entry} $table {
 puts [format "offset_pre_mv = %.4f" [expr {1e3 * $pre_worst}]]
 puts [format "offset_tester_mv = %.4f" [expr {1e3 * $post_worst}]]
 puts [format "residual_mv = %.4f" [expr {1e3 * $residual_worst}]]
-if {[regexp -line {Total analysis time \(seconds\) = ([0-9.]+)} $log -> seconds]} {
-    puts [format "cpu_s = %.1f" $seconds]
+# each analysis reports its own time
+set seconds 0.0
+foreach {match value} [regexp -all -inline -line {Total analysis time \(seconds\) = ([0-9.]+)} $log] {
+    set seconds [expr {$seconds + $value}]
 }
+set channel [open cpu.txt w]
+puts $channel $seconds
+close $channel
+puts [format "cpu_s = %.1f" $seconds]

@@ -65,8 +65,8 @@ foreach corner $corners {
             lappend failures "$corner sample $sample: $table"
             continue
         }
-        # CPU of the ngspice run where the bench timed it, else its wall time
-        # from the deck's and the log's file times (one run at a time)
+        # analysis time of the run where the bench recorded it, else its wall
+        # time from the deck's and the log's file times (one run at a time)
         set timing [file join $folder cpu.txt]
         if {[file readable $timing]} {
             set seconds 0.0
@@ -82,7 +82,7 @@ foreach corner $corners {
         dict for {column entry} $table {
             dict with entry {}
             lappend points($corner) [list $pre $trip]
-            lappend signed($corner) [list $pre [expr {$trip - $post}]]
+            lappend signed($corner) [list [expr {$post - $pre}] [expr {$trip - $post}]]
             if {abs($trip) > [lindex $worst($corner) 0]} {
                 set worst($corner) [list [expr {abs($trip)}] $sample $column]
             }
@@ -103,9 +103,10 @@ proc summary {name list signed_list} {
     foreach pair $list {
         set pre_max [expr {max($pre_max, abs([lindex $pair 0]))}]
     }
-    return [format "%-6s %4d %9.4f %9.4f %8.4f %9.4f %8.4f %8.4f" $name [dict get $fit count] \
+    return [format "%-6s %4d %9.4f %9.4f %8.4f %9.4f %8.4f %8.4f %9.4f %8.4f" $name [dict get $fit count] \
         [expr {1e3 * $pre_max}] [expr {1e3 * [dict get $fit worst]}] [dict get $fit slope] \
-        [expr {1e3 * [dict get $fit intercept]}] [expr {1e3 * [dict get $fit rms]}] [dict get $gain slope]]
+        [expr {1e3 * [dict get $fit intercept]}] [expr {1e3 * [dict get $fit rms]}] [dict get $gain slope] \
+        [expr {1e3 * [dict get $gain intercept]}] [expr {1e3 * [dict get $gain rms]}]]
 }
 
 set laws {}
@@ -145,9 +146,9 @@ set lines [list \
     "# bisections: pre to 125 uV over +-64 mV, tester and residual to 31.25 uV over +-16 mV" \
     "" \
     "## Drift law: |residual| = slope |pre| + intercept, least squares over the columns" \
-    "## gain = slope of (residual - tester) against pre, signed" \
-    [format "%-6s %4s %9s %9s %8s %9s %8s %8s" corner n pre_max residual slope intercept rms gain] \
-    [format "%-6s %4s %9s %9s %8s %9s %8s %8s" "" "" mV mV "" mV mV ""] \
+    "## gain: (residual - tester) = gain (tester - pre) + offset, signed, against the shift of the code" \
+    [format "%-6s %4s %9s %9s %8s %9s %8s %8s %9s %8s" corner n pre_max residual slope intercept rms gain offset rms] \
+    [format "%-6s %4s %9s %9s %8s %9s %8s %8s %9s %8s" "" "" mV mV "" mV mV "" mV mV] \
     {*}$laws \
     "" \
     [format "worst fused residual: %.4f mV (%s sample %s column %s)" \
@@ -155,7 +156,7 @@ set lines [list \
     [format "split needed at SAE: 2 x %.4f + 5 x %.4f mV noise = %.3f mV" \
         [expr {1e3 * [lindex $overall 0]}] $option(-noise_mv) $split_bar] \
     [format "runs: %d ngspice runs, %d at a time, one thread each, %.0f s of %s in all%s" $runs $option(-jobs) $cpu \
-        [expr {[info exists timed_by_wall] ? "wall time (file times)" : "ngspice CPU"}] \
+        [expr {[info exists timed_by_wall] ? "wall time (file times)" : "ngspice analysis time"}] \
         [expr {$wall eq "" ? "" : ", $wall s of wall time for the whole"}]] \
     "" \
     "## Columns: pre and tester at 25 C and 1.2 V, residual at the corner, mV" \
