@@ -761,8 +761,8 @@ residual as 2.922 mV (ff, sample 3), against 0.516 mV at the tester's own
 point. A line through |residual| against the untrimmed offset has slopes of
 0.005 to 0.150 at the far corners, with 0.40 to 0.78 mV left at zero offset
 and 0.44 to 0.64 mV rms about it. Against the code's own shift the residual
-moves by -0.24 (ss) to +0.23 (fs) of that shift, so the code's step scales
-with the pair's I/gm as design review D19 expects. One run (ff, sample 2)
+moves by -0.24 (ss) to +0.23 (fs) of that shift, about the fifth that design
+review D19 estimates. One run (ff, sample 2)
 stopped with a time step too small on node VDD in the corner's analysis at
 85 C and 1.32 V, and the record lists it as failed.
 
