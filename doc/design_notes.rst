@@ -768,3 +768,19 @@ stopped with a time step too small on node VDD in the corner's analysis at
 
 Twice the worst residual plus 5 sigma of the noise (0.2131 mV) is 6.91 mV,
 far under the 50 mV of sae_split_min, so that row is unchanged.
+
+The bitline-scale amplifier of the amp line of work (commit dc14eff, its own
+layout extracted and merged as in this tree, the same bench) gave these
+figures, 190.1 to 251.5 s of analysis a run. Its steps meet their row at every
+corner and its side step is under 1.2 mV, but its range meets 41.54 mV only
+at ff and fs.
+
+====== ========= ========= ========= ========= ========= ======
+Corner Range     Step max  Step min  Side step Reversal  CPU
+====== ========= ========= ========= ========= ========= ======
+tt     32.688 mV 0.688 mV  0.391 mV  -0.875 mV 0         251.5 s
+ss     22.156 mV 0.594 mV  0.234 mV  -0.688 mV 0         192.6 s
+ff     43.875 mV 0.938 mV  0.578 mV  -1.125 mV 0         217.0 s
+sf     24.719 mV 0.563 mV  0.328 mV  -0.594 mV 0         190.1 s
+fs     41.625 mV 0.875 mV  0.547 mV  -1.094 mV 0         193.6 s
+====== ========= ========= ========= ========= ========= ======
