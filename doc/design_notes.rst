@@ -784,3 +784,11 @@ ff     43.875 mV 0.938 mV  0.578 mV  -1.125 mV 0         217.0 s
 sf     24.719 mV 0.563 mV  0.328 mV  -0.594 mV 0         190.1 s
 fs     41.625 mV 0.875 mV  0.547 mV  -1.094 mV 0         193.6 s
 ====== ========= ========= ========= ========= ========= ======
+
+The bitline-scale amplifier of commit dc14eff, extracted, in the same run at tt
+pattern 0 (555 s of CPU) read every bit with a kick of 474.3 mV, a read droop
+of 147.1 mV and a write droop of 299.8 mV, and its smallest split at SAE rose
+to 468.8 mV (486.2 mV largest, against sae_split_max's 350 mV), so the replica
+timing tuned for the wide pair fires SAE late for the faster bitline. The
+kick and droop rows stay pending until SAE is retuned and ended by the
+decision.
