@@ -696,6 +696,14 @@ bitlines to about 0.47 V at every read, and precharge refills 32 of them from
 VDDA. The fix is the amplifier at the bitline's scale, and both rows stand in
 signoff/pending until it lands.
 
+The bitline-scale amplifier of commit dc14eff, extracted, in the same run at tt
+pattern 0 (555 s of CPU) read every bit with a kick of 474.3 mV, a read droop
+of 147.1 mV and a write droop of 299.8 mV, and its smallest split at SAE rose
+to 468.8 mV (486.2 mV largest, against sae_split_max's 350 mV), so the replica
+timing tuned for the wide pair fires SAE late for the faster bitline. The
+kick and droop rows stay pending until SAE is retuned and ended by the
+decision.
+
 45. Trim range and step of the drawn amplifier
 ==============================================
 
@@ -737,6 +745,22 @@ bit 2 2.40 times bit 1 on side 0 (1.66 and 2.41 on side 1), so the bank's low
 bits are not binary at ff. Both rows stand in signoff/pending with these
 figures until the amplifier at the bitline's scale and its bank land.
 
+The bitline-scale amplifier of the amp line of work (commit dc14eff, its own
+layout extracted and merged as in this tree, the same bench) gave these
+figures, 190.1 to 251.5 s of analysis a run. Its steps meet their row at every
+corner and its side step is under 1.2 mV, but its range meets 41.54 mV only
+at ff and fs.
+
+====== ========= ========= ========= ========= ========= ======
+Corner Range     Step max  Step min  Side step Reversal  CPU
+====== ========= ========= ========= ========= ========= ======
+tt     32.688 mV 0.688 mV  0.391 mV  -0.875 mV 0         251.5 s
+ss     22.156 mV 0.594 mV  0.234 mV  -0.688 mV 0         192.6 s
+ff     43.875 mV 0.938 mV  0.578 mV  -1.125 mV 0         217.0 s
+sf     24.719 mV 0.563 mV  0.328 mV  -0.594 mV 0         190.1 s
+fs     41.625 mV 0.875 mV  0.547 mV  -1.094 mV 0         193.6 s
+====== ========= ========= ========= ========= ========= ======
+
 46. Residual of codes fused at 25 C and 1.2 V
 =============================================
 
@@ -768,27 +792,3 @@ stopped with a time step too small on node VDD in the corner's analysis at
 
 Twice the worst residual plus 5 sigma of the noise (0.2131 mV) is 6.91 mV,
 far under the 50 mV of sae_split_min, so that row is unchanged.
-
-The bitline-scale amplifier of the amp line of work (commit dc14eff, its own
-layout extracted and merged as in this tree, the same bench) gave these
-figures, 190.1 to 251.5 s of analysis a run. Its steps meet their row at every
-corner and its side step is under 1.2 mV, but its range meets 41.54 mV only
-at ff and fs.
-
-====== ========= ========= ========= ========= ========= ======
-Corner Range     Step max  Step min  Side step Reversal  CPU
-====== ========= ========= ========= ========= ========= ======
-tt     32.688 mV 0.688 mV  0.391 mV  -0.875 mV 0         251.5 s
-ss     22.156 mV 0.594 mV  0.234 mV  -0.688 mV 0         192.6 s
-ff     43.875 mV 0.938 mV  0.578 mV  -1.125 mV 0         217.0 s
-sf     24.719 mV 0.563 mV  0.328 mV  -0.594 mV 0         190.1 s
-fs     41.625 mV 0.875 mV  0.547 mV  -1.094 mV 0         193.6 s
-====== ========= ========= ========= ========= ========= ======
-
-The bitline-scale amplifier of commit dc14eff, extracted, in the same run at tt
-pattern 0 (555 s of CPU) read every bit with a kick of 474.3 mV, a read droop
-of 147.1 mV and a write droop of 299.8 mV, and its smallest split at SAE rose
-to 468.8 mV (486.2 mV largest, against sae_split_max's 350 mV), so the replica
-timing tuned for the wide pair fires SAE late for the faster bitline. The
-kick and droop rows stay pending until SAE is retuned and ended by the
-decision.
