@@ -745,7 +745,7 @@ bit 2 2.40 times bit 1 on side 0 (1.66 and 2.41 on side 1), so the bank's low
 bits are not binary at ff. Both rows stand in signoff/pending with these
 figures until the amplifier at the bitline's scale and its bank land.
 
-The bitline-scale amplifier of the amp line of work (commit dc14eff, its own
+The bitline-scale amplifier of commit dc14eff (its own
 layout extracted and merged as in this tree, the same bench) gave these
 figures, 190.1 to 251.5 s of analysis a run. Its steps meet their row at every
 corner and its side step is under 1.2 mV, but its range meets 41.54 mV only
