@@ -428,6 +428,15 @@ whole VDD current in retention is 1.47 uA at ff 85 C; the VRET current of
 0.36 nA through the VDD header and none into the replica column, with VSSA at
 92.13 mV.
 
+The project rows of the read path were added after that run and stand open
+(section 7). A code found at 25 C and 1.2 V on each corner's process, as the
+tester will, leaves a residual of at most 2.922 mV at the corner's own
+temperature and supply (ff sample 3, against 0.516 mV at the tester's own
+point), about 0.07 of the untrimmed offset plus 0.47 mV over all columns
+(`make fused-drift`, runs/fused_drift.txt, 29 of 30 samples; design note 46).
+Twice that plus 5 sigma of noise is 6.91 mV, under the 50 mV of
+sae_split_min.
+
 Planted faults (signoff's faults check, same run): a digit dropped from the
 retention clamp's width (vssa_retention), the last vote of the trim logic's
 majority dropped (trim_logic), the wire capacitance per micron typed tenfold
@@ -499,19 +508,26 @@ macro is not drawn yet; its netlists carry estimated wire loads.
 
 The items below stand in signoff/pending with their figures.
 
-* VDDA falls about 100 mV at the precharge after a read, against the 30 mV
-  budget line of the VDD header, because the amplifier's input gates pull the
-  bitlines down while SAE is high.
-* A retention run of the signoff bench takes about 8 minutes with eight runs
-  side by side: two runs of the fresh-clone CI took 480.4 and 481.0 s, just
-  above the 8-minute line.
+* At every read the input pair's channel charge pulls the bitline that the
+  cell does not pull down by 735.5 mV (kick_mv, 50 mV row) and VDDA falls
+  133.2 mV after the read (vdda_droop_mv, 30 mV row) and 334.3 mV after a
+  write (printed, no row), tt pattern 0 (design note 44). The bitlines hold
+  about 12 fF of their own (design note 47).
+* The trim range is 14.3 mV at ss to 29.1 mV at ff against the 41.54 mV of
+  trim_range, and the largest trim step is 1.031 mV at ff against 1 mV
+  (trimrange bench, design note 45). The codes are monotonic at every corner.
+* No bench reads a word right after a write of the opposite value yet
+  (read_after_write, read_after_write_wake).
+* A retention run of the signoff bench takes 472 to 574 s of analysis with
+  eight runs side by side (fresh-clone CI of commit 39a7af8), against the
+  6-minute aim and the 8-minute line (design note 49).
 * The planted fault that types the replica bitline's wire tenfold moves the
   model's agreement to 9.58 % at ss, under the 10 % bar, so it is not caught
   (design note 43).
 
-The extracted trim step at ss is 0.16 to 0.23 mV, so the trim range there is
-10 to 15 mV against an untrimmed offset of 3.3 mV sigma. A column beyond the
-range keeps the rest of its offset. With a Gaussian offset of 3.33 mV sigma
+The extracted trim step at ss is 0.16 to 0.23 mV in the trim bench, so the
+trim range there is 10 to 15 mV against an untrimmed offset of 3.3 mV sigma.
+A column beyond the range keeps the rest of its offset. With a Gaussian offset of 3.33 mV sigma
 and a range of 12 mV, 3.2e-4 of the columns lie beyond it, about 0.5 % of the
 macros at ss (an estimate, not a simulation). Of 1,008 model columns none did,
 and the 30 transistor runs left at most 0.81 mV.

@@ -687,22 +687,22 @@ the free bitline of column 0 had already fallen 20 mV and the pulled one
 143 mV, so the split printed at 50 % (266.6 mV smallest) holds about 120 mV
 that the amplifier itself added to the 144.8 mV split of that read at 10 %.
 
-At tt, pattern 0, with the drawn amplifier's extraction of this tree
-(`signoff sim signoff/awahold.toml retention --corner tt --at pattern=0`,
-419 s of CPU alone), every bit read back, and the kick was 735.5 mV, the read
-droop 133.2 mV and the write droop 334.3 mV. The cause is the one of design
-review D12: the input pair's gates, about 130 fF a side, pull the 60 fF
-bitlines to about 0.47 V at every read, and precharge refills 32 of them from
-VDDA. The fix is the amplifier at the bitline's scale, and both rows stand in
-signoff/pending until it lands.
+At tt, pattern 0, with the drawn amplifier's extraction of this tree (`signoff
+sim signoff/awahold.toml retention --corner tt --at pattern=0`, 419 s of CPU
+alone), every bit read back, and the kick was 735.5 mV, the read droop 133.2
+mV and the write droop 334.3 mV. The cause is the one of design review D12:
+the input pair's gates, about 130 fF a side, pull the bitlines (about 12 fF of
+their own, note 47) to about 0.47 V at every read, and precharge refills 32 of
+them from VDDA. The fix is the amplifier at the bitline's scale, and both rows
+stand in signoff/pending until it lands.
 
-The bitline-scale amplifier of commit dc14eff, extracted, in the same run at tt
-pattern 0 (555 s of CPU) read every bit with a kick of 474.3 mV, a read droop
-of 147.1 mV and a write droop of 299.8 mV, and its smallest split at SAE rose
-to 468.8 mV (486.2 mV largest, against sae_split_max's 350 mV), so the replica
-timing tuned for the wide pair fires SAE late for the faster bitline. The
-kick and droop rows stay pending until SAE is retuned and ended by the
-decision.
+The bitline-scale amplifier of note 48 with an earlier trim unit, extracted,
+in the same run at tt pattern 0 (555 s of CPU) read every bit with a kick of
+474.3 mV, a read droop of 147.1 mV and a write droop of 299.8 mV, and its
+smallest split at SAE rose to 468.8 mV (486.2 mV largest, against
+sae_split_max's 350 mV), so the replica timing tuned for the wide pair fires
+SAE late for the faster bitline. The kick and droop rows stay pending until
+SAE is retuned and ended by the decision.
 
 45. Trim range and step of the drawn amplifier
 ==============================================
@@ -732,20 +732,21 @@ sf     17.625 mV 21.094 mV 17.625 mV 0.563 mV  0.156 mV  -4.813 mV 124.8 s
 fs     24.188 mV 28.625 mV 24.188 mV 0.906 mV  0.125 mV  -7.188 mV 127.0 s
 ====== ========= ========= ========= ========= ========= ========= ======
 
-No step moved against its side bit. The range row is 6 sigma plus the mean
-of the untrimmed offset of the bitline-scale amplifier, 6 x 6.282 + 3.842 =
-41.54 mV from its offset shares at tt, and the landed amplifier misses it at
-every corner. Against its own 21.42 mV (6 x 3.327 + 1.459 mV) it misses at tt,
-ss and sf, as design review D13 found. At ff the step misses its 1 mV row. There the steps at which
-bits 0 and 1 turn off (3 to 4, 7 to 8, 43 to 44) reach 1.03 mV, those at
-which bit 0 turns off and bit 1 on average 0.36 mV, and two of those on side 1
-(37 to 38, 41 to 42) did not move the trip point by 31 uV. Averaged over the
-code pairs that differ in one bit alone, bit 1 weighs 1.64 times bit 0 and
-bit 2 2.40 times bit 1 on side 0 (1.66 and 2.41 on side 1), so the bank's low
-bits are not binary at ff. Both rows stand in signoff/pending with these
-figures until the amplifier at the bitline's scale and its bank land.
+No step moved against its side bit. The range row is 6 sigma plus the mean of
+the untrimmed offset of the bitline-scale amplifier, 6 x 6.282 + 3.842 = 41.54
+mV from its offset shares at tt, and the landed amplifier misses it at every
+corner. Against its own 21.42 mV (6 x 3.327 + 1.459 mV) it misses at tt, ss
+and sf, as design review D13 found. At ff the step misses its 1 mV row. There
+the steps at which bits 0 and 1 turn off (3 to 4, 7 to 8, 43 to 44) reach 1.03
+mV, those at which bit 0 turns off and bit 1 on average 0.36 mV, and two of
+those on side 1 (37 to 38, 41 to 42) did not move the trip point by 31 uV.
+Averaged over the code pairs that differ in one bit alone, bit 1 weighs 1.64
+times bit 0 and bit 2 2.40 times bit 1 on side 0 (1.66 and 2.41 on side 1), so
+the bank's low bits are not binary at ff. Both rows stand in signoff/pending
+with these figures until the amplifier at the bitline's scale and its bank
+land.
 
-The bitline-scale amplifier of commit dc14eff (its own
+The bitline-scale amplifier of note 48 with an earlier trim unit (its own
 layout extracted and merged as in this tree, the same bench) gave these
 figures, 190.1 to 251.5 s of analysis a run. Its steps meet their row at every
 corner and its side step is under 1.2 mV, but its range meets 41.54 mV only
@@ -792,3 +793,92 @@ stopped with a time step too small on node VDD in the corner's analysis at
 
 Twice the worst residual plus 5 sigma of the noise (0.2131 mV) is 6.91 mV,
 far under the 50 mV of sae_split_min, so that row is unchanged.
+
+47. The bitline is a fifth of the capacitance the plan assumed
+==============================================================
+
+The plan sized the input pair against a bitline of about 60 fF. One column of
+the array (16 cells, the bitline wires and the column periphery with its
+precharge off), charged by 10 uA for 1 ns from 1.2 V, measured 12.1 fF at tt,
+13.0 fF at ss with worst-case passives and 11.2 fF at ff with best-case
+passives (a one-column deck of the schematic cells, ngspice alone). A gate of
+a quarter of that, about 3 fF, is a device of about 0.2 um2, whose threshold
+mismatch alone (3.9 mV um over the square root of W L) is about 12 mV for
+the pair, so its offset and trim range would grow threefold beside the
+bitline-scale sizing of about 2 um2 a side (14/0.14 um, about 30 fF of gate,
+two and a half times the bitline's own).
+
+The same column with a 14/0.14 um pair, its wordline on for 0.5 ns and SAE
+high for 0.5 ns after it (tt), showed the kick that such a pair leaves: the
+bitline that the cell does not pull fell 554 mV while SAE was high and came
+back to within about 50 mV once the amplifier reset, so most of the kick is the
+pair's channel charge, borrowed and returned. Two NMOS devices of the pair's
+size, gate on each bitline and source and drain on SAE, give that charge back
+as SAE rises. They cut the fall during SAE to 57 mV, but their charge comes
+ahead of the pair's: the bitline rose to 1.60 V on SAE's rising edge and fell
+to 0.93 V after SAE fell. Fed through two inverters from SAE, or from
+inverters on the tail or drain nodes, the same devices came too late (278 to
+388 mV). None of these is in the design, and kick_mv stays open in
+signoff/pending.
+
+48. Amplifier at the bitline's scale and SAE ended by the decision, not kept
+===========================================================================
+
+Both fixes of design review D12 and D13 were built and simulated on a tree
+of their own, and neither is in this design. The amplifier had a 14/0.14 um
+input pair (1.96 um2 a side), latch NMOS of 8/0.6 um and PMOS of 4/0.3 um,
+2 um resets, and a bank on each drain node whose units a NAND of each
+magnitude bit with the side bit turned on, with the same seven trim pins.
+Its drawing (4,131 um2) passed its own configuration (`signoff run
+signoff/awahold_sa.toml`, SIGNOFF PASS). Its offset shares at tt (32
+samples, schematic, `tools/sa_shares.tcl`) gave 6.03 mV of sigma and a mean
+of +3.92 mV (pair 3.62 mV, latch NMOS 3.52 mV, latch PMOS 2.60 mV); a first
+cut with a different trim unit gave 6.28 and +3.84 mV, which set the
+trim_range bar at 41.54 mV. The worst noise on its extraction was 0.284 mV
+(ff 85 C). Swept over every code on the extraction, its bank stepped at most
+0.97 mV and spanned 22.8 mV at ss, 25.4 mV at sf, 33.7 mV at tt, 42.7 mV at
+fs and 45.1 mV at ff: the span doubles from ss to ff and the one-sided bank
+compresses (largest step 1.7 times the smallest), so six magnitude bits
+cannot hold the range at ss and the step at ff together. A seventh bit
+changes the TC port of the column and the macro. The product trim bench at
+ss (two samples) trimmed every column to within 0.19 mV.
+
+The control ended SAE once every column's OUTP or OUTN had fallen (a NOR and
+NAND tree of the columns' decision outputs into a latch held until the
+request falls), with the delay chain only a ceiling, drove SAE two stages
+from the replica's detector, and pulled RBL with 12 replica cells instead of
+8. The stimulus wrote word 0 with its inverse right after the reads and read
+it in the next cycle. With both changes and the new extraction, the
+retention runs (`signoff sim signoff/awahold.toml retention --corner C --at
+pattern=P`, eight side by side) at tt pattern 0, ss patterns 0 and 1 and ff
+pattern 0 read all 256 bits and the 16 written just before, with splits of
+257 to 301 mV at SAE, kicks of 404 to 582 mV, read droops of 154 to 163 mV
+and write droops of 271 to 327 mV, in 576 to 621 s of analysis each. The
+access time at ss 85 C was 2.473 ns, 96 of 96 bits. Four runs stopped with a
+time step too small at vdd_pin: sf pattern 0 at 1.203 us (and at 1.292 us
+with a relative tolerance of 1e-3), ff pattern 1 at 1.261 us, fs patterns 0
+and 1 at 1.372 us, all at the wake or at a precharge after a read. The
+changes were not kept: retention rows met at every corner before would fail
+at four runs, every run took a fifth longer, and the kick, droop and range
+rows were still missed. The kick is the pair's channel charge on a 12 fF
+bitline (note 47), which neither the smaller pair nor the shorter SAE
+removes, and the droop follows from the low bitline left near 0.5 V by the
+split and the kick until the precharge.
+
+49. Retention run time against the solver's options
+===================================================
+
+The retention run at tt, pattern 0, of this design took 433 s of analysis
+with five to six other runs on the machine. Its 3,529 accepted time points
+fall about 1,350 in the 17 writes, 500 in the 1 us hold (the 2 ns step bound)
+and 1,650 in the wake and the 16 reads. `rusage all` on its first 200 ns gave
+166 s for 7,496 iterations, about 20 ms an iteration, 92 % of it loading the
+matrix. On that segment, with nothing else changed, a limit of six
+iterations a time point (itl4) and device bypass left the 7,496 iterations
+as they were, so the kit's devices are evaluated at every iteration; first
+order gear ran past twice the time and was stopped; a truncation tolerance
+of 14 cut the time points to 1,126 but raised the iterations to 8,125 and
+the time to 188 s. On the whole run that tolerance gave 2,827 time points and
+414 s, 4 % less, and moved the smallest split at SAE from 266.6 to 233.9 mV,
+so it was not kept. The run time is set by about 3,500 transistors at about
+5 us an iteration each, and the retention_run_time item stays open.

@@ -366,7 +366,75 @@ review found the faults below.
      - Solver: the ten retention runs are rerun at every corner.
      - retention, active_current.
 
-5. Open items
+5. Review of the corners, drawn-amplifier and model landing
+===========================================================
+
+The landing in which every row of the specification was first met at every
+corner was reviewed by a fresh CI run on a clean clone, by reading the
+netlists, benches, records and design notes, by a trim sweep of one
+amplifier over temperature and supply, and by an operating point of the
+periphery in the retention bias. The faults of the read path and of the run
+time, and the rows and records that now cover them, are listed below. The
+fixes of D12 and D13 are not in the design yet: the amplifier at the
+bitline's scale and the SAE ended by the decision were built and simulated
+(design note 48) and are not kept, so each row stands in signoff/pending
+with its figure. D14 (the periphery's current in retention), D15 (the
+model's agreement row) and D16 to D18 belong to the deep-sleep and model
+work that follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D12
+     - The input pair's 130 fF gates pull both bitlines of every column
+       toward 0.4 V at each read, so VDDA falls about 300 mV at 1.08 V, the
+       active current doubles and a read right after a write at ss 0 C with
+       best-case passives is lost on the schematic amplifier.
+     - High
+     - Open. The bitline's own capacitance is about 12 fF, not 60 fF (design
+       note 47), so a gate of a quarter of it cannot hold the offset; a
+       2 um2 pair with SAE ended by the decision still left a kick of 404 to
+       488 mV and a read droop of 154 to 161 mV (note 48).
+     - kick_mv and vdda_droop_mv at every corner in the retention runs, with
+       the droop after a write printed beside them; read_after_write and
+       read_after_write_wake; all in signoff/pending.
+   * - D13
+     - The trim range on the extraction is 9.8 to 14.8 mV at ss, short of
+       6 sigma plus the mean, and a code fused at 25 C and 1.2 V moves with
+       the amplifier's gain over temperature and supply.
+     - High
+     - Open. The range row's bar is 41.54 mV, 6 sigma plus the mean of the
+       bitline-scale amplifier's offset shares; its bank met the 1 mV step
+       at every corner and the range only at ff and fs, and six magnitude
+       bits cannot give both (notes 45 and 48).
+     - trim_range, trim_step and trim_monotonic on the extracted amplifier
+       at every corner (trimrange bench); range and step in
+       signoff/pending.
+   * - D19
+     - With a smaller input pair a 1.5 mV row on the fused code cannot be
+       met at the ends of temperature and supply.
+     - Medium
+     - The fused code's residual is a record, not a row: `make fused-drift`
+       writes runs/fused_drift.txt with its drift law (worst 2.922 mV, ff).
+       Twice that plus 5 sigma of noise is 6.91 mV, under sae_split_min's
+       50 mV, which stays (note 46).
+     - runs/fused_drift.txt; sae_split_min.
+   * - D20
+     - `make test` at 36 to 40 minutes and retention runs above the 8-minute
+       line leave no room for the modes that follow.
+     - Medium
+     - Open. The solver's options were measured again and none cuts the
+       run by more than 4 % without moving the splits (note 49).
+     - The run-time table of the README; retention_run_time in
+       signoff/pending.
+
+6. Open items
 =============
 
 Items of this table not yet covered at every corner are listed in

@@ -95,6 +95,19 @@ section 4 gives each row's margin and the figures behind it.
 | mpv_off_current (project) | at most 1 nA | 0.363 nA | ff, 85 C | schematic |
 | trim_mode_decisions, trim_mode_wordlines, trim_mode_reads (project) | 80, 100 mV, 32 bits | 80, 7.42 mV, 32 bits | all | schematic |
 
+The project rows of the read path below were added after that run. Each is
+open in signoff/pending; the figures are from single runs (`signoff sim
+signoff/awahold.toml BENCH --corner C`, design notes 44 and 45).
+
+| Row | Limit | Figure (worst) | Where | Netlist |
+|---|---|---|---|---|
+| kick_mv (project) | at most 50 mV | 735.5 mV | tt, pattern 0 | schematic, extracted amplifier |
+| vdda_droop_mv (project) | at most 30 mV | 133.2 mV (334.3 mV after a write, no row) | tt, pattern 0 | schematic, extracted amplifier |
+| trim_range (project) | at least 41.54 mV | 14.281 mV (14.281 to 29.125) | ss, all | extracted amplifier |
+| trim_step (project) | at most 1 mV | 1.031 mV (0.500 to 1.031) | ff, all | extracted amplifier |
+| trim_monotonic (project) | 0 reversals | 0 | all | extracted amplifier |
+| read_after_write, read_after_write_wake (project) | 16 bits | not printed | | |
+
 The drawn amplifier's own configuration, signoff/awahold_sa.toml, passes DRC,
 LVS and a capacitance-only extraction; its noise row on the extraction alone
 gives 0.113 to 0.194 mV (`signoff run signoff/awahold_sa.toml` on the same clone, SIGNOFF PASS). Of the five planted faults, four are
@@ -123,7 +136,9 @@ runs/sa_offset_shares.txt (3.33 mV sigma at tt, 2.59 mV of it from the latch
 NMOS). The data-retention voltage at 1 ppm is 301.6 mV at worst (sf, 85 C;
 `make pfail-vret`, runs/pfail_vret.txt), and 1,008 model columns were all
 within 1.5 mV after trim at the tt and ss trim steps (`make offset-spread`,
-runs/offset_spread.txt).
+runs/offset_spread.txt). A code fused at 25 C and 1.2 V leaves at most
+2.922 mV at the corner's own temperature and supply (ff; `make fused-drift`,
+runs/fused_drift.txt, design note 46).
 
 ## 3. Use
 
@@ -145,7 +160,8 @@ crossings` (each block's shortest bench at the corner crossings, into
 runs/crossings.txt), `make pfail-vret` (hold failure against VRET at every
 corner, with the data-retention voltage at 1 ppm), `make leakage-temp` (held
 array current against temperature) and `make offset-spread` (1,008 model
-columns before and after trim). `make plots` draws the datasheet's curves
+columns before and after trim) and `make fused-drift` (the residual of codes
+fused at 25 C and 1.2 V at every corner's temperature and supply). `make plots` draws the datasheet's curves
 from the newest signoff run and these records.
 
 ## 4. Tools
