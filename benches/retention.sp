@@ -6,9 +6,11 @@ awahold retention: write a pattern, hold at VRET, read it back
 * inverse. Cycles are 10 ns with CLK rising at 5 ns + 10 k. Words 0 to 15 are
 * written in cycles 2 to 17, RET is high from 200 ns to 1200 ns with CLK
 * stopped, CLK restarts 35 ns after RET falls, and the words are read in
-* cycles 123 to 138 (checker_stimulus.inc), the last one sampled a period
-* after its edge. tools/retention_post.tcl scores the reads against the writes
-* decoded from the pins, and times the wake within 25 ns of RET falling.
+* cycles 123 to 138. Word 0 is then written with its inverse in cycle 139 and
+* read in cycle 140, sampled a period after its edge (checker_stimulus.inc).
+* tools/retention_post.tcl scores the reads against the writes decoded from
+* the pins, the read right after its write apart from the 256 held bits, and
+* times the wake within 25 ns of RET falling.
 
 .param pattern=0
 
@@ -24,8 +26,6 @@ awahold retention: write a pattern, hold at VRET, read it back
 VPAT pat 0 {pattern}
 
 * controls
-VCE  ce_src  0 pwl(0 0 20n 0 20.1n {vdd} 180n {vdd} 180.1n 0 1230n 0 1230.1n {vdd} 1390n {vdd} 1390.1n 0)
-VWE  we_src  0 pwl(0 0 20n 0 20.1n {vdd} 180n {vdd} 180.1n 0)
 VRET ret_src 0 pwl(0 0 200n 0 200.1n {vdd} 1200n {vdd} 1200.1n 0)
 VTRM trim_en_src 0 0
 
@@ -36,7 +36,7 @@ VTRM trim_en_src 0 0
 
 * Step bound 2 ns: with 5 ns the ss run of pattern 1 stopped with time step
 * too small in the header's staged turn-on after RET falls (design note 33).
-.tran 1n 1400n 0 2n
+.tran 1n 1420n 0 2n
 
 .control
 save v(clk) v(ce) v(we) v(ret) v(vio) v(vret_pin) v(vdd_pin) i(vsup) v(pat)

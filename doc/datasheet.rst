@@ -509,15 +509,14 @@ macro is not drawn yet; its netlists carry estimated wire loads.
 The items below stand in signoff/pending with their figures.
 
 * At every read the input pair's channel charge pulls the bitline that the
-  cell does not pull down by 735.5 mV (kick_mv, 50 mV row) and VDDA falls
-  133.2 mV after the read (vdda_droop_mv, 30 mV row) and 334.3 mV after a
-  write (printed, no row), tt pattern 0 (design note 44). The bitlines hold
-  about 12 fF of their own (design note 47).
+  cell does not pull down by 611.4 to 868.4 mV (kick_mv, 50 mV row), and
+  VDDA falls 120.3 to 136.5 mV after a read (vdda_droop_mv, 30 mV row) and
+  286.7 to 373.7 mV after a write (printed, no row), over the ten retention
+  runs (design notes 44 and 50). The bitlines hold about 12 fF of their own
+  (design note 47).
 * The trim range is 14.3 mV at ss to 29.1 mV at ff against the 41.54 mV of
   trim_range, and the largest trim step is 1.031 mV at ff against 1 mV
   (trimrange bench, design note 45). The codes are monotonic at every corner.
-* No bench reads a word right after a write of the opposite value yet
-  (read_after_write, read_after_write_wake).
 * A retention run of the signoff bench takes 472 to 574 s of analysis with
   eight runs side by side (fresh-clone CI of commit 39a7af8), against the
   6-minute aim and the 8-minute line (design note 49).

@@ -882,3 +882,26 @@ the time to 188 s. On the whole run that tolerance gave 2,827 time points and
 414 s, 4 % less, and moved the smallest split at SAE from 266.6 to 233.9 mV,
 so it was not kept. The run time is set by about 3,500 transistors at about
 5 us an iteration each, and the retention_run_time item stays open.
+
+50. Read right after a write in the retention and wake runs
+===========================================================
+
+A read right after a write of the opposite value to the same word had its own
+case only at one crossing (notes 34 and 38). The retention and wake stimuli
+now write word 0 with the inverse of its pattern after the last read and read
+it in the next cycle, so every corner checks it without a run of its own. The
+measurement (raw_bits in tools/awahold_meas.tcl) pairs each enabled write
+with a read of the same word at the next enabled edge and scores Q at the
+read's sample against the data written. The retention post scores the held
+pattern without that pair, and the wake bench scores the held words on the
+waveform before it. The run grows by two cycles and 20 ns.
+
+The ten retention runs (`signoff sim signoff/awahold.toml retention --corner
+C --at pattern=P`, eight side by side, extracted amplifier) read 256 of 256
+held bits and 16 of 16 after the write at every corner, in 412.6 to 449.6 s of
+analysis each. The smallest split at SAE is 183.0 mV at sf (191.5 mV in the
+release run of commit 48afc6e) and the largest 337.8 mV at fs. The
+five wake runs (`signoff sim signoff/awahold.toml wake --corner C`) read 256 of
+256 and 16 of 16 in 322 to 349 s of CPU. Over the same retention runs the
+kick is 611.4 to 868.4 mV (ff), the read droop 120.3 to 136.5 mV (fs) and the
+write droop 286.7 to 373.7 mV (ff).

@@ -400,10 +400,12 @@ work that follows.
      - Open. The bitline's own capacitance is about 12 fF, not 60 fF (design
        note 47), so a gate of a quarter of it cannot hold the offset; a
        2 um2 pair with SAE ended by the decision still left a kick of 404 to
-       488 mV and a read droop of 154 to 161 mV (note 48).
+       582 mV and a read droop of 154 to 163 mV (note 48). The retention and
+       wake runs now read word 0 right after a write of its inverse, and all
+       fifteen read its 16 bits (note 50).
      - kick_mv and vdda_droop_mv at every corner in the retention runs, with
-       the droop after a write printed beside them; read_after_write and
-       read_after_write_wake; all in signoff/pending.
+       the droop after a write printed beside them, in signoff/pending;
+       read_after_write and read_after_write_wake, met.
    * - D13
      - The trim range on the extraction is 9.8 to 14.8 mV at ss, short of
        6 sigma plus the mean, and a code fused at 25 C and 1.2 V moves with

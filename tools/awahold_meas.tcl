@@ -617,6 +617,81 @@ proc ::awahold::meas::pattern_reads {table pattern {bits 16} {address_bits 4}} {
 }
 
 # ------------------------------------------------------------------------------
+# Reads right after a write
+# ------------------------------------------------------------------------------
+# A read of the word written at the enabled CLK edge just before it must return
+# the data written there, sampled on Q at the next rising edge (or one period
+# later for the last read). An edge with CE low in between, or a read of
+# another word, makes no such pair. writes and reads list the pairs' edges.
+
+proc ::awahold::meas::raw_bits {table {bits 16} {address_bits 4}} {
+    set clock [clock_samples $table]
+    set times [dict get $clock times]
+    set level [dict get $clock level]
+    set raw_bits_ok 0
+    set raw_bits_read 0
+    set writes {}
+    set reads {}
+    set last {}
+    foreach {edge sample} [dict get $clock pairs] {
+        if {[value_at $times [column $table ce] $edge] < $level} {
+            set last {}
+            continue
+        }
+        set word 0
+        for {set bit 0} {$bit < $address_bits} {incr bit} {
+            if {[value_at $times [column $table a$bit] $edge] > $level} {
+                incr word [expr {1 << $bit}]
+            }
+        }
+
+        # write, kept for the next edge
+        if {[value_at $times [column $table we] $edge] > $level} {
+            set data {}
+            for {set bit 0} {$bit < $bits} {incr bit} {
+                lappend data [expr {[value_at $times [column $table d$bit] $edge] > $level}]
+            }
+            set last [list $edge $word $data]
+            continue
+        }
+
+        # read of the word just written
+        if {[llength $last] && [lindex $last 1] == $word} {
+            if {$sample > [lindex $times end]} {
+                error "the read at [format %.3g $edge] s ends after the waveform"
+            }
+            lappend writes [lindex $last 0]
+            lappend reads $edge
+            set bit 0
+            foreach written [lindex $last 2] {
+                set read [expr {[value_at $times [column $table q$bit] $sample] > $level}]
+                incr raw_bits_read
+                incr raw_bits_ok [expr {$read == $written}]
+                incr bit
+            }
+        }
+        set last {}
+    }
+    return [dict create raw_bits_ok $raw_bits_ok raw_bits_read $raw_bits_read \
+                writes $writes reads $reads]
+}
+
+# The table up to midway between the first such write and its read, so that
+# the reads of a held pattern are scored without the pair.
+proc ::awahold::meas::raw_bits_before {table raw} {
+    set writes [dict get $raw writes]
+    if {![llength $writes]} {
+        error "no read right after a write"
+    }
+    set cut [expr {0.5 * ([lindex $writes 0] + [lindex [dict get $raw reads] 0])}]
+    set last [lsearch -bisect -real [column $table time] $cut]
+    if {$last < 1} {
+        error "no waveform before [format %.3g $cut] s"
+    }
+    return [dict map {name values} $table {lrange $values 0 $last}]
+}
+
+# ------------------------------------------------------------------------------
 # Wake
 # ------------------------------------------------------------------------------
 # From RET falling through half the logic level to the last time before stop

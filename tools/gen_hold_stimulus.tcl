@@ -113,15 +113,19 @@ close $out
 # Wake: retention from the start, RET falls, every word read
 # ------------------------------------------------------------------------------
 # RET falls at 10 ns. CE stays low for 20 ns after that (t_wake), and the
-# words are read in cycles 3 to 18.
+# words are read in cycles 3 to 18. Word 0 is then written with the inverse of
+# its pattern in cycle 19 and read right after it, in cycle 20.
 
 set first 3
-set cycles [expr {$first + $words + 1}]
+set raw_write [expr {$first + $words}]
+set cycles [expr {$raw_write + 3}]
 set out [open [file join $root benches wake_stimulus.inc] w]
 banner $out wake_stimulus.inc "wake from retention, every word read"
 puts $out "* Cycles are $period ns with CLK rising at 5 ns + 10 k. RET is high from the start and"
 puts $out "* falls at 10 ns. CE rises at 30 ns, 20 ns (t_wake) after that, and words 0 to 15"
-puts $out "* are read in cycles $first to [expr {$first + $words - 1}]. D stays low and WE low."
+puts $out "* are read in cycles $first to [expr {$first + $words - 1}]. Word 0 is then written with the inverse of"
+puts $out "* its pattern in cycle $raw_write and read right after it, in cycle [expr {$raw_write + 1}]. The bench sets"
+puts $out "* pattern."
 puts $out ""
 puts $out "* clock"
 puts $out [wrap_pwl VCLK clk_src [clock_points 1 [expr {$cycles - 1}]]]
@@ -131,12 +135,22 @@ for {set b 0} {$b < 4} {incr b} {
     puts $out [wrap_pwl VA$b a${b}_src [pwl_points [address_levels $b $first $cycles]]]
 }
 puts $out ""
-puts $out "* data and controls"
-for {set j 0} {$j < $bits} {incr j} {
-    puts $out "VD$j d${j}_src 0 0"
+puts $out "* data, bit j of word 0 written as (j + pattern + 1) mod 2"
+# level high in the write of cycle raw_write alone
+proc write_levels {high} {
+    global raw_write cycles
+    set levels [lrepeat $cycles 0]
+    lset levels $raw_write $high
+    return $levels
 }
-puts $out "VWE we_src 0 0"
-puts $out [wrap_pwl VCE ce_src [pwl_points [concat 0 0 0 [lrepeat $words "{vdd}"] 0]]]
+for {set j 0} {$j < $bits} {incr j} {
+    set high [expr {$j % 2 ? "{vdd*pattern}" : "{vdd*(1-pattern)}"}]
+    puts $out [wrap_pwl VD$j d${j}_src [pwl_points [write_levels $high]]]
+}
+puts $out ""
+puts $out "* controls"
+puts $out [wrap_pwl VWE we_src [pwl_points [write_levels "{vdd}"]]]
+puts $out [wrap_pwl VCE ce_src [pwl_points [concat 0 0 0 [lrepeat [expr {$words + 2}] "{vdd}"] 0]]]
 puts $out "VRET ret_src 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)"
 puts $out "VTRM trim_en_src 0 0"
 close $out

@@ -23,12 +23,21 @@ if {$ret_fall eq ""} {
 }
 set wake [wake_figures $table xdut.vdda vdd_pin vsup#branch [expr {$ret_fall + 25e-9}]]
 
+# The word read right after its write is scored apart from the held bits.
+set raw [::awahold::meas::raw_bits $table]
+set raw_ok [dict get $raw raw_bits_ok]
+set raw_read [dict get $raw raw_bits_read]
+if {$raw_read != 16} {
+    error "$raw_read bits read right after their write, not one word"
+}
+
 # A hold that never reached the retention rail proves nothing, so it scores 0.
 set settled [expr {[dict get $settle error] <= 5e-3}]
-set bits_ok [expr {$settled ? [dict get $board bits_ok] : 0}]
+set bits_ok [expr {$settled ? [dict get $board bits_ok] - $raw_ok : 0}]
 
 puts [format "bits_ok = %d" $bits_ok]
-puts [format "bits_read = %d" [dict get $board bits_read]]
+puts [format "bits_read = %d" [expr {[dict get $board bits_read] - $raw_read}]]
+puts [format "raw_bits_ok = %d" $raw_ok]
 puts [format "vdda_settled = %d" $settled]
 puts [format "vdda_hold_mv = %.2f" [expr {1e3 * [dict get $settle vdda]}]]
 puts [format "vdda_hold_err_mv = %.2f" [expr {1e3 * [dict get $settle error]}]]

@@ -60,7 +60,7 @@ set vssa [expr {1e-3 * $vssa_mv}]
 # ------------------------------------------------------------------------------
 
 set deck [open [file join $folder wake.sp] w]
-puts $deck "awahold wake: settled retention state, RET falls, every word read"
+puts $deck "awahold wake: settled retention state, RET falls, every word read, one read after a write"
 puts $deck ".include $header"
 puts $deck ".include $netlist"
 puts $deck ".param pattern=$pattern"
@@ -89,12 +89,12 @@ for {set r 0} {$r < 16} {incr r} {
 puts $deck ""
 puts $deck "* A shunt of 1 Tohm on every node, as in the other macro benches"
 puts $deck ".options method=gear reltol=1e-3 rshunt=1e12 klu"
-puts $deck ".tran 1n 200n 0 5n"
+puts $deck ".tran 1n 220n 0 5n"
 puts $deck ""
 puts $deck ".control"
 set saved "v(clk) v(ce) v(we) v(ret) v(vio) v(vdd_pin) v(vret_pin) v(xdut.vdda) v(xdut.vssa) i(vsup)"
 append saved " v(xdut.retv) v(xdut.retr)"
-foreach prefix {a q} count {4 16} {
+foreach prefix {a d q} count {4 16 16} {
     for {set i 0} {$i < $count} {incr i} {
         append saved " v($prefix$i)"
     }
@@ -141,7 +141,8 @@ if {[regexp -line {^\s*[Ee]rror.*$} $log line]} {
 
 if {[catch {
     set table [read_table wake.dat]
-    set reads [pattern_reads $table $pattern]
+    set raw [::awahold::meas::raw_bits $table]
+    set reads [pattern_reads [::awahold::meas::raw_bits_before $table $raw] $pattern]
     set wake [wake_figures $table xdut.vdda vdd_pin isup [first_access $table]]
     set times [column $table time]
     set mpr_off [lindex [crossings $times [column $table xdut.retr] [expr {0.5 * $vdd}] rise] 0]
@@ -159,9 +160,13 @@ for {set w 0} {$w < 16} {incr w} {
 if {[dict get $reads words] ne $expected} {
     fail "words read: [dict get $reads words], not every word once"
 }
+if {[dict get $raw raw_bits_read] != 16} {
+    fail "[dict get $raw raw_bits_read] bits read right after their write, not one word"
+}
 
 puts [format "bits_ok = %d" [dict get $reads bits_ok]]
 puts [format "bits_read = %d" [dict get $reads bits_read]]
+puts [format "raw_bits_ok = %d" [dict get $raw raw_bits_ok]]
 puts [format "wake_ns = %.2f" [expr {1e9 * [dict get $wake wake]}]]
 puts [format "vssa_start_mv = %.2f" $vssa_mv]
 puts [format "gap_wake_ns = %.3f" [expr {1e9 * ($mpv_on - $mpr_off)}]]

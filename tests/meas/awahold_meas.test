@@ -399,6 +399,108 @@ test reads-bad-pattern {a pattern other than 0 or 1 fails} -body {
 } -returnCodes error -match glob -result {pattern must be*}
 
 # ------------------------------------------------------------------------------
+# Reads right after a write
+# ------------------------------------------------------------------------------
+# Two bits, one address bit: word 0 written with first at 5 ns and read at
+# 10 ns, written with second at 15 ns and read at 20 ns; CE is low at 25 ns.
+
+proc raw_table {first second q0 q1 args} {
+    set signals [list \
+        vio {0 1.2} \
+        clk [clock_points {5e-9 10e-9 15e-9 20e-9 25e-9}] \
+        ce  {0 1.2 22e-9 0} \
+        we  {0 1.2 7e-9 0 12e-9 1.2 17e-9 0} \
+        a0  {0 0} \
+        q0  $q0 \
+        q1  $q1]
+    foreach bit {0 1} {
+        lappend signals d$bit [list 0 [expr {1.2 * [lindex $first $bit]}] \
+                                   12e-9 [expr {1.2 * [lindex $second $bit]}]]
+    }
+    return [make_table 31e-9 [dict merge $signals $args]]
+}
+
+proc raw_counts {table} {
+    set raw [::awahold::meas::raw_bits $table 2 1]
+    return [list [dict get $raw raw_bits_ok] [dict get $raw raw_bits_read] \
+                [llength [dict get $raw writes]] [llength [dict get $raw reads]]]
+}
+
+test raw-right {both reads right after their writes give every bit} -body {
+    raw_counts [raw_table {1 0} {0 1} {0 0 11e-9 1.2 21e-9 0} {0 0 21e-9 1.2}]
+} -result {4 4 2 2}
+
+test raw-right-other-order {the opposite data, written in the other order} -body {
+    raw_counts [raw_table {0 1} {1 0} {0 0 21e-9 1.2} {0 0 11e-9 1.2 21e-9 0}]
+} -result {4 4 2 2}
+
+test raw-stale {a read that returns the word held before scores none of its bits} -body {
+    raw_counts [raw_table {1 0} {0 1} {0 0 11e-9 1.2} {0 0}]
+} -result {2 4 2 2}
+
+test raw-wrong-bit {one bit wrong in the second read} -body {
+    raw_counts [raw_table {1 0} {0 1} {0 0 11e-9 1.2 21e-9 0} {0 0}]
+} -result {3 4 2 2}
+
+test raw-idle-between {an idle edge between a write and the read makes no pair} -body {
+    raw_counts [raw_table {1 0} {0 1} {0 0 21e-9 0} {0 0 21e-9 1.2} \
+                    ce {0 1.2 7e-9 0 12e-9 1.2 22e-9 0}]
+} -result {2 2 1 1}
+
+test raw-other-word {a read of another word makes no pair} -body {
+    raw_counts [raw_table {1 0} {0 1} {0 0} {0 0 21e-9 1.2} a0 {0 0 7e-9 1.2 12e-9 0}]
+} -result {2 2 1 1}
+
+test raw-no-data {a write without its data pins fails} -body {
+    set table [raw_table {1 0} {0 1} {0 0} {0 0}]
+    dict unset table d1
+    ::awahold::meas::raw_bits $table 2 1
+} -returnCodes error -result {the waveform table has no column d1}
+
+test raw-past-end {a read whose sample lies past the waveform fails} -body {
+    set table [raw_table {1 0} {0 1} {0 0} {0 0}]
+    set table [dict map {name values} $table {lrange $values 0 2400}]
+    ::awahold::meas::raw_bits $table 2 1
+} -returnCodes error -match glob -result {the read at 2.01e-08 s ends after the waveform}
+
+test raw-garbled {a table with a broken value fails} -body {
+    set path [makeFile "time v(clk)\n0 0\n1e-9 x\n" raw_garbled.dat]
+    ::awahold::meas::raw_bits [read_table $path] 2 1
+} -returnCodes error -match glob -result {*'x' is not a number}
+
+test raw-before-cut {the table before the pair ends midway between its write and its read} -body {
+    set table [raw_table {1 0} {0 1} {0 0 11e-9 1.2 21e-9 0} {0 0 21e-9 1.2}]
+    set head [::awahold::meas::raw_bits_before $table [::awahold::meas::raw_bits $table 2 1]]
+    set end [lindex [dict get $head time] end]
+    list [expr {$end > 7.5e-9 && $end <= 7.55e-9}] \
+        [lsort -unique [lmap {name values} $head {llength $values}]]
+} -result {1 756}
+
+test raw-before-none {a table without a pair has no part before it} -body {
+    set table [raw_table {1 0} {0 1} {0 0} {0 0} ce {0 1.2 7e-9 0 12e-9 1.2 17e-9 0}]
+    ::awahold::meas::raw_bits_before $table [::awahold::meas::raw_bits $table 2 1]
+} -returnCodes error -result {no read right after a write}
+
+# Words 0 and 1 read at 5 and 10 ns, word 0 written with the inverse of its
+# pattern-0 value at 15 ns and read at 20 ns, as in the wake bench.
+test raw-wake {the held pattern and the pair are scored apart} -body {
+    set table [make_table 26e-9 [list \
+        vio {0 1.2} \
+        clk [clock_points {5e-9 10e-9 15e-9 20e-9}] \
+        ce  {0 1.2} \
+        we  {0 0 12e-9 1.2 17e-9 0} \
+        a0  {0 0 8e-9 1.2 12e-9 0} \
+        d0  {0 0 12e-9 1.2 17e-9 0} \
+        d1  {0 0} \
+        q0  {0 0 12e-9 1.2 21e-9 1.2} \
+        q1  {0 1.2 12e-9 0}]]
+    set raw [::awahold::meas::raw_bits $table 2 1]
+    set reads [pattern_reads [::awahold::meas::raw_bits_before $table $raw] 0 2 1]
+    list [dict get $reads bits_ok] [dict get $reads bits_read] [dict get $reads words] \
+        [dict get $raw raw_bits_ok] [dict get $raw raw_bits_read]
+} -result {4 4 {0 1} 2 2}
+
+# ------------------------------------------------------------------------------
 # Wake time
 # ------------------------------------------------------------------------------
 

@@ -95,18 +95,19 @@ section 4 gives each row's margin and the figures behind it.
 | mpv_off_current (project) | at most 1 nA | 0.363 nA | ff, 85 C | schematic |
 | trim_mode_decisions, trim_mode_wordlines, trim_mode_reads (project) | 80, 100 mV, 32 bits | 80, 7.42 mV, 32 bits | all | schematic |
 
-The project rows of the read path below were added after that run. Each is
-open in signoff/pending; the figures are from single runs (`signoff sim
-signoff/awahold.toml BENCH --corner C`, design notes 44 and 45).
+The project rows of the read path below were added after that run. All but
+the read after a write are open in signoff/pending. The figures are from
+single runs (`signoff sim signoff/awahold.toml BENCH --corner C`, eight side
+by side for retention and wake; design notes 44, 45 and 50).
 
 | Row | Limit | Figure (worst) | Where | Netlist |
 |---|---|---|---|---|
-| kick_mv (project) | at most 50 mV | 735.5 mV | tt, pattern 0 | schematic, extracted amplifier |
-| vdda_droop_mv (project) | at most 30 mV | 133.2 mV (334.3 mV after a write, no row) | tt, pattern 0 | schematic, extracted amplifier |
+| kick_mv (project) | at most 50 mV | 868.4 mV (611.4 to 868.4) | ff, all | schematic, extracted amplifier |
+| vdda_droop_mv (project) | at most 30 mV | 136.5 mV (120.3 to 136.5; 286.7 to 373.7 mV after a write, no row) | fs, all | schematic, extracted amplifier |
 | trim_range (project) | at least 41.54 mV | 14.281 mV (14.281 to 29.125) | ss, all | extracted amplifier |
 | trim_step (project) | at most 1 mV | 1.031 mV (0.500 to 1.031) | ff, all | extracted amplifier |
 | trim_monotonic (project) | 0 reversals | 0 | all | extracted amplifier |
-| read_after_write, read_after_write_wake (project) | 16 bits | not printed | | |
+| read_after_write, read_after_write_wake (project) | 16 bits | 16 bits in all ten retention and five wake runs | all | schematic, extracted amplifier |
 
 The drawn amplifier's own configuration, signoff/awahold_sa.toml, passes DRC,
 LVS and a capacitance-only extraction; its noise row on the extraction alone
