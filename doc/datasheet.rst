@@ -517,9 +517,9 @@ The items below stand in signoff/pending with their figures.
 * The trim range is 14.3 mV at ss to 29.1 mV at ff against the 41.54 mV of
   trim_range, and the largest trim step is 1.031 mV at ff against 1 mV
   (trimrange bench, design note 45). The codes are monotonic at every corner.
-* A retention run of the signoff bench takes 472 to 574 s of analysis with
-  eight runs side by side (fresh-clone CI of commit 39a7af8), against the
-  6-minute aim and the 8-minute line (design note 49).
+* A retention run of the signoff bench takes 418.1 to 447.3 s of analysis
+  with eight runs side by side (fresh-clone CI of commit de39a06), under the
+  8-minute line and above the 6-minute aim (design note 49).
 * The planted fault that types the replica bitline's wire tenfold moves the
   model's agreement to 9.58 % at ss, under the 10 % bar, so it is not caught
   (design note 43).

@@ -205,32 +205,33 @@ drawn amplifier itself.
 ## 6. Bench run times
 
 Each run is one ngspice process on one core. The figures are from `bash
-.ci/run` on a fresh clone of commit 25d325e with an empty HOME on 8 cores on
+.ci/run` on a fresh clone of commit de39a06 with an empty HOME on 8 cores on
 2026-12-25, with eight runs side by side: ngspice's analysis time where it
 prints one, the bench's own CPU time for wake, otherwise the run folder's wall
-time. `make test` took 2,166 s (36.1 minutes, against its 40-minute line);
-signoff/awahold.toml took 1,892 s for its rows and 240 s for its planted
+time. `make test` took 1,997 s (33.3 minutes, against its 40-minute line);
+signoff/awahold.toml took 1,752 s for its rows and 218 s for its planted
 faults, and signoff/awahold_sa.toml (DRC, LVS, extraction, noise and its
 layout fault) ran beside it. The CI verdicts: SIGNOFF OPEN for awahold (all
-that failed is the listed fault miss of signoff/pending) and SIGNOFF PASS for
-awahold_sa.
+that failed is listed in signoff/pending: the kick, droop, trim range and
+trim step rows and the fault miss) and SIGNOFF PASS for awahold_sa.
 
 | Bench | Runs | Time of one run | Sum |
 |---|---|---|---|
-| retention | 10 | 449.5 to 481.0 s (analysis) | 4,758 s |
-| trim | 30 | 155 to 212 s | 5,311 s |
-| wake | 5 | 377.1 to 405.5 s (CPU) | 1,971 s |
-| trimmode | 5 | 122.7 to 160.7 s (analysis) | 728 s |
-| model | 5 | 76 to 96 s | 418 s |
-| active | 1 | 386.6 s (analysis) | 394 s |
-| leakage | 1 | 232.1 s (analysis) | 240 s |
-| access | 1 | 229.6 s (analysis) | 238 s |
-| trimflow | 1 | 235 s | 235 s |
-| holdfail | 20 | 7 to 11 s | 185 s |
-| noise | 10 | 2 to 3 s | 23 s |
-| trimlogic | 1 | 2 s | 2 s |
+| retention | 10 | 418.1 to 447.3 s (analysis) | 4,436 s |
+| trim | 30 | 121 to 162 s | 4,386 s |
+| wake | 5 | 336.2 to 371.9 s (CPU) | 1,837 s |
+| trimrange | 5 | 131.9 to 158.4 s (analysis) | 720 s |
+| trimmode | 5 | 116.5 to 130.1 s (analysis) | 656 s |
+| model | 5 | 72 to 91 s | 405 s |
+| active | 1 | 340.6 s (analysis) | 346 s |
+| leakage | 1 | 230.0 s (analysis) | 236 s |
+| access | 1 | 204.4 s (analysis) | 211 s |
+| trimflow | 1 | 193 s | 193 s |
+| holdfail | 20 | 5 to 11 s | 137 s |
+| noise | 10 | 2 to 3 s | 22 s |
+| trimlogic | 1 | 1 s | 1 s |
 
-The sums are the run folders' wall times. Two retention runs, ss pattern 1
-(481.0 s) and tt pattern 0 (480.4 s), came out just above their 8-minute line
-here, although all ten took 409 to 437 s in the release run of section 2
-(signoff/pending, design notes 40 and 41).
+The sums are the run folders' wall times. Every retention run stayed under
+the 8-minute line and above the 6 minutes that the modes after this one need
+(signoff/pending, design notes 41 and 49). `make fused-drift`, outside CI,
+took 4,235 s of CPU for its 30 runs, one at a time.
