@@ -857,7 +857,10 @@ and write droops of 271 to 327 mV, in 576 to 621 s of analysis each. The
 access time at ss 85 C was 2.473 ns, 96 of 96 bits. Four runs stopped with a
 time step too small at vdd_pin: sf pattern 0 at 1.203 us (and at 1.292 us
 with a relative tolerance of 1e-3), ff pattern 1 at 1.261 us, fs patterns 0
-and 1 at 1.372 us, all at the wake or at a precharge after a read. The
+and 1 at 1.372 us, all at the wake or at a precharge after a read. With a
+1 ns step bound the sf run of pattern 0 went through (256 and 16 bits, a kick
+of 425.5 mV, a read droop of 136.8 mV) in 612 s of analysis, which moves the
+stop and costs time, as in note 30; the other stopped runs were not tried so. The
 changes were not kept: retention rows met at every corner before would fail
 at four runs, every run took a fifth longer, and the kick, droop and range
 rows were still missed. The kick is the pair's channel charge on a 12 fF
