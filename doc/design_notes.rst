@@ -860,8 +860,8 @@ with a relative tolerance of 1e-3), ff pattern 1 at 1.261 us, fs patterns 0
 and 1 at 1.372 us, all at the wake or at a precharge after a read. With a
 1 ns step bound the sf run of pattern 0 went through (256 and 16 bits, a kick
 of 425.5 mV, a read droop of 136.8 mV) in 612 s of analysis, which moves the
-stop and costs time, as in note 30; the other stopped runs were not tried so. The
-changes were not kept: retention rows met at every corner before would fail
+stop and costs time, as in note 30; the other stopped runs were not tried
+so. The changes were not kept: retention rows met at every corner before would fail
 at four runs, every run took a fifth longer, and the kick, droop and range
 rows were still missed. The kick is the pair's channel charge on a 12 fF
 bitline (note 47), which neither the smaller pair nor the shorter SAE
