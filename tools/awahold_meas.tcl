@@ -191,6 +191,26 @@ proc ::awahold::meas::clock_samples {table} {
     return [dict create times $times level $level pairs $pairs]
 }
 
+# Logic values of pins prefix0 to prefix(count - 1) at a time, bit 0 first,
+# and the word they spell.
+proc ::awahold::meas::pin_levels {table times level prefix count time} {
+    set values {}
+    for {set bit 0} {$bit < $count} {incr bit} {
+        lappend values [expr {[value_at $times [column $table $prefix$bit] $time] > $level}]
+    }
+    return $values
+}
+
+proc ::awahold::meas::pin_word {table times level prefix count time} {
+    set word 0
+    set bit 0
+    foreach value [pin_levels $table $times $level $prefix $count $time] {
+        incr word [expr {$value << $bit}]
+        incr bit
+    }
+    return $word
+}
+
 # ------------------------------------------------------------------------------
 # Trim mode
 # ------------------------------------------------------------------------------
@@ -269,12 +289,7 @@ proc ::awahold::meas::scoreboard {table args} {
         if {[value_at $times [column $table ce] $edge] < $level} {
             continue
         }
-        set address 0
-        for {set bit 0} {$bit < $address_bits} {incr bit} {
-            if {[value_at $times [column $table a$bit] $edge] > $level} {
-                incr address [expr {1 << $bit}]
-            }
-        }
+        set address [pin_word $table $times $level a $address_bits $edge]
         set next_edge [expr {$index + 1 < $count ? [lindex $edges [expr {$index + 1}]] : $edge + $period}]
         if {[dict get $options vdda] ne ""} {
             set stop [expr {min($next_edge, $end_time)}]
@@ -284,10 +299,7 @@ proc ::awahold::meas::scoreboard {table args} {
             }
         }
         if {[value_at $times [column $table we] $edge] > $level} {
-            set word {}
-            for {set bit 0} {$bit < $bits} {incr bit} {
-                lappend word [expr {[value_at $times [column $table d$bit] $edge] > $level}]
-            }
+            set word [pin_levels $table $times $level d $bits $edge]
             dict set memory $address $word
             incr writes
             continue
@@ -595,12 +607,7 @@ proc ::awahold::meas::pattern_reads {table pattern {bits 16} {address_bits 4}} {
             || [value_at $times [column $table we] $edge] > $level} {
             continue
         }
-        set word 0
-        for {set bit 0} {$bit < $address_bits} {incr bit} {
-            if {[value_at $times [column $table a$bit] $edge] > $level} {
-                incr word [expr {1 << $bit}]
-            }
-        }
+        set word [pin_word $table $times $level a $address_bits $edge]
         if {$sample > [lindex $times end]} {
             error "the read at [format %.3g $edge] s ends after the waveform"
         }
@@ -638,20 +645,11 @@ proc ::awahold::meas::raw_bits {table {bits 16} {address_bits 4}} {
             set last {}
             continue
         }
-        set word 0
-        for {set bit 0} {$bit < $address_bits} {incr bit} {
-            if {[value_at $times [column $table a$bit] $edge] > $level} {
-                incr word [expr {1 << $bit}]
-            }
-        }
+        set word [pin_word $table $times $level a $address_bits $edge]
 
         # write, kept for the next edge
         if {[value_at $times [column $table we] $edge] > $level} {
-            set data {}
-            for {set bit 0} {$bit < $bits} {incr bit} {
-                lappend data [expr {[value_at $times [column $table d$bit] $edge] > $level}]
-            }
-            set last [list $edge $word $data]
+            set last [list $edge $word [pin_levels $table $times $level d $bits $edge]]
             continue
         }
 
