@@ -26,7 +26,11 @@ awahold retention: write a pattern, hold at VRET, read it back
 VPAT pat 0 {pattern}
 
 * controls
-VRET ret_src 0 pwl(0 0 200n 0 200.1n {vdd} 1200n {vdd} 1200.1n 0)
+* Points every 2 ns from RET's fall to the clock's restart hold the step there
+* while the header turns MPV on in stages (design note 33); they move nothing.
+VRET ret_src 0 pwl(0 0 200n 0 200.1n {vdd} 1200n {vdd} 1200.1n 0
++ 1202n 0 1204n 0 1206n 0 1208n 0 1210n 0 1212n 0 1214n 0 1216n 0 1218n 0
++ 1220n 0 1222n 0 1224n 0 1226n 0 1228n 0 1230n 0 1232n 0 1234n 0)
 VTRM trim_en_src 0 0
 
 * Relative tolerance 2e-3 here alone: 1e-3 took 11 minutes a run with eight
@@ -34,9 +38,10 @@ VTRM trim_en_src 0 0
 * 7 mV and the wake time by at most 0.21 ns (design note 41).
 .options reltol=2e-3
 
-* Step bound 2 ns: with 5 ns the ss run of pattern 1 stopped with time step
-* too small in the header's staged turn-on after RET falls (design note 33).
-.tran 1n 1420n 0 2n
+* Step bound 20 ns. The 2 ns that the wake needs (design note 33) comes from
+* VRET's points alone, so the hold, where nothing moves, takes about 90 time
+* points instead of 500 (design note 51).
+.tran 1n 1420n 0 20n
 
 .control
 save v(clk) v(ce) v(we) v(ret) v(vio) v(vret_pin) v(vdd_pin) i(vsup) v(pat)
