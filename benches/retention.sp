@@ -35,7 +35,8 @@ VTRM trim_en_src 0 0
 
 * Relative tolerance 2e-3 here alone: 1e-3 took 11 minutes a run with eight
 * side by side; 2e-3 takes about 7.5 and moved the splits at SAE by at most
-* 7 mV and the wake time by at most 0.21 ns (design note 41).
+* 7 mV and the wake time by at most 0.21 ns (design note 41). 3e-3 moved the
+* smallest split by 13 mV (design note 51).
 .options reltol=2e-3
 
 * Step bound 20 ns. The 2 ns that the wake needs (design note 33) comes from

@@ -908,3 +908,122 @@ five wake runs (`signoff sim signoff/awahold.toml wake --corner C`) read 256 of
 256 and 16 of 16 in 322 to 349 s of CPU. Over the same retention runs the
 kick is 611.4 to 868.4 mV (ff), the read droop 120.3 to 136.5 mV (fs) and the
 write droop 286.7 to 373.7 mV (ff).
+
+51. Retention run time: where the iterations go
+===============================================
+
+The retention run at tt, pattern 0, was profiled with ngspice's `rusage all`
+at stops on the sources' own breakpoints (200, 1200 and 1235 ns), which leave
+the step sequence as it was: the run gave the same figures as the `signoff
+sim` run of the same deck, which ran beside it, in 422.7 s of analysis. The
+table gives each phase. The operating point, in the
+writes' row, took 247 iterations and 14.8 s.
+
+========= ========== ======== ======== ========== ========
+Phase     Iterations Accepted Rejected Iter./acc. Analysis
+========= ========== ======== ======== ========== ========
+writes    7,743      1,353    302      5.7        165.2 s
+hold      1,258      532      10       2.4        26.3 s
+wake      325        64       14       5.1        5.6 s
+reads     11,553     1,747    562      6.6        225.5 s
+whole run 20,879     3,696    888      5.6        422.7 s
+========= ========== ======== ======== ========== ========
+
+An iteration costs about 20 ms, 92 % of it loading the matrix. A read cycle
+takes about 640 iterations and a write cycle about 400, because the reads add
+the amplifiers' regeneration, the kick of the bitlines at SAE and their refill
+from VDDA (note 44), and a quarter of the reads' time points are rejected. In
+the hold 500 of the 532 points sat on the 2 ns step bound with nothing moving.
+Each clock and data edge restarts the step at 10 ps or less at both of its PWL
+corners, which gives about ten points in the first 0.25 ns after every edge.
+
+Each lever below was run on a copy of the deck that signoff wrote, with the
+same stops, two at a time with other work on the machine, so the iteration
+counts compare better than the times. The bound of the next paragraph is in
+every lever after it. Runs that stopped or were stopped early are compared on
+the writes (reference 7,736 iterations, 1,350 accepted, 302 rejected points).
+
+The step bound is now 20 ns, and VRET carries points every 2 ns from its fall
+at 1200 ns to the clock's restart at 1235 ns, which hold the step there while
+the header turns MPV on in stages (note 33). The hold took 91 points and 351
+iterations instead of 532 and 1,258, and the whole run 20,100 iterations and
+408.7 s instead of 20,879 and 422.7 s. Every figure stayed the same except the
+wake time, 10.83 ns instead of 10.49 ns, because VDDA's rise after RET falls
+came about 0.3 ns later. The wake time depends on the steps in the staged
+turn-on. With a plain bound of 0.5 ns instead of 2 ns the old deck gave
+10.69 ns in 495.3 s, and points every 0.5 ns instead of every 2 ns gave
+10.94 ns in 434.1 s, every other figure within 0.1 mV of the old run. Each of
+VRET's points starts a first-order step, which delays the rise a little, so
+the kept deck's figure lies 0.14 ns above that of the finest plain bound and
+the old deck's 0.20 ns below it. This lever is kept.
+
+The table gives the levers that were run on the whole deck (splits at SAE,
+wake time, VDDA's minimum in the reads, kick and read droop).
+
+============== ========== ======== ======= ======= ======== ======== ======= =======
+Lever          Iterations Analysis Min     Max     Wake     VDDA min Kick    Droop
+============== ========== ======== ======= ======= ======== ======== ======= =======
+none           20,879     422.7 s  259.3   274.9   10.49 ns 862.4    735.5   133.2
+20 ns bound    20,100     408.7 s  259.3   274.9   10.83 ns 862.4    735.5   133.2
+reltol 3e-3    17,216     348.0 s  246.0   275.1   10.79 ns 862.1    736.1   128.5
+reltol 4e-3    19,050     375.6 s  228.0   269.4   10.68 ns 857.8    737.2   134.4
+============== ========== ======== ======= ======= ======== ======== ======= =======
+
+Voltages are in mV. A relative tolerance of 3e-3 cut the run by 15 % in
+iterations but moved the smallest split at SAE by 13.3 mV, and 4e-3 took more
+iterations than 3e-3 for fewer points, so neither is kept. The split at SAE is
+sensitive to the steps near SAE because the input pair pulls both bitlines
+down by hundreds of millivolts within a few hundred picoseconds of it (note
+44). The other levers were judged on the writes.
+
+* Truncation tolerance cut by the factor by which reltol was raised (reltol
+  3e-3 with trtol 4.667, 4e-3 with 3.5), so the truncation limit stays and
+  only Newton's convergence test loosens: the same 1,350 and 302 points and
+  7,618 and 7,566 iterations, 2 % fewer. Newton's iterations are not set by
+  its tolerance.
+* Gear of order up to 3 (maxord=3): the same counts, point for point.
+* A charge tolerance of 20 fC (chgtol, twice the default): 1,130 accepted
+  points but 8,442 iterations.
+* Source edges of 0.2 ns instead of 0.1 ns (the stimulus typed out by
+  tools/gen_stimulus.tcl with its ramp at 0.2 ns): 1,097 accepted points but
+  7,614 iterations, 1.6 % fewer.
+* At most six iterations a time point (itl4=6): the same counts in the writes
+  and the hold, as note 49 found on the writes.
+* The trapezoidal method: 6,144 iterations and 997 points in the writes, but
+  the run stopped with time step too small at vdd_pin at 1.2466 us, while SAE
+  was high in the second read after the wake. With the damping factor xmu at
+  0.45 and at 0.4 it stopped at 1.2865 us, at SAE of the sixth read, at the
+  same node.
+
+Fewer and longer time steps take more Newton iterations each, so the count
+stays near 7,700 in the writes whatever the step sequence, and only a lever
+that removes points where nothing moves pays without moving a figure. The
+bound of 20 ns saves about 3 % of a run. The rest is set by about 3,500
+transistors at about 20 ms an iteration, mostly in the reads, and the
+retention_run_time item stays open.
+
+The ten retention runs with the 20 ns bound (`signoff sim
+signoff/awahold.toml retention --corner C --at pattern=P`, commit 230c02e,
+two side by side with two to four other ngspice runs on the machine) read 256
+of 256 held bits and 16 of 16 after the write. The table gives their analysis
+times and figures. Both patterns gave the same figures at every corner, to the
+digit printed, because the inverse checkerboard is the checkerboard shifted by
+one column and the columns are alike.
+
+====== =============== ======= ======= ======== ======== ======= ======= ========
+Corner Analysis (0, 1) Min     Max     Wake     VDDA min Kick    Droop   Wr droop
+====== =============== ======= ======= ======== ======== ======= ======= ========
+tt     412.1, 430.6 s  259.3   274.9   10.83 ns 862.4    735.5   133.2   334.3
+ss     377.5, 437.3 s  207.6   237.5   17.74 ns 779.7    611.4   134.1   286.7
+ff     385.7, 392.3 s  277.9   284.0   7.14 ns  946.5    868.3   119.5   373.7
+sf     418.8, 365.0 s  183.0   201.5   12.27 ns 766.7    631.5   121.7   307.5
+fs     372.0, 374.0 s  328.8   337.8   9.52 ns  960.2    847.9   136.5   356.5
+====== =============== ======= ======= ======== ======== ======= ======= ========
+
+Voltages are in mV. The wake time at ss is 17.74 ns, against 17.42 ns in the
+release run of commit 48afc6e and the 20 ns row. Against the ten runs of note
+50 the splits at SAE (183.0 to 337.8 mV) and the write droop (286.7 to 373.7
+mV) are the same, the kick spans 611.4 to 868.3 mV instead of 611.4 to 868.4
+mV and the read droop 119.5 to 136.5 mV instead of 120.3 to 136.5 mV. The
+analysis times are not comparable with the 412.6 to 449.6 s of those runs,
+which ran eight side by side.
