@@ -1027,3 +1027,139 @@ mV) are the same, the kick spans 611.4 to 868.3 mV instead of 611.4 to 868.4
 mV and the read droop 119.5 to 136.5 mV instead of 120.3 to 136.5 mV. The
 analysis times are not comparable with the 412.6 to 449.6 s of those runs,
 which ran eight side by side.
+
+52. Eight-bit trim code on the bitline-scale amplifier, not kept
+================================================================
+
+The range row asks for 41.54 mV at ss and the step row for at most 1 mV at
+ff, and the shift of a unit doubles from ss to ff (note 48), so six magnitude
+bits cannot give both. A code of a side bit and seven magnitude bits (TC7 the
+side, TC[127:0] at the macro, the search eight decisions long) was built on a
+tree of its own, with the trim logic, the model, the trim, trimrange and fused
+benches and their measurements widened to it, and the bitline-scale amplifier
+of note 48 given a seven-bit bank. It is not in this design, because the
+amplifier it trims could not join the macro (notes 53 and 54); the code stays
+at seven bits, and trim_range and trim_step stay in signoff/pending.
+
+Three banks missed the rows before the one below (each swept on the
+schematic, one amplifier with its column's precharge and output latch).
+Series switches whose units' channels float when off (51 devices) misread
+codes after a change: after code 1:127, code 0:1 read -19.2 mV at ss. A bit 6
+that took a fixed capacitor off the opposite node left the carry from 63 to 64
+against the side bit at ss or above 1 mV at ff for every finger count, since
+that carry compares the capacitor with the node's own capacitance, which does
+not scale from ss to ff as the units do. Seven binary bits with no other load
+on the drain nodes gave a largest step at ff 3.6 to 3.8 times the mean step
+at ss, where both rows together allow 3.06. A fixed MOS capacitor on each
+drain node lowered that ratio, and the bank built has units of 0.15/0.34 um
+(bit k of 2^k fingers), a 1.2/1.0 um capacitor on each node (4.5 um2 on the
+schematic first, which with the drawing's 44 fF of wiring on X and Y left only
+29.9 mV at ss), and NANDs of each magnitude bit with the side bit that share
+one side device a node, 73 devices as before. Its drawing (52.65 by 125.22 um)
+passed its own configuration (`signoff run signoff/awahold_sa.toml`, SIGNOFF
+PASS) once the wider driver row got n-well ties on its axis for LU.a.
+
+One amplifier swept through all 256 codes in one ngspice run (a deck after
+tools/trimrange_bench.tcl, 31.25 uV, two such runs side by side) gave on the
+extraction:
+
+====== ========= ========= ========= ========= ========= =======
+Corner Range     Step max  Step min  Side step Reversals CPU
+====== ========= ========= ========= ========= ========= =======
+tt     63.410 mV 0.750 mV  0.375 mV  -0.996 mV 0         345.4 s
+ss     43.547 mV 0.531 mV  0.188 mV  -0.703 mV 0         297.0 s
+ff     84.137 mV 0.969 mV  0.391 mV  -1.270 mV 0         337.8 s
+sf     48.785 mV 0.594 mV  0.172 mV  -0.684 mV 0         313.4 s
+fs     80.129 mV 0.938 mV  0.406 mV  -1.309 mV 0         345.7 s
+====== ========= ========= ========= ========= ========= =======
+
+The product bench widened to 256 codes (`signoff sim signoff/awahold.toml
+trimrange --corner ss`, one run, 314.6 s of analysis) gave 43.562 mV, a
+largest step of 0.531 mV and no reversal at ss. Both rows are met at every
+corner, with 4.8 % of margin on the range and 3 % on the step; the largest
+step at ff is the carry into bit 4 (bit 4 2.02 times bit 3), and the plan's
+budget of 0.56 to 0.9 mV a step is not met (0.343 mV mean at ss, 0.969 mV
+largest at ff). The schematic, without the wiring on X and Y, moves each unit
+about one and a half times as far and misses the step row at tt, ff and fs
+(1.156, 1.594 and 1.531 mV). Its offset shares at tt (`tools/sa_shares.tcl`,
+32 samples, 1,089 s) are 5.41 mV of sigma and +3.37 mV of mean, under the
+6.03 and +3.92 mV of the record that set the bar; the noise on the extraction
+is 0.148 mV (ss) to 0.239 mV (ff). The heavier drain nodes slow the decision:
+1 mV past the trip point at ss 1.08 V 85 C, the extraction takes 388 ps from
+SAE to the first output at code 0 and 431 ps at side 1 magnitude 127, against
+192 ps for the six-bit amplifier's schematic.
+
+53. Amplifier inputs isolated from the bitlines, not kept
+=========================================================
+
+The kick is the pair's channel charge taken from a 12 fF bitline (note 47),
+so the amplifier's inputs were cut off from the bitlines at SAE, on a tree of
+its own with the bitline-scale amplifier. Each column got a PMOS pass device
+from BL to INP and from BLB to INN, gates on a line ISO from the control, high
+from before SAE until the detector resets after the replica bitline is
+precharged, so the amplifier resets with its gates still isolated and the
+gate nodes refill with the bitlines.
+
+In a one-column deck (16 schematic cells, the bitline wires, the colperi, the
+amplifier's schematic and the output latch, driven by kit buffers, 2 to 3 s a
+run) the bitline that the cell does not pull fell 498 to 753 mV during SAE
+with the gates tied and at most 4.2 mV with 1 um pass devices. But the isolated
+gates then followed the pair's source down by 0.70 to 1.06 V, and the
+amplifier did not decide at ss or sf: a gate node has only the pass device's
+junction and its wire beside the pair's own gate, so the gate follows the
+source when the tail turns on. A matched pair of MIM capacitors (1.5 by 1.5
+um, about 3.4 fF) from SAE to INP and INN lifts both gate nodes as the tail
+turns on, and with it every corner decided as fast as with the gates tied.
+The lift takes the higher gate node to 1.31 V (sf) to 1.54 V (ff), above the
+1.32 V top of the supply on thin-oxide devices. The pass devices lift the
+bitlines by 50 (ss) to 99 mV (ff) as they turn off, a rise.
+
+In the macro, the wordline stays on about 300 ps after the replica detector
+trips (its enable, then the row decoder's enable gate, inverter, row gate and
+wordline driver), and a bitline cut off from its gates falls at the cell
+current on its own 12 fF, so ISO was set only once the wordline enable had
+fallen and SAE was started by ISO. Four recorded attempts at the split, each
+a retention run at tt pattern 0 (`signoff sim signoff/awahold.toml retention
+--corner tt --at pattern=0`, three side by side with other work), read every
+bit with a kick of 0 to 9.5 mV:
+
+=================================== ================ ======== ======
+Step                                Split at SAE     Droop    Time
+=================================== ================ ======== ======
+ISO from the detector, 12 replicas  969.6-986.0 mV   155.7 mV 498 s
+ISO after the wordline enable       916.4-938.1 mV   116.2 mV 485 s
+1 um pass devices, 8 um detector,   648.2-667.8 mV   87.6 mV  518 s
+16 replica cells
+wordline enable as one NOR with DET 561.1-576.5 mV   77.2 mV  543 s
+=================================== ================ ======== ======
+
+With the last step the ten runs gave splits of 437.9 (sf) to 659.2 mV (fs)
+against sae_split_max's 350 mV, read droops of 60.6 to 86.3 mV against 30 mV,
+and 457 to 543 s of analysis each; the sf run of pattern 1 stopped with a
+time step too small at vdd_pin at 1.369 us, in the reads. The gate nodes hold
+about 215 mV of the 570 mV the bitlines reach at tt, because the pass
+device's resistance leaves the 30 fF gate behind the 12 fF bitline while the
+wordline is on. The access time at ss 85 C was 3.316 ns (96 of 96 bits). The
+same tree with a relative tolerance of 3e-3 moved the smallest split at tt by
+42 mV (519.4 against 561.1 mV). The isolation is not in this design: it meets
+the kick row but breaks sae_split_max and one binding retention run, and its
+runs took up to 543 s, past the 8-minute line. The split and the droop follow the wordline's
+time on, which the row decoder sets.
+
+54. The bitline-scale amplifier with a faster wordline end, not kept
+====================================================================
+
+Without isolation, the eight-bit amplifier of note 52, the faster wordline
+end of note 53 (the enable one NOR of the access window and DET, the detector
+8 um against 0.3 um, 16 replica cells) and the 20 ns step bound of note 51
+were run together in the macro (`signoff sim signoff/awahold.toml retention
+--corner C --at pattern=P`, up to four side by side). At fs pattern 0 every
+bit read back, with a split at SAE of 443.7 to 468.9 mV (sae_split_max
+350 mV), a kick of 535.9 mV and a read droop of 128.8 mV; at sf pattern 1,
+280.1 to 305.3 mV, 407.1 mV and 109.2 mV; tt pattern 0 stopped with a time
+step too small at vdd_pin at 1.2666 us, in the reads. The lighter amplifier
+speeds the bitline, and the wordline's end, four gates after the enable, is
+too late for it at the fast corners; every run of this amplifier in the
+macro so far has stopped at vdd_pin in some read (notes 48 and 53), which the
+wide pair never did. The amplifier, its eight-bit code and this control are
+not in this design.

@@ -436,7 +436,122 @@ work that follows.
      - The run-time table of the README; retention_run_time in
        signoff/pending.
 
-6. Open items
+6. Review of the input isolation and the eight-bit trim code
+=============================================================
+
+Two changes of the plan for D12 and D13 were reviewed before they were built,
+by a reviewer who had only the specification, the plan and the changed plan
+(input isolation of the amplifiers, with ISO from the control ahead of SAE,
+and a trim code of a side bit and seven magnitude bits on 128 pins). The
+reviewer worked by reading and by hand estimates, and ran nothing. One
+finding (J15) was added once the first one-column runs were in. Both
+changes were then built and simulated on trees of their own (design notes
+52 to 54), and neither is in this design, so each finding is listed with what
+those runs showed and no test of this design covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 44
+
+   * - ID
+     - Failing case
+     - Severity
+     - Disposition
+   * - J1
+     - If ISO falls with the detector's reset before the amplifier has reset,
+       the pair's channel charge flows through the bitlines at the start of
+       precharge and the droop returns.
+     - High
+     - Not built. The tree of note 53 held ISO until the detector reset after
+       the replica bitline's precharge, 3.9 ns after SAE fell at tt; the order
+       was not run at the other corners or at the shortest low phase.
+   * - J2
+     - A PMOS pass device turns off only near VDDA less its threshold, so ISO
+       must lead SAE by about half of both edges at ff.
+     - High
+     - Not built. SAE was started by ISO; ISO passed 0.8 V about 160 ps
+       before SAE passed 0.35 V at tt (note 53), and ff was not measured.
+   * - J3
+     - Isolated gates follow the pair's source down and starve the pair; the
+       lift that restores them is not optional and loads SAE.
+     - High
+     - Not built. Found in the one-column runs (the amplifier did not decide
+       at ss or sf), and a 3.4 fF MIM lift pair restored the decision
+       (note 53); SAE's driver and the active current were not revisited.
+   * - J4
+     - Trimming with ISO following SAE senses in another order than a read,
+       so up to about 2 mV is never trimmed.
+     - Medium
+     - Not built. The control on the tree of note 53 senses in read order in
+       trim too; the trim benches were not rebuilt with the isolation.
+   * - J5
+     - The pass width has a window: above about 0.48 um its turn-off lifts
+       the bitlines past 50 mV, below about 0.31 um the gates do not
+       equalise in the low phase.
+     - Medium
+     - Not built. 1 um was kept there so the gates load the bitline until ISO;
+       its turn-off lifted the bitlines 50 to 99 mV (note 53).
+   * - J6
+     - The split behind the pass devices differs from the bitline's, and the
+       replica tracks a bare bitline.
+     - High
+     - Not built. The gates held about 215 mV of the bitlines' 570 mV at tt,
+       and the bitline split broke sae_split_max at every corner (note 53).
+   * - J7
+     - ISO has no retention level and the pass devices' well is not named.
+     - Medium
+     - Not built. VDD stays up in retention in this design, and ISO was low
+       there on the tree of note 53.
+   * - J8
+     - After the wake ISO's logic may power up high and leave the gates at the
+       retention level.
+     - Medium
+     - Not built. ISO was combinational and low while the macro was idle; no
+       wake run was made with it.
+   * - J9
+     - Opening ISO samples kT/C on each gate node, about 0.5 mV differential,
+       which .noise does not see.
+     - Medium
+     - Not built. The noise bench prints the amplifier's .noise alone.
+   * - J10
+     - With seven magnitude bits at the six-bit unit the range at ss has 10 %
+       of margin and the ff step sits at 0.97 mV, over the plan's 0.9 mV line;
+       one unit meets both rows only if the largest LSB over the corners is at
+       most 3.06 times the smallest.
+     - Medium
+     - Not built. The bank of note 52 met both rows on the extraction at every
+       corner (43.547 mV at ss, 0.969 mV at ff, ratio 2.83) but not the 0.9 mV
+       budget line; the crossings of supply and temperature were not swept.
+   * - J11
+     - The carry from 63 to 64 compares 64 units with 63, so its mismatch
+       grows and a negative step can appear on mismatch samples.
+     - Medium
+     - Not built. Without mismatch the carry was 0.66 to 0.78 mV at ff; no
+       mismatch sweep was run.
+   * - J12
+     - The retention runs are at their time line before the change adds
+       devices and edges.
+     - High
+     - The step bound of note 51 cut about 3 %. The isolated tree's runs took
+       457 to 543 s three side by side (note 53), one reason it is not kept;
+       retention_run_time stays in signoff/pending.
+   * - J13
+     - The trimrange bench's sweep doubles to 256 codes.
+     - Low
+     - Not built. One 256-code run took 314.6 s at ss (note 52).
+   * - J14
+     - The quarter-of-the-bitline rule of the block table no longer holds, and
+       the model has no ISO term.
+     - Low
+     - Not built; the rule stands in the plan and D12 stays open.
+   * - J15
+     - The lift takes the isolated gates to about 1.5 V at ff during SAE, above
+       the supply's 1.32 V top on thin-oxide devices.
+     - Medium
+     - Not built. Measured in the one-column runs (1.31 V at sf to 1.54 V at
+       ff, note 53).
+
+7. Open items
 =============
 
 Items of this table not yet covered at every corner are listed in
