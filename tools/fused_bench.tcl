@@ -8,17 +8,9 @@
 source [file join [file dirname [file normalize [info script]]] awahold_meas.tcl]
 namespace import ::awahold::meas::*
 
-proc fail {text} {
-    puts stderr "fused: $text"
-    exit 1
-}
-
-proc setting {name} {
-    if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {
-        fail "$name is not set"
-    }
-    return [string trim $::env($name)]
-}
+source [file join [file dirname [file normalize [info script]]] bench_run.tcl]
+namespace import ::awahold::bench::*
+set ::awahold::bench::name fused
 
 set root [pwd]
 set header [setting SIGNOFF_HEADER]
@@ -267,24 +259,11 @@ close $channel
 # Run
 # ------------------------------------------------------------------------------
 
-set osdi [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
-set init [open [file join $folder .spiceinit] w]
-puts $init "set num_threads=1"
-foreach name {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi} {
-    puts $init "osdi '[file join $osdi $name]'"
-}
-close $init
+write_spiceinit $folder
 
 cd $folder
 file delete -force fused_table.txt
-if {[catch {exec ngspice -b fused.sp > fused.log 2>@1} message]} {
-    fail "ngspice: $message (see fused.log)"
-}
-set log [read [set channel [open fused.log]]]
-close $channel
-if {[regexp -line {^\s*[Ee]rror.*$} $log line]} {
-    fail "ngspice: $line"
-}
+set log [run_ngspice fused.sp fused.log]
 set temps [regexp -all -inline -line {Doing analysis at TEMP = ([-+0-9.eE]+)} $log]
 set want [expr {$again ? [list $tester_temp $corner_temp] : [list $tester_temp]}]
 set seen {}
@@ -321,9 +300,9 @@ puts [format "offset_pre_mv = %.4f" [expr {1e3 * $pre_worst}]]
 puts [format "offset_tester_mv = %.4f" [expr {1e3 * $post_worst}]]
 puts [format "residual_mv = %.4f" [expr {1e3 * $residual_worst}]]
 # each analysis reports its own time
-set seconds 0.0
-foreach {match value} [regexp -all -inline -line {Total analysis time \(seconds\) = ([0-9.]+)} $log] {
-    set seconds [expr {$seconds + $value}]
+set seconds [analysis_seconds $log]
+if {$seconds eq ""} {
+    fail "ngspice printed no analysis time (see fused.log)"
 }
 set channel [open cpu.txt w]
 puts $channel $seconds

@@ -6,9 +6,11 @@
 # the tests, it only defines the figures.
 
 source [file join [file dirname [file normalize [info script]]] awahold_meas.tcl]
+source [file join [file dirname [file normalize [info script]]] bench_run.tcl]
 
 namespace eval ::awahold::model {
     namespace import ::awahold::meas::*
+    namespace import ::awahold::bench::*
     namespace export timing_figures sense_figures macro_figures model_parameters \
         testbench_text model_figures access_error_pct
 }
@@ -263,17 +265,6 @@ proc ::awahold::model::access_error_pct {model transistors} {
 # Bench
 # ------------------------------------------------------------------------------
 
-proc ::awahold::model::fail {text} {
-    puts stderr "model: $text"
-    exit 1
-}
-
-proc ::awahold::model::setting {name} {
-    if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {
-        fail "$name is not set"
-    }
-    return [string trim $::env($name)]
-}
 
 # The deck's title line, the corner's header and netlist, extra lines, then
 # the rest of the deck.
@@ -294,16 +285,8 @@ proc ::awahold::model::write_deck {source target header netlist {extra {}}} {
 
 # Runs a deck in the current folder and returns ngspice's analysis time.
 proc ::awahold::model::run_deck {name} {
-    if {[catch {exec ngspice -b $name.sp > $name.log 2>@1} message]} {
-        fail "ngspice on $name.sp: $message (see $name.log)"
-    }
-    set channel [open $name.log r]
-    set log [read $channel]
-    close $channel
-    if {[regexp -line {^\s*[Ee]rror.*$} $log line]} {
-        fail "ngspice on $name.sp: $line"
-    }
-    if {![regexp -line {Total analysis time \(seconds\) = ([0-9.]+)} $log -> seconds]} {
+    set seconds [analysis_seconds [run_ngspice $name.sp $name.log]]
+    if {$seconds eq ""} {
         fail "ngspice on $name.sp printed no analysis time (see $name.log)"
     }
     return $seconds
@@ -333,13 +316,7 @@ proc ::awahold::model::main {} {
     }
 
     # one thread for each ngspice run
-    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
-    set init [open [file join $folder .spiceinit] w]
-    puts $init "set num_threads=1"
-    foreach name {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi} {
-        puts $init "osdi '[file join $osdi $name]'"
-    }
-    close $init
+    write_spiceinit $folder
     set ::env(ROOT) $root
     cd $folder
 
@@ -396,5 +373,6 @@ proc ::awahold::model::main {} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set ::awahold::bench::name model
     ::awahold::model::main
 }

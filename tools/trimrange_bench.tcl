@@ -7,17 +7,9 @@
 source [file join [file dirname [file normalize [info script]]] awahold_meas.tcl]
 namespace import ::awahold::meas::*
 
-proc fail {text} {
-    puts stderr "trimrange: $text"
-    exit 1
-}
-
-proc setting {name} {
-    if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {
-        fail "$name is not set"
-    }
-    return [string trim $::env($name)]
-}
+source [file join [file dirname [file normalize [info script]]] bench_run.tcl]
+namespace import ::awahold::bench::*
+set ::awahold::bench::name trimrange
 
 set root [pwd]
 set header [setting SIGNOFF_HEADER]
@@ -178,24 +170,11 @@ close $channel
 # Run
 # ------------------------------------------------------------------------------
 
-set osdi [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
-set init [open [file join $folder .spiceinit] w]
-puts $init "set num_threads=1"
-foreach name {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi} {
-    puts $init "osdi '[file join $osdi $name]'"
-}
-close $init
+write_spiceinit $folder
 
 cd $folder
 file delete -force trips.txt
-if {[catch {exec ngspice -b trimrange.sp > trimrange.log 2>@1} message]} {
-    fail "ngspice: $message (see trimrange.log)"
-}
-set log [read [set channel [open trimrange.log]]]
-close $channel
-if {[regexp -line {^\s*[Ee]rror.*$} $log line]} {
-    fail "ngspice: $line"
-}
+set log [run_ngspice trimrange.sp trimrange.log]
 
 # ------------------------------------------------------------------------------
 # Figures
@@ -211,6 +190,7 @@ puts [format "reversals = %d" [dict get $figures reversals]]
 foreach side {0 1} {
     puts [format "range_side%d_mv = %.4f" $side [expr {1e3 * [lindex [dict get $figures ranges] $side]}]]
 }
-if {[regexp -line {Total analysis time \(seconds\) = ([0-9.]+)} $log -> seconds]} {
+set seconds [analysis_seconds $log]
+if {$seconds ne ""} {
     puts [format "cpu_s = %.1f" $seconds]
 }

@@ -7,17 +7,9 @@
 source [file join [file dirname [file normalize [info script]]] awahold_meas.tcl]
 namespace import ::awahold::meas::*
 
-proc fail {text} {
-    puts stderr "wake: $text"
-    exit 1
-}
-
-proc setting {name} {
-    if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {
-        fail "$name is not set"
-    }
-    return [string trim $::env($name)]
-}
+source [file join [file dirname [file normalize [info script]]] bench_run.tcl]
+namespace import ::awahold::bench::*
+set ::awahold::bench::name wake
 
 set root [pwd]
 set header [setting SIGNOFF_HEADER]
@@ -115,25 +107,12 @@ close $deck
 # Run
 # ------------------------------------------------------------------------------
 
-set osdi [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
-set init [open [file join $folder .spiceinit] w]
-puts $init "set num_threads=1"
-foreach name {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi} {
-    puts $init "osdi '[file join $osdi $name]'"
-}
-close $init
+write_spiceinit $folder
 
 # the harness reaches the project's levels through $ROOT
 set env(ROOT) $root
 cd $folder
-if {[catch {exec ngspice -b wake.sp > wake.log 2>@1} message]} {
-    fail "ngspice: $message (see wake.log)"
-}
-set log [read [set channel [open wake.log]]]
-close $channel
-if {[regexp -line {^\s*[Ee]rror.*$} $log line]} {
-    fail "ngspice: $line"
-}
+set log [run_ngspice wake.sp wake.log]
 
 # ------------------------------------------------------------------------------
 # Figures
@@ -172,6 +151,7 @@ puts [format "vssa_start_mv = %.2f" $vssa_mv]
 puts [format "gap_wake_ns = %.3f" [expr {1e9 * ($mpv_on - $mpr_off)}]]
 puts [format "i_wake_peak_ma = %.3f" [expr {1e3 * [dict get $wake inrush]}]]
 puts [format "vdd_wake_min_mv = %.1f" [expr {1e3 * [dict get $wake vdd_min]}]]
-if {[regexp -line {Total analysis time \(seconds\) = ([0-9.]+)} $log -> seconds]} {
+set seconds [analysis_seconds $log]
+if {$seconds ne ""} {
     puts [format "cpu_s = %.1f" $seconds]
 }
