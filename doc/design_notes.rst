@@ -1161,5 +1161,89 @@ step too small at vdd_pin at 1.2666 us, in the reads. The lighter amplifier
 speeds the bitline, and the wordline's end, four gates after the enable, is
 too late for it at the fast corners; every run of this amplifier in the
 macro so far has stopped at vdd_pin in some read (notes 48 and 53), which the
-wide pair never did. The amplifier, its eight-bit code and this control are
+wide pair never did; note 55 follows the tt stop. The amplifier, its eight-bit code and this control are
 not in this design.
+
+55. Retention reads stopped at the regeneration of the light amplifier
+======================================================================
+
+With the amplifier at the bitline's scale, its eight-bit bank and the NOR
+wordline end (note 54, not in this design), the tt retention run of pattern 0 stopped with "time step too
+small" at vdd_pin at 1.2666 us, in the fourth read after the wake, while the 16
+amplifiers regenerated (SAE at 1.06 V, OUTN of column 0 at 0.43 V). The deck
+that `signoff sim signoff/awahold.toml retention --corner tt --at pattern=0`
+writes was copied and run outside signoff with one change a copy, one thread a
+run, beside two to six other ngspice runs. Every copy without a tolerance
+change stopped at 1.2666 us.
+
+The circuit does nothing unphysical before the stop. With every node saved
+from 1255 ns to the stop (136 points, 1,600 nodes), the node voltages stay
+between -0.231 V, on the internal node of a row decoder NAND, and 1.390 V, on
+the first stage of the SAE delay chain, which the Miller charge of its 0.7 um
+devices lifts when REQ rises. RBL dips to -87 mV when RWL falls. As SAE rises,
+the amplifier outputs reach 1.338 V, the bitlines 1.230 V and VDDA 1.215 V.
+The supply current stays under 7.9 mA. At code 0 (TC7 low) PX, the foot shared
+by the X bank, has no driven path, but it holds 0.047 to 0.050 V in every
+column over the whole window, PY sits at VSS and the 224 bank nodes at 1.160
+to 1.219 V. No node jumps between two points.
+
+As far as these runs show, the stop is in the solver. Through the regeneration
+the step grew to 43 to 64 ps, seven points from 1266.26 to 1266.60 ns, and the
+next step failed. Resumed from a stop at 1266.59 ns, that first attempt ended
+with "too many iterations without convergence", every device voltage finite and
+within 0.1 V of the last point. When the unchanged deck gave up, the gate
+voltage of 4,192 of the 4,195 PSP instances read NaN (`show all` after the
+run). The solution went to NaN somewhere in the cut steps and no smaller step
+converged after it. vdd_pin, the first node of the deck after the supply
+source, is then likely only the first node that the convergence test reaches.
+At most 50 iterations a time point (itl4) and ngspice's voltage-based
+truncation (newtrunc) each stopped at the same instant.
+
+Tighter tolerances took the run through. ngspice holds the truncation error of
+each charge to the relative tolerance times the larger of that charge and
+chgtol (10 fC by default). Apart from the latch NMOS (about 34 fF of gate
+each), the light amplifier's devices and the output latch they drive carry
+under 15 fF of gate each (the input pair about 14 fF, the reset devices about 2
+fF), while the wide pair of the earlier amplifier carried about 130 fF a side
+(note 30). With chgtol at 1, 3 or 5 fC, or with the relative tolerance at 1e-3
+instead of the bench's 2e-3, the run read every bit. The largest step from
+1266.25 to 1266.60 ns was still 46 to 63 ps in those runs, against 64 ps in the
+one that stopped, so the length of that step alone does not explain the stop,
+and any of these changes moves the whole step sequence. Each of them costs
+points in the writes and in the reads. The table gives the copies that were
+run.
+
+====================== ========= ======== ====== ====== ======================
+Copy of the deck       End       Analysis Points 1st rd Result
+====================== ========= ======== ====== ====== ======================
+all nodes from 1255 ns 1.2666 us 306.7 s  136           stop, vdd_pin
+20 more vectors        1.2666 us 302.6 s  1,900  97     stop, vdd_pin
+show all after run     1.2666 us 292.4 s  1,900  97     stop, PSP voltages NaN
+stop, then resume      1.2666 us 261.6 s  1,902  97     too many iterations
+itl4=50                1.2666 us 303.2 s  1,900  97     stop, vdd_pin
+newtrunc               1.2666 us 282.7 s  1,900  97     stop, vdd_pin
+chgtol=1e-15           1.42 us   825.2 s  6,663  215    256 of 256, 16 of 16
+chgtol=3e-15           1.42 us   672.3 s  4,841  150    256 of 256, 16 of 16
+chgtol=5e-15           1.42 us   583.9 s  4,143  126    256 of 256, 16 of 16
+reltol=1e-3            1.42 us   650.7 s  4,437  135    256 of 256, 16 of 16
+====================== ========= ======== ====== ====== ======================
+
+Points are the saved time points of the whole run and of the first read cycle
+(1235 to 1245 ns). The first copy saved only from 1255 ns. The next table gives
+the figures of the runs that went through, from tools/retention_post.tcl on
+their tables.
+
+============ ============= ======= ======= ======== ======
+Copy         Split at SAE  Kick    Droop   Wr droop Wake
+============ ============= ======= ======= ======== ======
+chgtol=1e-15 407.1 - 413.3 475.7   127.1   266.5    9.26
+chgtol=3e-15 401.6 - 412.9 473.6   126.8   269.6    9.23
+chgtol=5e-15 399.8 - 409.1 470.7   124.2   271.5    9.30
+reltol=1e-3  395.7 - 408.3 473.5   126.1   270.0    9.34
+============ ============= ======= ======= ======== ======
+
+Voltages are in mV and the wake in ns. Every one of these runs took more than
+the 8 minutes that a run may take with eight side by side, measured here beside
+two to six other runs, and only tt pattern 0 was run, so no tolerance was taken
+into the bench. The stop has no circuit cause that these runs found, and it
+stays open.
