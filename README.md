@@ -109,8 +109,8 @@ by side for retention and wake; design notes 44, 45 and 50).
 | trim_monotonic (project) | 0 reversals | 0 | all | extracted amplifier |
 | read_after_write, read_after_write_wake (project) | 16 bits | 16 bits in all ten retention and five wake runs | all | schematic, extracted amplifier |
 
-Three fixes of those rows were built and run on trees of their own and are
-not in this design (design notes 52 to 54, design review section 6). A trim
+Fixes of those rows were built and run on trees of their own and are not in
+this design (design notes 52 to 56, design review section 6). A trim
 code of seven magnitude bits on the bitline-scale amplifier met trim_range
 and trim_step on its extraction at every corner (43.547 mV at ss, 0.969 mV at
 ff). Pass devices that cut the amplifier's inputs off the bitlines at SAE met
@@ -118,7 +118,11 @@ kick_mv (0 to 9.5 mV) and cut the read droop to 60.6 to 86.3 mV. But in the
 macro the bitline-scale amplifier took the largest split at SAE past
 sae_split_max's 350 mV (468.9 mV at fs without the isolation, 659.2 mV with
 it), and some of its retention runs stopped with a time step too small at
-vdd_pin, so each row above stays open with these figures in signoff/pending.
+vdd_pin. With the wordline enable taken straight to the rows the split came
+back into its band (187.2 to 280.5 mV, no stop in eleven runs), but those
+runs took 7.1 to 9.9 minutes each, past the 8-minute line, and the kick
+(383.4 to 545.2 mV) and read droop (63.3 to 83.1 mV) still miss, so each row
+above stays open in signoff/pending.
 
 The drawn amplifier's own configuration, signoff/awahold_sa.toml, passes DRC,
 LVS and a capacitance-only extraction; its noise row on the extraction alone
