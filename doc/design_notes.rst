@@ -1319,3 +1319,54 @@ band at the corners run, and no run stopped, but with the retention runs above
 the 8-minute line and kick_mv and vdda_droop_mv still missed they are not in
 this design. The patterns 0 of sf and 1 of ss, tt and ff, and the access,
 model, trim, trimmode and wake benches were not run on that tree.
+
+57. What the light amplifier costs a retention run
+==================================================
+
+The tree of note 56 (the amplifier at the bitline's scale with its eight-bit
+bank, the wordline enable straight to the rows, the skewed replica wordline
+buffer, 16 replica cells; not in this design) and this design were run side by
+side at tt, pattern 0 (`signoff sim signoff/awahold.toml retention --corner tt
+--at pattern=0 -j 1`, commits 68ec033 and 31f9588, with five other runs on the
+eight cores). Each read all 256 held bits and the 16 written just before.
+
+============= ======== ======== ======= ======= ======= =======
+Tree          Analysis CPU      Min     Max     Kick    Droop
+============= ======== ======== ======= ======= ======= =======
+this design   443.5 s  452.4 s  259.3   274.9   735.5   133.2
+note 56 tree  522.0 s  535.2 s  246.8   260.0   462.7   75.9
+============= ======== ======== ======= ======= ======= =======
+
+Voltages are in mV. The light tree's run took 18 % more. Copies of its deck
+with `rusage all` (run by hand, four side by side) counted 20,958 iterations,
+3,396 accepted and 1,054 rejected time points in 509.9 s, against 20,100
+iterations for this design's deck in note 51, so the iterations are within 4 %
+and each iteration costs about 13 % more. The light tree carries about 440 more
+transistors than the 3,760 of this design: 26 more in each amplifier (73
+against 47, of which 42 are the bank's NAND bit drivers) and 8 more replica
+cells. An iteration's cost follows the count of PSP instances, and the
+amplifier's bank logic is where the count grew.
+
+Two solver tolerances that note 51 did not try were run on the same copies.
+Neither changed the work: an absolute current tolerance of 1e-10 A gave 20,771
+iterations in 503.9 s, 1e-9 A 20,727 in 506.9 s, and a voltage tolerance of
+10 uV 20,709 in 510.2 s. The smallest split at SAE moved from 246.8 to 250.3 to
+250.7 mV, the wake time by 0.03 ns and every other figure by at most 0.1 mV.
+Newton's iterations here are not set by the convergence tolerances, as note 51
+found for reltol. None is in the bench.
+
+The light amplifier therefore joins the macro only once its bank needs no more
+transistors than the landed one's; a bank whose side bit switches the bank's
+gate node to X or Y, with one inverter a magnitude bit shared by both banks,
+needs about 47 in all and is the next step.
+
+On the eight-bit tree the transistor trim bench (`signoff sim
+signoff/awahold.toml trim --corner ss`) gave no value in any of its six runs:
+ngspice stopped at circuit set-up with "realloc: can't allocate -2147483648
+bytes". The co-simulated trim logic then had 147 input bits (3 controls, 16
+sense results and 128 fuse bits, all fuses held low by the bench). Copies of
+that deck set up with 144 input bits and stopped with 146 or more, with or
+without a larger input queue (queue_size 512), whatever node the fuse bits
+shared. A bench module (benches/trim_logic_bench.sv on that tree) that ties
+the fuse inputs low inside leaves 19 inputs, and the six runs at ss then gave
+an untrimmed offset of up to 18.16 mV trimmed to 0.0625 mV (sample 1).
