@@ -1367,6 +1367,7 @@ bytes". The co-simulated trim logic then had 147 input bits (3 controls, 16
 sense results and 128 fuse bits, all fuses held low by the bench). Copies of
 that deck set up with 144 input bits and stopped with 146 or more, with or
 without a larger input queue (queue_size 512), whatever node the fuse bits
-shared. A bench module (benches/trim_logic_bench.sv on that tree) that ties
-the fuse inputs low inside leaves 19 inputs, and the six runs at ss then gave
-an untrimmed offset of up to 18.16 mV trimmed to 0.0625 mV (sample 1).
+shared. A bench module (benches/trim_logic_bench.sv on that tree, commit 0112f94)
+that ties the fuse inputs low inside leaves 19 inputs, and the six runs at ss
+then trimmed largest untrimmed offsets of 7.62 to 18.16 mV to 0.0625 to 0.4375
+mV (row offset_trimmed, at most 1.5 mV), on the amplifier's drawing of note 52.
