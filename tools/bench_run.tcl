@@ -1,7 +1,7 @@
 # ==============================================================================
 # bench_run.tcl : settings, ngspice start-up and run checks shared by the benches
 # ==============================================================================
-# The command benches (wake, trimrange, fused, model) source this file, set
+# The command benches (wake, trimrange, fused, model, trimflow) source this file, set
 # ::awahold::bench::name to the word that starts their messages, and import
 # its procedures.
 

@@ -4,8 +4,12 @@
 # ==============================================================================
 # Runs from the project root under signoff, once.
 
+source [file join [file dirname [file normalize [info script]]] bench_run.tcl]
+set ::awahold::bench::name trimflow
+
 namespace eval ::awahold::trimflow {
     namespace export worst_slack worse route_violations derate_applied
+    namespace import ::awahold::bench::fail ::awahold::bench::setting
 }
 
 # Decimal numbers only: Tcl's own test takes NaN and Inf.
@@ -141,18 +145,6 @@ proc ::awahold::trimflow::derate_applied {sdc} {
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
-
-proc ::awahold::trimflow::fail {text} {
-    puts stderr "trimflow: $text"
-    exit 1
-}
-
-proc ::awahold::trimflow::setting {name} {
-    if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {
-        fail "$name is not set"
-    }
-    return [string trim $::env($name)]
-}
 
 proc ::awahold::trimflow::run {command log} {
     if {[catch {exec {*}$command >& $log} message]} {
