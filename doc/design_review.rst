@@ -551,7 +551,104 @@ those runs showed and no test of this design covers it.
      - Not built. Measured in the one-column runs (1.31 V at sf to 1.54 V at
        ff, note 53).
 
-7. Open items
+7. Review of an offset-binary trim bank on one drain node
+=========================================================
+
+A change of the plan was reviewed before it was built, by a reviewer who had
+only the specification and the changed plan: the whole bank on drain node X
+(255 units in eight devices, one inverter a bit), a matching load of 128 on
+and 127 off units on Y, an offset-binary code on the same 128 pins with 128
+the untrimmed code, and a plain successive approximation from bit 7. The aim
+was an amplifier of about 37 transistors instead of 73, since the macro's runs
+cost in proportion to the transistor count (design note 57). The reviewer
+worked by reading and by hand estimates (unit about 0.6 fF on and 0.1 fF off,
+about 52 fF of fixed capacitance a node, the trip point as I/gm times the
+nodes' capacitance difference over their sum) and ran nothing. The change was
+not built: K1 and K3 show by estimate that it misses the range row and most of
+the active current's margin, so the bank of note 52 stays the candidate, and
+no test of this design covers these findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 44
+
+   * - ID
+     - Failing case
+     - Severity
+     - Disposition
+   * - K1
+     - The 128 units on and 127 off that every code parks on both nodes nearly
+       double each node's capacitance at the untrimmed code (about 77 to 150
+       fF), so the up-range (code 128 to 255) is about 0.6 of the old full
+       range, about 27 mV against 41.54 mV, and a larger unit pushes the
+       largest step past 1 mV first.
+     - High
+     - Not built; the estimate drops the plan. The reviewer's fix (two banks
+       decoded from the code) brings back the gating transistors.
+   * - K2
+     - Minimum bit inverters leave bit 7's 128 fingers behind about 6 kOhm
+       at ss, so its weight falls 20 to 40 % during evaluation, the carry at
+       the untrimmed code reverses and drifts with temperature and supply.
+     - High
+     - Not built. Drivers scaled by 2^k and replica drivers on Y would be
+       needed.
+   * - K3
+     - Both drain nodes discharge at every decision, so about 150 fF a node
+       adds about 2.8 pC a read over 16 columns, 140 to 280 uA at 100 MHz.
+     - High
+     - Not built; the estimate drops the plan with K1.
+   * - K4
+     - The major carry (127 to 128) sits at the peak of the offset
+       distribution, so a carry error of a few units lands many columns on a
+       fold where the search leaves more than 1.5 mV.
+     - Medium
+     - Not built.
+   * - K5
+     - A TC of all zeros (unprogrammed fuses, a cleared fuse register) is full
+       negative trim, about 42 mV on every column, and reads fail.
+     - Medium
+     - Not built. Inverting TC7 at the pin would make zero the untrimmed
+       code.
+   * - K6
+     - The integration phase grows with the node capacitance (about 0.3 ns
+       of access time at ss 85 C), and unequal nodes away from code 128 leave
+       a reset residual that depends on the clock.
+     - Medium
+     - Not built.
+   * - K7
+     - The 41.54 mV bar comes from the earlier amplifier's offset; an
+       asymmetric bank and range make the sign of the mean matter.
+     - Medium
+     - Not built. The bar would be recomputed per side, never below 41.54 mV.
+   * - K8
+     - The stated drift law (residual against the distance from code 128)
+       ignores the sign and the falling step over the code.
+     - Medium
+     - Not built.
+   * - K9
+     - The plan does not state which input drains into X or which decision
+       means more load on X, so a flipped sense sends every code to an end.
+     - Medium
+     - Not built.
+   * - K10
+     - Fingers on different channel nets cannot share diffusion, so the bank
+       grows two to three times in area and wiring, and unmerged fingers in
+       the extraction would add about 8,000 devices to the macro.
+     - Medium
+     - Not built.
+   * - K11
+     - A column whose offset exceeds the range ends at code 0 or 255 without
+       a flag and is fused.
+     - Low
+     - Not built. The same holds for the side-and-magnitude code at its
+       ends.
+   * - K12
+     - The core device count and whether the first result after trim entry
+       is discarded are not stated.
+     - Low
+     - Not built.
+
+8. Open items
 =============
 
 Items of this table not yet covered at every corner are listed in
