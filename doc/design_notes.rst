@@ -1371,3 +1371,411 @@ shared. A bench module (benches/trim_logic_bench.sv on that tree, commit 0112f94
 that ties the fuse inputs low inside leaves 19 inputs, and the six runs at ss
 then trimmed largest untrimmed offsets of 7.62 to 18.16 mV to 0.0625 to 0.4375
 mV (row offset_trimmed, at most 1.5 mV), on the amplifier's drawing of note 52.
+
+58. Trim bank switched at its gate node, not kept yet
+=====================================================
+
+The bank of note 52 spent 44 of the amplifier's 73 devices on the drivers of
+its 14 channel lines, and every PSP device adds to the cost of an iteration in
+the macro's runs (note 57). On a tree of its own (the eight-bit tree of note
+56 with the trim bench of note 57, commits a2694af and 6286ea7; not in this
+design) the amplifier has one bank of 127 unit fingers
+(0.15/0.58 um, bit k of 2^k fingers) with its gates on a node BANK, and a
+matching load of 127 fingers of the same unit, channels on VDD, on a node
+DUMMY. Four PMOS switches of 24/0.13 um connect BANK to X and DUMMY to Y with
+TC7 high, and the reverse with TC7 low, so neither node floats and codes 0 and
+128 load X and Y alike. One inverter of each magnitude bit drives the channels
+of that bit. BANK and DUMMY have reset devices of their own, and X and Y no
+fixed load, since the switches' channels and junctions take its place. The
+amplifier has 41 devices (core 11, resets of BANK and DUMMY 2, side inverter
+2, switches 4, bit inverters 14, bank 7, matching load 1) and its drawing is 36.56 by 135.04
+um.
+
+Three failures were met on the way, each on the extraction unless stated.
+
+* The switches halve the bank's effect, mostly through their own channel and
+  junction capacitance on X and Y, so a wider switch loses more. The codes
+  group of tools/sa_shares.tcl (schematic, its span widened to 160 mV except
+  for the note 52 bank and the ss run of the 12 um switches) gave one unit's
+  mean shift on side 0 as in the table below. The unit is longer to make up
+  for it.
+* With 0.60 um units and 12 um switches the trip point at ss stopped near
+  30 mV and moved back as units turned on (27 steps against the side bit, 53
+  with 0.75 um units). BANK was recharged only through its switch, which
+  conducts little near mid-rail at ss: in a transient at code 1:127 and ss,
+  X started the next decision at 1.041 V and Y at 1.081 V, with BANK at
+  1.033 V. NMOS beside the switches made it worse (64 reversals), because
+  BANK then fell to VSS. Reset devices of 2 um on BANK and DUMMY removed
+  every reversal.
+* With the bank on one side of the axis, BANK carried 36.3 fF of wiring
+  against 32.4 fF on DUMMY (its trunk ran beside TC7 and the channel lines).
+  That left a gap between codes 0 and 128 in which no code trims, +3.6 mV at
+  ss and +7.1 mV at ff. The bank and the matching load now change sides from
+  row to row and TC7 and TC7B run on mirrored trunks, which cut the
+  difference to 2.2 fF (0.4 fF in the final drawing) and the side step to
+  0.19 mV or less.
+
+The probe runs of 28 amplifiers took 83 to 94 s of CPU with the 39-device
+amplifier against 138 to 146 s with the 73-device one.
+
+=================================== ========= ========= =======
+Variant (switches, no reset)        ss        ff        CPU ss
+=================================== ========= ========= =======
+note 52 bank, 73 devices            0.557 mV  n/a       146 s
+PMOS switches 6/0.13 um             0.299 mV  0.634 mV  83 s
+PMOS switches 12/0.13 um            0.309 mV  0.668 mV  93 s
+PMOS switches 24/0.13 um            0.257 mV  0.584 mV  94 s
+12/0.13 um and 1.2/1.0 um loads     0.263 mV  0.585 mV  88 s
+BANK tied to X by 1 ohm, side 1     0.669 mV  n/a       83 s
+=================================== ========= ========= =======
+
+The sizes were chosen from the sweeps below (the trimrange deck written by
+`signoff sim signoff/awahold.toml trimrange --corner C`, with each variant's
+merged extraction in place of the amplifier, run alone in ngspice; CPU is
+user time). Switches and units are in um; TG adds NMOS of 4/0.13 um beside
+the switches, and loads are the 1.2/1.0 um capacitors of note 52.
+
+================ ====== ========= ========= ========= ========= ==== =======
+Variant          Corner Range     Step max  Step min  Side step Rev. CPU
+================ ====== ========= ========= ========= ========= ==== =======
+12, 0.34, one    ss     25.781 mV 0.391 mV  0.141 mV  +3.625 mV 0    273 s
+12, 0.34, one    ff     59.062 mV 0.688 mV  0.328 mV  +7.063 mV 0    318 s
+12, 0.60         ss     29.984 mV 1.359 mV  -1.156 mV +1.250 mV 27   313 s
+12, 0.60         ff     84.281 mV 1.109 mV  -0.188 mV +2.750 mV 1    327 s
+12, 0.75         ss     27.953 mV 1.766 mV  -1.766 mV +0.500 mV 53   383 s
+12, 0.34, TG     ss     18.125 mV 0.859 mV  -0.906 mV +0.219 mV 9    305 s
+12, 0.60, TG     ss     10.875 mV 1.531 mV  -1.906 mV -0.250 mV 64   331 s
+12, 0.60, TG     ff     83.969 mV 1.016 mV  0.344 mV  +0.219 mV 0    336 s
+12, 0.50, reset  ss     36.812 mV 0.406 mV  0.203 mV  +0.687 mV 0    297 s
+12, 0.50, reset  ff     76.031 mV 0.859 mV  0.438 mV  +1.000 mV 0    330 s
+24, 0.50, reset  ss     37.531 mV 0.406 mV  0.219 mV  +0.125 mV 0    282 s
+24, 0.50, reset  ff     79.719 mV 0.859 mV  0.453 mV  +0.500 mV 0    312 s
+24, 0.58, reset  ss     42.094 mV 0.484 mV  0.234 mV  -0.156 mV 0    268 s
+24, 0.58, reset  ff     88.750 mV 0.984 mV  0.500 mV  +0.031 mV 0    312 s
+36, 0.58, reset  ss     38.719 mV 0.438 mV  0.219 mV  -2.375 mV 0    267 s
+36, 0.58, reset  ff     79.594 mV 0.922 mV  0.469 mV  -4.563 mV 0    311 s
+24, 0.64, loads  ss     41.313 mV 0.484 mV  0.234 mV  -0.219 mV 0    282 s
+24, 0.64, loads  ff     87.687 mV 0.953 mV  0.484 mV  -0.219 mV 0    325 s
+24, 0.70, loads  ss     43.844 mV 0.484 mV  0.219 mV  -0.250 mV 0    274 s
+24, 0.70, loads  ff     92.875 mV 1.047 mV  0.297 mV  -0.281 mV 0    326 s
+================ ====== ========= ========= ========= ========= ==== =======
+
+"One" marks the drawing with the bank on one side; the 0.34 um and 0.60 um
+runs without reset have 39 devices. Range and step move together: the
+largest step at ff is 2.91 to 3.03 times the mean step at ss over the
+variants with reset devices, where both rows together allow 3.06, and the fixed loads did not
+lower that ratio here as they did in note 52. The largest steps at ff are
+those of codes 0 to 15, where the bank is empty (0.91 to 0.98 mV against a
+mean of 0.70 mV).
+
+The design was then run through the product benches (`signoff sim
+signoff/awahold.toml trimrange --corner C`, on the extraction unless marked
+schematic, up to three runs side by side).
+
+====== ========= ========= ========= ========= ========= ==== =======
+View   Corner    Range     Step max  Step min  Side step Rev. CPU
+====== ========= ========= ========= ========= ========= ==== =======
+drawn  tt        63.094 mV 0.703 mV  0.328 mV  -0.094 mV 0    299.2 s
+drawn  ss        42.094 mV 0.484 mV  0.234 mV  -0.156 mV 0    261.2 s
+drawn  ff        88.750 mV 0.984 mV  0.500 mV  +0.031 mV 0    303.3 s
+drawn  sf        49.125 mV 0.531 mV  0.266 mV  +0.125 mV 0    271.9 s
+drawn  fs        79.062 mV 0.875 mV  0.438 mV  -0.188 mV 0    280.7 s
+sch.   tt        86.969 mV 1.172 mV  0.438 mV  -0.313 mV 0    310.0 s
+sch.   ss        58.625 mV 0.781 mV  0.297 mV  +0.063 mV 0    261.9 s
+sch.   ff        120.72 mV 1.578 mV  0.594 mV  -0.844 mV 0    297.0 s
+sch.   sf        67.062 mV 0.875 mV  0.344 mV  +0.094 mV 0    280.4 s
+sch.   fs        110.91 mV 1.484 mV  0.531 mV  -1.219 mV 0    294.4 s
+====== ========= ========= ========= ========= ========= ==== =======
+
+CPU is ngspice's analysis time. The drawing meets trim_range, trim_step and
+trim_monotonic at every corner, with 1.3 % of margin on the range at ss and
+1.6 % on the step at ff, where the margin (16 uV) is half the bench's
+resolution of 31.25 uV. The schematic has none of the wiring (about 30 fF on
+X and Y, 62 fF on BANK and DUMMY), so each unit moves the trip point about one
+and a half times as far, and it misses trim_step at tt, ff and fs (1.172,
+1.578 and 1.484 mV), as the bank of note 52 did.
+
+The noise on the extraction is 0.143 to 0.239 mV at tt, ss and ff
+(`signoff run signoff/awahold_sa.toml -j 2`, SIGNOFF PASS with DRC, LVS, extraction, noise
+and its planted fault, 71 s of CPU) and 0.251 mV at ff 85 C in the macro's
+configuration (`signoff sim signoff/awahold.toml noise --corner ff`; 0.265 mV
+on the schematic). The offset shares at tt (`tools/sa_shares.tcl -jobs 2`, 32
+samples a group, schematic, 663 s of CPU) are 4.965 mV of sigma and a mean of
+-0.686 mV, under the 6.282 and +3.842 mV that set the trim_range bar.
+
+========= ======== ========= =======
+Group     Mean     Sigma     CPU
+========= ======== ========= =======
+all       -0.686   4.965     77 s
+pair      -0.314   3.641     79 s
+latch_n   +0.172   1.996     88 s
+latch_p   +0.210   1.238     85 s
+reset     +0.143   0.876     83 s
+tail      +0.281   0.018     82 s
+bank      +0.282   1.068     82 s
+outlatch  +0.367   0.248     88 s
+========= ======== ========= =======
+
+The table gives the shares in mV. The bank group holds the side inverter, the
+switches, the reset devices of BANK and DUMMY, the bit inverters, the bank
+and the matching load.
+
+In the macro, the retention run at tt pattern 0 (`signoff sim
+signoff/awahold.toml retention --corner tt --at pattern=0`) stopped with a
+time step too small at vdd_pin at 1.3167 us, in the reads, after 315.8 s of
+analysis, as the eight-bit amplifier of note 55 did at 1.2666 us. A copy of
+its deck with chgtol at 5 fC, the option that took note 55's run through, read
+256 of 256 held bits and 16 of 16 after the write in 517.0 s of analysis and
+4,215 points, against 583.9 s and 4,143 points for the 73-device amplifier in
+note 55 (a different day's machine load). Its figures from
+tools/retention_post.tcl were splits at SAE of 251.0 to 264.7 mV, a kick of
+537.6 mV, a read droop of 80.3 mV and a wake of 9.22 ns. The stop without the
+option stays open as in note 55, and the other corners and pattern 1 were not
+run.
+
+This amplifier is not in this design: it needs the eight-bit code of note 52
+and the row decoder of note 56, whose retention runs stop without a changed
+charge tolerance (note 55), and the other corners and benches of the macro
+were not run with it.
+
+59. Amplifier inputs isolated on the tree with the wordline enable straight to the rows, not kept yet
+=====================================================================================================
+
+On the tree of note 56 (the light amplifier of note 52 with its eight-bit
+bank, WLEN straight to the rows; commits 76ab530 to dab3254 on a tree of its
+own, not in this design) each column reaches its amplifier through
+awahold_saiso, a 0.8 um PMOS pass device from BL to INP and from BLB to INN
+with its gate on ISO. ISO is a NOR of SAEB and WLEN followed by two
+inverters, so it rises only once the detector has tripped and the wordline
+enable has fallen, and SAE is started by ISO through a NAND of REQ, ISO and the
+pulse's delayed end, with the pulse's delay chain fed from ISO. ISO falls when
+the detector resets after the replica bitline is precharged, so the amplifier
+resets with its gates still isolated. In trim mode WLEN stays low, ISO follows
+the trim clock and SAE follows ISO, so the amplifier decides on gate nodes
+that hold the precharged, shorted bitlines, and the trim search sees the pass
+devices' own offset. The trim deck (tools/trim_deck.tcl) places the isolation
+between the series sources and the amplifier and drives ISO from the clock and
+SAE from ISO in the same order.
+
+The timing deck (benches/model_timing.sp with ISO and its 32 pass gates
+added, run by hand in ngspice with each corner's models, supply and
+temperature, 16 to 20 s of CPU a run) gives the order in a read of word 15.
+ISO passes 50 % after the data wordline has fallen through 10 % at every
+corner, so the pass devices never cut a bitline off while its cell still
+pulls it. The runs were made before ISO's fall was slowed (below), which does
+not touch its rise.
+
+====== ========= =============== =============== ==========
+Corner WL15 on   WL15 10 % fall  ISO 50 % to     CLK to
+       (50 %)    to ISO 50 %     SAE 50 %        SAE 50 %
+====== ========= =============== =============== ==========
+tt     235 ps    100 ps          252 ps          1.417 ns
+ss     395 ps    160 ps          395 ps          2.285 ns
+ff     160 ps    68 ps           181 ps          1.005 ns
+sf     300 ps    115 ps          299 ps          1.747 ns
+fs     202 ps    92 ps           231 ps          1.255 ns
+====== ========= =============== =============== ==========
+
+The gate nodes were sized in a one-column deck outside the project (16
+schematic cells, the bitline wires, colperi, the isolation, the extracted
+amplifier, the output latch, the control's ISO and SAE inverters loaded by the
+other 15 columns, two reads of opposite data, about 25 to 34 s of CPU a run).
+Turning the pass devices off lifts both the bitlines and the gate nodes. With
+1 um devices the higher gate node reached 1.412 V at ff before any lift, and
+the MIM lift of the earlier tree (note 53) added to it: 1.454, 1.470 and
+1.491 V at ff with capacitors of 1.0, 1.2 and 1.5 um a side, against 1.42 V
+(VDD + 0.1 V at 1.32 V). The kit's smallest MIM width is 1.14 um (Mim.a), so
+no drawable lift meets the limit. Without a lift the drawn amplifier decided
+every read right, at most 88 ps slower than with its gates tied to the
+bitlines (ss), so there is no lift. The pass device's width sets the rest of
+the peak: 1.412 V at 1 um, 1.400 V at 0.8 um, 1.394 V at 0.7 um and 1.383 V at
+0.5 um, while the gates held 96, 93, 89 and 80 % of the bitline split at ff.
+0.8 um is kept. The table gives the deck's figures with 0.8 um pass devices
+and no lift against the gates tied to the bitlines, the wordline on for
+300 ps and ISO 100 ps after the wordline's end, the worse of the two reads.
+
+====== ============= ========== ========= ========= ==========
+Corner Gate split    Gate peak  Lowest    Decision  Decision
+       tied, isol.   isolated   gate      tied      isolated
+====== ============= ========== ========= ========= ==========
+tt     421.8, 374.8  1.289 V    0.387 V   289 ps    320 ps
+ss     189.4, 165.2  1.175 V    0.524 V   488 ps    576 ps
+ff     658.6, 586.0  1.400 V    0.277 V   209 ps    221 ps
+sf     235.4, 212.4  1.175 V    0.461 V   401 ps    469 ps
+fs     587.3, 506.3  1.400 V    0.317 V   237 ps    252 ps
+====== ============= ========== ========= ========= ==========
+
+Splits are in mV. With the gates tied the free bitline fell 333 to 533 mV
+during SAE in this deck, and with the isolation at most 1.5 mV.
+
+In the macro the isolation alone met kick_mv but not vdda_droop_mv. The
+retention runs below (first step) fell 43.0 to 50.4 mV after a read. The
+saved VDDA of the tt run shows two dips after each read: one when the
+precharge turns on after CLK falls and refills the pulled bitlines (the free
+ones stand about 50 mV over VDDA, lifted by the pass devices' turn-off), and
+a second, 15 to 30 mV, when ISO falls and the gate nodes, left low by the
+pair after the reset, refill from the bitlines. Copies of the access deck
+that `signoff sim signoff/awahold.toml access --corner ss` wrote (ss 1.08 V
+85 C, six reads, one change a copy, the droop taken as the retention bench
+takes it) gave:
+
+========================================== ================ ========
+Copy of the access deck                    Droop, six reads CPU
+========================================== ================ ========
+as built                                   38.2 to 50.8 mV  263 s
+MPV2 72 um                                 27.1 to 33.1 mV  267 s
+ISO's fall and the precharge's turn-on     36.0 to 38.0 mV  259 s
+slowed
+both, MPV2 72 um                           22.7 to 24.5 mV  237 s
+both, MPV2 90 um                           19.4 to 21.1 mV  241 s
+========================================== ================ ========
+
+Most of the dip is the header's on-resistance: the refill of 16 bitlines
+flows through MPV from VDD. MPV2 is now 90 um (94 um with MPV1, about 0.3 kohm
+at ss 85 C) and its gate inverter 5/2.5 um for the wider gate. ISO's inverter
+NMOS is 0.15 um, so ISO falls over about a nanosecond and the gate nodes
+refill slowly, and the precharge NAND's NMOS are 1 um, so the precharge turns
+on over about 0.7 ns at ss. Both changes act only on the edges that end a
+read. The leakage run at ff (`signoff sim signoff/awahold.toml leakage
+--corner ff`, 223 s of CPU) gave an off-current of 0.851 nA for both MPV
+stages (mpv_off_current, 1 nA), a sleep gap of 1.413 ns (header_gap_sleep,
+1 ns) and a hold leakage of 97.01 nA, against 0.363 nA and 1.456 ns with 40 um
+in the release figures of the README.
+
+The table gives every retention run on this tree (`signoff sim
+signoff/awahold.toml retention --corner C --at pattern=P -j 1`, up to three
+side by side beside other work on the machine). The first step is commit
+76ab530, the isolation alone, and its tt run with 1 um pass devices and the
+1.5 um lift of note 53 was made on the way there. The second step is commit
+bbe5fcc, the header and the slowed edges. Each run read 256 of 256 held bits
+and 16 of 16 after the write, with a kick of 0 mV, and none stopped.
+
+============ ====== ======= =============== ======= ======== ======== ======== ========
+Step         Corner Pattern Split at SAE    Droop   Droop    Wake     Analysis CPU
+                                                    (write)
+============ ====== ======= =============== ======= ======== ======== ======== ========
+1 um, lift   tt     0       202.5-216.9 mV  47.1 mV 226.6 mV 9.73 ns  550.7 s  561.0 s
+isolation    tt     0       229.6-246.7 mV  48.7 mV 224.6 mV 9.49 ns  548.3 s  553.3 s
+isolation    ff     0       179.8-228.9 mV  43.0 mV 263.9 mV 5.88 ns  498.0 s  503.5 s
+isolation    ss     0       207.6-215.9 mV  50.4 mV 196.9 mV 15.62 ns 556.5 s  567.3 s
+isolation    sf     0       169.7-196.2 mV  43.2 mV 204.9 mV 10.86 ns 517.3 s  527.9 s
+isolation    fs     0       226.7-269.5 mV  47.2 mV 248.2 mV 8.32 ns  493.7 s  503.8 s
+header       tt     0       231.9-245.8 mV  20.1 mV 134.1 mV 7.91 ns  519.5 s  529.8 s
+header       ss     0       212.2-220.7 mV  21.3 mV 119.2 mV 13.20 ns 471.6 s  482.0 s
+header       ff     0       194.3-222.9 mV  20.0 mV 151.5 mV 4.86 ns  459.8 s  469.7 s
+header       sf     0       176.8-196.2 mV  17.5 mV 120.1 mV 9.09 ns  474.6 s  484.2 s
+header       fs     0       239.4-278.8 mV  23.8 mV 148.0 mV 6.84 ns  461.8 s  471.0 s
+header       sf     1       176.8-196.2 mV  17.5 mV 120.1 mV 9.09 ns  472.0 s  481.1 s
+============ ====== ======= =============== ======= ======== ======== ======== ========
+
+With the second step every retention row is met at the corners run, kick_mv
+at 0 mV and vdda_droop_mv at 17.5 to 23.8 mV. The sf run of pattern 1 gave
+the figures of pattern 0 to the digit. The runs took 7.8 to 9.5 minutes of
+wall time each, 459.8 to 556.5 s of analysis, so retention_run_time stays
+missed. The patterns 1 of tt, ss, ff and fs were not run.
+
+The other benches were run once each on the second step, beside the runs
+above:
+
+============================== ========================================== ========
+Bench (`signoff sim ... -j 1`) Figures                                    CPU
+============================== ========================================== ========
+access, ss 85 C, first step    96 of 96 bits, access time 3.258 ns        251.0 s
+access, ss 85 C                stopped: time step too small at vdd_pin    228.9 s
+                               at 128.1 ns, no figures
+leakage, ff                    0.851 nA MPV off, 1.413 ns sleep gap,      223.4 s
+                               97.01 nA hold leakage
+trimmode, ff                   80 of 80 decisions, 32 of 32 bits, highest 134.5 s
+                               wordline 0.61 mV
+trim, ss, 6 samples            trimmed 0.0625 to 8.0625 mV, untrimmed     1220.1 s
+                               6.05 to 12.30 mV, range 5.80 to 9.33 mV
+wake, ss                       256 of 256 bits, 16 of 16, wake 13.6 ns,   403.3 s
+                               wake gap 4.879 ns
+============================== ========================================== ========
+
+The access time was 2.838 ns at ss before the isolation, so ISO and the two
+gates it adds before SAE cost 0.42 ns, within the 4 ns of access_time. The
+access run of the second step stopped in the last read, after both timed
+reads, as the runs of notes 53 to 55 did. A copy of its deck with only the
+header's stage-2 gate inverter at its earlier 2/1 um, a device that does not
+switch in this bench, ran through in ngspice alone (220.6 s of analysis) and
+read 96 of 96 bits with an access time of 3.295 ns. The stop is therefore
+taken to be the solver's, as in note 55, and access_time stays unmeasured on
+this commit. trimmode reads the right figures, but signoff takes a highest
+wordline of 0.61 mV against 100 mV for a misprinted unit and does not measure
+trim_mode_wordlines, as it did with 1.11 mV on this tree before the
+isolation; the bench's as_printed list was not changed.
+
+The trim search misses offset_trimmed at ss (8.0625 mV in three of six
+samples against 1.5 mV): through the isolation the bank moves the trip point
+only 5.8 to 9.3 mV end to end, against 43.5 mV for this amplifier without it
+(note 52). An isolated gate node carries little more than the pair's own
+gate, so as X and Y fall at different rates the pair's gate-drain capacitance
+drags the gates apart and undoes most of the bank's imbalance. More
+capacitance on the gate nodes restores the bank. Copies of the six trim
+decks that signoff wrote, with 20 fF of wire capacitance on each gate node in
+place of 1 fF, run in ngspice alone, gave:
+
+====== ========= ========= =========== ========
+Sample Range     Trimmed   Untrimmed   CPU
+====== ========= ========= =========== ========
+1      26.27 mV  0.1875 mV 11.91 mV    212.5 s
+2      25.90 mV  0.6875 mV 12.30 mV    212.6 s
+3      22.16 mV  0.1875 mV 12.30 mV    202.6 s
+4      23.77 mV  0.3125 mV 11.91 mV    202.2 s
+5      25.56 mV  0.0625 mV 13.09 mV    209.0 s
+6      26.33 mV  0.0625 mV 12.30 mV    225.9 s
+====== ========= ========= =========== ========
+
+With 10 fF the first sample gave 16.02 mV of range and 0.9375 mV trimmed
+(209.5 s). A copy of the tt retention deck of the second step with the same
+20 fF read 256 of 256 and 16 of 16 with splits of 143.4 to 154.1 mV, a kick
+of 0 mV, a read droop of 16.1 mV, a write droop of 130.9 mV and a wake of
+8.71 ns (520.0 s of analysis, 526.9 s of CPU), the split smaller because the
+gate nodes load the bitline until ISO. Each gate node now carries a 3.6 by
+3.6 um MIM capacitor (about 20 fF, commit b988901).
+
+The third step's runs through signoff, beside other work on the machine:
+
+============================== ========================================== ========
+Run of commit b988901          Figures                                    CPU
+============================== ========================================== ========
+retention, ff, pattern 0       256 of 256, 16 of 16, split 119.3 to       488.6 s
+                               137.4 mV, kick 0 mV, droop 16.7 mV, write
+                               droop 153.0 mV, wake 5.45 ns
+retention, sf, pattern 0       256 of 256, 16 of 16, split 107.2 to       484.5 s
+                               119.3 mV, kick 0 mV, droop 14.8 mV, write
+                               droop 118.6 mV, wake 9.93 ns
+access, ss 85 C                96 of 96 bits, access time 3.307 ns        246.0 s
+retention, ss, pattern 0       stopped: time step too small at vdd_pin    393.1 s
+                               at 1.318 us, in the reads, no figures
+trim, ss, 6 samples            trimmed 0.0625 to 0.4375 mV, untrimmed     1279.3 s
+                               11.13 to 18.95 mV, range 25.96 to 30.09 mV
+============================== ========================================== ========
+
+The ff and sf retention runs took 478.3 and 473.8 s of analysis. The ss run
+stopped as the runs of notes 53 to 55 and the access run of the second step
+did, while the ss run of the second step had gone through, so the stop
+moves with the circuit's step sequence. It was not followed further.
+The tt, fs and pattern 1 retention runs, trimmode and wake were not run on
+this commit. In the one-column deck
+the 20 fF took the highest gate node at ff from 1.400 to 1.366 V and the
+lowest from 0.277 to 0.588 V, and the decisions to 211 to 214 ps at ff and
+481 to 501 ps at ss, within 25 ps of the gates tied to the bitlines, while
+the gates held 83 % of the bitline split at ss.
+
+The bank's range through the isolation and its gate capacitors, 22 to 30 mV
+at ss in the trim runs, is below the 41.54 mV of trim_range. That row is
+measured by the trimrange bench, which still drives the amplifier without the
+isolation and was not run here. retention_run_time stays missed (459.8 to
+556.5 s of analysis a run). The model bench's decks carry ISO but its column
+model still takes the split to grow until SAE, and the model, noise and
+trimrange benches were not run on this tree.
+
+The isolation and the header of this note meet kick_mv and vdda_droop_mv at
+the five corners run (pattern 0, and pattern 1 at sf), but they are not in
+this design yet: the trim bench's range through the isolated gates, 22 to 30
+mV at ss, is below the 41.54 mV of trim_range, the runs stop now and then at
+vdd_pin as the light amplifier's runs do (note 55), and every retention run
+took more than 8 minutes. The bank of note 58, with 32 fewer devices an
+amplifier, was not run with the isolation.
