@@ -110,7 +110,7 @@ by side for retention and wake; design notes 44, 45 and 50).
 | read_after_write, read_after_write_wake (project) | 16 bits | 16 bits in all ten retention and five wake runs | all | schematic, extracted amplifier |
 
 Fixes of those rows were built and run on trees of their own and are not in
-this design (design notes 52 to 56, design review section 6). A trim
+this design (design notes 52 to 59, design review sections 6 and 7). A trim
 code of seven magnitude bits on the bitline-scale amplifier met trim_range
 and trim_step on its extraction at every corner (43.547 mV at ss, 0.969 mV at
 ff). Pass devices that cut the amplifier's inputs off the bitlines at SAE met
@@ -121,8 +121,15 @@ it), and some of its retention runs stopped with a time step too small at
 vdd_pin. With the wordline enable taken straight to the rows the split came
 back into its band (187.2 to 280.5 mV, no stop in eleven runs), but those
 runs took 7.1 to 9.9 minutes each, past the 8-minute line, and the kick
-(383.4 to 545.2 mV) and read droop (63.3 to 83.1 mV) still miss, so each row
-above stays open in signoff/pending.
+(383.4 to 545.2 mV) and read droop (63.3 to 83.1 mV) still miss. On that
+tree, pass devices of 0.8 um with a wider header stage met kick_mv (0 mV) and
+vdda_droop_mv (14.8 to 23.8 mV) in every retention run made, and an amplifier
+of 41 devices, its bank switched between X and Y at the bank's gate node, met
+trim_range and trim_step on its extraction (42.094 mV at ss, 0.984 mV at
+ff); the two were not run together, the trim through the isolated gates
+spans only 22 to 30 mV at ss, some runs stop at vdd_pin, and the retention
+runs took 7.8 to 9.5 minutes (design notes 57 to 59). Each row above stays
+open in signoff/pending.
 
 The drawn amplifier's own configuration, signoff/awahold_sa.toml, passes DRC,
 LVS and a capacitance-only extraction; its noise row on the extraction alone
