@@ -447,7 +447,9 @@ reviewer worked by reading and by hand estimates, and ran nothing. One
 finding (J15) was added once the first one-column runs were in. Both
 changes were then built and simulated on trees of their own (design notes
 52 to 54), and neither is in this design, so each finding is listed with what
-those runs showed and no test of this design covers it.
+those runs showed and no test of this design covers it. The isolation was
+built again on the tree of design note 59, whose runs are added where they
+bear on a finding.
 
 .. list-table::
    :header-rows: 1
@@ -465,12 +467,17 @@ those runs showed and no test of this design covers it.
      - Not built. The tree of note 53 held ISO until the detector reset after
        the replica bitline's precharge, 3.9 ns after SAE fell at tt; the order
        was not run at the other corners or at the shortest low phase.
+       On the tree of note 59 ISO falls with the same reset, slowly (its
+       inverter NMOS 0.15 um), and the read droop was 14.8 to 23.8 mV in its
+       retention runs with MPV2 at 90 um.
    * - J2
      - A PMOS pass device turns off only near VDDA less its threshold, so ISO
        must lead SAE by about half of both edges at ff.
      - High
      - Not built. SAE was started by ISO; ISO passed 0.8 V about 160 ps
        before SAE passed 0.35 V at tt (note 53), and ff was not measured.
+       On the tree of note 59 SAE passed 50 % 181 ps (ff) to 395 ps (ss)
+       after ISO did, in the timing deck.
    * - J3
      - Isolated gates follow the pair's source down and starve the pair; the
        lift that restores them is not optional and loads SAE.
@@ -478,6 +485,10 @@ those runs showed and no test of this design covers it.
      - Not built. Found in the one-column runs (the amplifier did not decide
        at ss or sf), and a 3.4 fF MIM lift pair restored the decision
        (note 53); SAE's driver and the active current were not revisited.
+       On the tree of note 59, with 0.8 um pass devices and the light
+       amplifier's drawing, the amplifier decided every read of the
+       one-column deck without a lift, at most 88 ps slower than with its
+       gates tied to the bitlines, so that tree has no lift.
    * - J4
      - Trimming with ISO following SAE senses in another order than a read,
        so up to about 2 mV is never trimmed.
@@ -497,6 +508,9 @@ those runs showed and no test of this design covers it.
      - High
      - Not built. The gates held about 215 mV of the bitlines' 570 mV at tt,
        and the bitline split broke sae_split_max at every corner (note 53).
+       With the wordline ending three gates after the detector (note 59) the
+       gates held 80 to 96 % of the bitline split in the one-column deck, and
+       the splits at SAE stayed in their band (107.2 to 278.8 mV).
    * - J7
      - ISO has no retention level and the pass devices' well is not named.
      - Medium
@@ -535,6 +549,8 @@ those runs showed and no test of this design covers it.
      - The step bound of note 51 cut about 3 %. The isolated tree's runs took
        457 to 543 s three side by side (note 53), one reason it is not kept;
        retention_run_time stays in signoff/pending.
+       The isolated tree of note 59 took 459.8 to 556.5 s a run; the bank of
+       note 58 takes 32 devices out of each amplifier.
    * - J13
      - The trimrange bench's sweep doubles to 256 codes.
      - Low
@@ -550,6 +566,9 @@ those runs showed and no test of this design covers it.
      - Medium
      - Not built. Measured in the one-column runs (1.31 V at sf to 1.54 V at
        ff, note 53).
+       Without a lift and with 0.8 um pass devices and 20 fF on each gate node
+       (note 59) the highest gate node was 1.366 V at ff, above 1.32 V and
+       under VDD plus 0.1 V.
 
 7. Review of an offset-binary trim bank on one drain node
 =========================================================
