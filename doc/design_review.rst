@@ -509,7 +509,8 @@ bear on a finding.
      - Not built. The gates held about 215 mV of the bitlines' 570 mV at tt,
        and the bitline split broke sae_split_max at every corner (note 53).
        With the wordline ending three gates after the detector (note 59) the
-       gates held 80 to 96 % of the bitline split in the one-column deck, and
+       gates held 86 to 90 % of the tied gates' split in the one-column deck
+       (83 % of the bitline split at ss with 20 fF on each gate node), and
        the splits at SAE stayed in their band (107.2 to 278.8 mV).
    * - J7
      - ISO has no retention level and the pass devices' well is not named.
