@@ -1779,3 +1779,47 @@ mV at ss, is below the 41.54 mV of trim_range, the runs stop now and then at
 vdd_pin as the light amplifier's runs do (note 55), and every retention run
 took more than 8 minutes. The bank of note 58, with 32 fewer devices an
 amplifier, was not run with the isolation.
+
+60. The switched bank with the isolated inputs in the macro, not kept yet
+=========================================================================
+
+The trees of notes 58 and 59 were merged (the amplifier of 41 devices with its
+switched bank, the eight-bit code, the row decoder and control of note 56, the
+isolated inputs with 20 fF on each gate node, MPV2 at 90 um and the slowed
+read edges; commit c37422a, not in this design). The macro then has about
+3,480 transistors, against about 3,960 on the tree of note 56. Eight runs ran
+side by side (`signoff sim signoff/awahold.toml BENCH --corner C -j 1`, each
+one thread: the five retention runs of pattern 0, access, trimrange and trim),
+on the drawn amplifier's extraction:
+
+====== ======== ============= ======= ======= ======== ======== ======== =========
+Corner Bits     Split at SAE  Kick    Droop   Wr droop Wake     Analysis Wall
+====== ======== ============= ======= ======= ======== ======== ======== =========
+tt     256, 16  138.5-150.0   0       16.0    130.4    8.79 ns  456.5 s  7 min 46 s
+ss     256, 16  125.0-131.4   0       18.7    116.0    14.55 ns 453.2 s  7 min 42 s
+ff     256, 16  117.4-136.1   0       16.7    153.0    5.45 ns  434.1 s  7 min 24 s
+sf     256, 16  105.7-118.4   0       15.4    118.7    9.96 ns  435.5 s  7 min 25 s
+fs     256, 16  154.9-167.5   0       17.9    143.0    7.60 ns  457.3 s  7 min 47 s
+====== ======== ============= ======= ======= ======== ======== ======== =========
+
+Voltages are in mV; bits are the held bits read back and the bits read right
+after the write. No run stopped, and every retention row, kick_mv (50 mV) and
+vdda_droop_mv (30 mV) were met at these corners, in 434.1 to 457.3 s of
+analysis, under the 8-minute line with eight side by side (above the 6
+minutes of retention_run_time). The access run at ss 85 C read 96 of 96 bits
+in 3.379 ns (row 4 ns), and the trimrange run at ss, which drives the
+amplifier without the isolation, gave a range of 42.094 mV, a largest step of
+0.484 mV and no reversal (269.9 s).
+
+The transistor trim bench at ss, which carries the isolation, missed
+offset_trimmed: in the four samples that finished before the run was stopped,
+most columns ended at the edge of the bisection window (8.0625 mV after trim)
+with codes of 7 to 31, and the bench's own LSB figure was -0.186 to 0.197 mV
+(its range figure -23.6 to 25.0 mV), against 0.0625 to 0.4375 mV after trim
+with the 73-device bank behind the same isolation (note 59). The switched
+bank moves its charge through BANK and the switches while the isolated gates
+follow X and Y, and its effect through the isolation was not measured apart;
+the cause was not found. The model bench, wake, trimmode, the pattern 1 runs
+and the planted faults were not run on this tree, which is not in this design
+until the trim through the isolation works.
+
