@@ -128,8 +128,11 @@ of 41 devices, its bank switched between X and Y at the bank's gate node, met
 trim_range and trim_step on its extraction (42.094 mV at ss, 0.984 mV at
 ff); the two were not run together, the trim through the isolated gates
 spans only 22 to 30 mV at ss, some runs stop at vdd_pin, and the retention
-runs took 7.8 to 9.5 minutes (design notes 57 to 59). Each row above stays
-open in signoff/pending.
+runs took 7.8 to 9.5 minutes (design notes 57 to 59). Together (design note
+60) they met every retention row, kick_mv and vdda_droop_mv at the five
+corners of pattern 0 in 434.1 to 457.3 s a run, eight side by side, but the
+trim through the isolated gates missed offset_trimmed at ss. Each row above
+stays open in signoff/pending.
 
 The drawn amplifier's own configuration, signoff/awahold_sa.toml, passes DRC,
 LVS and a capacitance-only extraction; its noise row on the extraction alone
