@@ -230,37 +230,39 @@ drawn amplifier itself.
 ## 6. Bench run times
 
 Each run is one ngspice process on one core. The figures are from `bash
-.ci/run` on a fresh clone of commit faf9968 with an empty HOME on 8 cores on
+.ci/run` on a fresh clone of commit 6ef588a with an empty HOME on 8 cores on
 2026-12-25, with eight runs side by side: ngspice's analysis time where it
-prints one, the bench's own CPU time for wake, otherwise the run folder's wall
-time. `make test` took 1,982 s (33.0 minutes, against its 40-minute line);
-signoff/awahold.toml took 1,728 s for its rows and 216 s for its planted
-faults, and signoff/awahold_sa.toml (DRC, LVS, extraction, noise and its
-layout fault) ran beside it. The CI verdicts: SIGNOFF OPEN for awahold (all
-that failed is listed in signoff/pending: the kick, droop, trim range and
-trim step rows and the fault miss) and SIGNOFF PASS for awahold_sa.
+prints one, otherwise the run folder's wall time (for trim, from the run's
+command to its post-processing). `make test` took 2,138 s (35.6 minutes,
+against its 40-minute line); signoff/awahold.toml took 1,840 s for its rows
+and 262 s for its planted faults, and signoff/awahold_sa.toml (DRC, LVS,
+extraction, noise and its layout fault) ran beside it. The CI verdicts:
+SIGNOFF OPEN for awahold (all that failed is listed in signoff/pending: the
+kick, droop, trim range and trim step rows and the fault miss) and SIGNOFF
+PASS for awahold_sa. The design is that of commit faf9968, whose fresh-clone
+run took 1,982 s, so the two runs differ by the machine's spread.
 
 | Bench | Runs | Time of one run | Sum |
 |---|---|---|---|
-| retention | 10 | 383.0 to 485.2 s (analysis) | 4,650 s |
-| trim | 30 | 116 to 166 s | 4,119 s |
-| wake | 5 | 347.4 to 368.9 s (CPU) | 1,815 s |
-| trimrange | 5 | 126.4 to 152.8 s (analysis) | 694 s |
-| trimmode | 5 | 107.6 to 130.3 s (analysis) | 615 s |
-| model | 5 | 71 to 87 s | 399 s |
-| active | 1 | 340.8 s (analysis) | 345 s |
-| leakage | 1 | 229.7 s (analysis) | 234 s |
-| access | 1 | 192.3 s (analysis) | 197 s |
-| trimflow | 1 | 201 s | 201 s |
-| holdfail | 20 | 5 to 8 s | 125 s |
-| noise | 10 | 1 to 2 s | 18 s |
+| retention | 10 | 424.1 to 488.7 s (analysis) | 4,699 s |
+| trim | 30 | 133 to 180 s | 4,575 s |
+| wake | 5 | 349.4 to 385.4 s (analysis) | 1,870 s |
+| trimrange | 5 | 141.6 to 173.5 s (analysis) | 779 s |
+| trimmode | 5 | 120.8 to 135.8 s (analysis) | 663 s |
+| model | 5 | 67.3 to 82.0 s (analysis) | 434 s |
+| active | 1 | 350.3 s (analysis) | 357 s |
+| leakage | 1 | 234.4 s (analysis) | 241 s |
+| access | 1 | 217.5 s (analysis) | 225 s |
+| trimflow | 1 | 182 s | 182 s |
+| holdfail | 20 | 6 to 10 s | 157 s |
+| noise | 10 | 2 s | 21 s |
 | trimlogic | 1 | 1 s | 1 s |
 
-The sums are the run folders' wall times. The retention runs took 383.0 (fs)
-to 485.2 s (ss pattern 0); that one run was 5.2 s over the 8-minute line and
-the other nine were under it, and all ten are above the 6 minutes that the
-modes after this one need (signoff/pending, design notes 41, 49 and 51). The
-deck with the 2 ns step bound took 418.1 to 447.3 s in the fresh-clone CI of
-commit de39a06, so the 3 % that the 20 ns bound saves at tt (note 51) is
-smaller than the spread between the machine's runs. `make fused-drift`,
+The sums are the run folders' wall times. The retention runs took 424.1 (fs
+pattern 1) to 488.7 s (tt pattern 0); that one run was 8.7 s over the
+8-minute line and the other nine were under it, and all ten are above the 6
+minutes that the modes after this one need (signoff/pending, design notes 41,
+49, 51 and 57). In the fresh-clone run of commit faf9968 the same deck took
+383.0 to 485.2 s. The tree of design note 60, not in this design, took 434.1
+to 457.3 s a retention run eight side by side. `make fused-drift`,
 outside CI, took 4,235 s of CPU for its 30 runs, one at a time.
