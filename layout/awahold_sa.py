@@ -24,34 +24,53 @@ import pya
 # VSS. "|" marks the axis: the pieces after it are mirrored.
 
 ROWS = [
-    ("n", [("XCB5", "1/4"), ("XCD5", "1/4"), "|", ("XCD5", "1/4"), ("XCB5", "1/4")]),
-    ("n", [("XCD5", "1/4"), ("XCB5", "1/4"), "|", ("XCB5", "1/4"), ("XCD5", "1/4")]),
-    ("n", [("XCB4", "1/2"), ("XCD4", "1/2"), "|", ("XCD4", "1/2"), ("XCB4", "1/2")]),
-    ("n", [("XCB3", "1/2"), ("XCD3", "1/2"), ("XCB2", "1/2"), ("XCD2", "1/2"), ("XCB1", "1/2"),
-           ("XCD1", "1/2"), ("XCB0", "all"), "|", ("XCD0", "all"), ("XCD1", "1/2"), ("XCB1", "1/2"),
-           ("XCD2", "1/2"), ("XCB2", "1/2"), ("XCD3", "1/2"), ("XCB3", "1/2")]),
-    ("n", [("XNC5", "1/2"), "|", ("XNC5", "1/2")]),
-    ("n", [("XNC4", "all"), ("XNC3", "all"), ("XNC2", "all"), ("XNC1", "all"), ("XNC0", "all"),
-           ("XNSI", "all")]),
-    ("p", [("XPC5", "all"), ("XPC4", "all"), ("XPC3", "all"), ("XPC2", "all"), ("XPC1", "all"),
-           ("XPC0", "all"), ("XPSI", "all")]),
-    ("n", [("XNXD", "all"), ("XNXB", "all"), ("tie",), ("XNT", "all"), "|", ("tie",),
-           ("XNYB", "all"), ("XNYD", "all")]),
-    ("n", [("dummy", "XN1"), ("XN1", "1/2"), "|", ("XN2", "1/2"), ("dummy", "XN1")]),
-    ("n", [("dummy", "XN1"), ("XN2", "1/2"), "|", ("XN1", "1/2"), ("dummy", "XN1")]),
-    ("n", [("XN3", "all"), "|", ("XN4", "all")]),
-    ("p", [("XPR3", "all"), ("XPR1", "all"), ("XP3", "all"), "|", ("XP4", "all"), ("XPR2", "all"),
+    ("p", [("XPSI", "all"), ("XPX5A", "all"), ("XPX5B", "all"), ("XPX4A", "all"), ("XPX4B", "all"),
+           ("XPX3A", "all"), ("XPX3B", "all"), ("XPX2A", "all"), ("XPX2B", "all"),
+           ("XPX1A", "all"), ("XPX1B", "all"), ("XPX0A", "all"), ("XPX0B", "all"), "|",
+           ("XPY0B", "all"), ("XPY0A", "all"), ("XPY1B", "all"), ("XPY1A", "all"),
+           ("XPY2B", "all"), ("XPY2A", "all"), ("XPY3B", "all"), ("XPY3A", "all"),
+           ("XPY4B", "all"), ("XPY4A", "all"), ("XPY5B", "all"), ("XPY5A", "all")]),
+    ("n", [("XNSI", "all"), ("XNX5A", "all"), ("XNX5B", "all"), ("XNX4A", "all"), ("XNX4B", "all"),
+           ("XNX3A", "all"), ("XNX3B", "all"), ("XNX2A", "all"), ("XNX2B", "all"),
+           ("XNX1A", "all"), ("XNX1B", "all"), ("XNX0A", "all"), ("XNX0B", "all"), "|",
+           ("XNY0B", "all"), ("XNY0A", "all"), ("XNY1B", "all"), ("XNY1A", "all"),
+           ("XNY2B", "all"), ("XNY2A", "all"), ("XNY3B", "all"), ("XNY3A", "all"),
+           ("XNY4B", "all"), ("XNY4A", "all"), ("XNY5B", "all"), ("XNY5A", "all")]),
+    ("n", [("XCX3", "all"), ("XCX2", "all"), ("XCX1", "all"), ("XCX0", "all"), "|",
+           ("XCY0", "all"), ("XCY1", "all"), ("XCY2", "all"), ("XCY3", "all")]),
+    ("n", [("XCX4", "all"), "|", ("XCY4", "all")]),
+    ("n", [("XCX5", "1/2"), "|", ("XCY5", "1/2")]),
+    ("n", [("XCX5", "1/2"), "|", ("XCY5", "1/2")]),
+    ("n", [("tie",), ("XNT", "1/2"), "|", ("XNT", "1/2"), ("tie",)]),
+    ("n", [("dummy", "XN1"), ("XN1", "1/4"), "|", ("XN2", "1/4"), ("dummy", "XN1")]),
+    ("n", [("dummy", "XN1"), ("XN2", "1/4"), "|", ("XN1", "1/4"), ("dummy", "XN1")]),
+    ("n", [("dummy", "XN1"), ("XN2", "1/4"), "|", ("XN1", "1/4"), ("dummy", "XN1")]),
+    ("n", [("dummy", "XN1"), ("XN1", "1/4"), "|", ("XN2", "1/4"), ("dummy", "XN1")]),
+    ("n", [("XN3", "1/2"), "|", ("XN4", "1/2")]),
+    ("n", [("XN3", "1/2"), "|", ("XN4", "1/2")]),
+    ("p", [("XP3", "1/2"), "|", ("XP4", "1/2")]),
+    ("p", [("XPR3", "all"), ("XPR1", "all"), ("XP3", "1/2"), "|", ("XP4", "1/2"), ("XPR2", "all"),
            ("XPR4", "all")]),
-    ("p", [("XPRB", "all"), ("XPXD", "all"), ("XPXB", "all"), "|", ("XPYB", "all"), ("XPYD", "all"),
-           ("XPRD", "all")]),
 ]
 
 # Metal3 trunks run over the rows near the net's own devices. The nets of a
 # pair get trunks mirrored about the axis.
-PAIRS = [("X", "Y"), ("OUTN", "OUTP"), ("INP", "INN"), ("BANK", "DUMMY")]
+PAIRS = [("X", "Y"), ("OUTN", "OUTP"), ("INP", "INN")] + \
+    [("CX%d" % bit, "CY%d" % bit) for bit in range(6)] + \
+    [("MX%d" % bit, "MY%d" % bit) for bit in range(6)]
+
+# Nets whose trunk runs on the axis, so that both halves of a pair see the
+# same coupling to it. SAE off the axis coupled 1.3 fF into INP alone, a
+# kick of tens of mV on a lightly loaded input.
+CENTRED = ["SAE"]
 
 # Internal nets the benches probe, labelled as text
 PROBED = ["X", "Y"]
+
+# Nets whose trunks keep two pitches from any other trunk: the probed nodes,
+# so their loads do not depend on which supply runs beside them, and the
+# inputs, which a moving S or SAE beside one of them kicked by 10 to 20 mV.
+QUIET = PROBED + ["INP", "INN"]
 
 # ------------------------------------------------------------------------------
 # Drawing rules, um
@@ -362,12 +381,10 @@ def place_trunks(channels):
     placed = {}
 
     def free(net, x):
-        # the probed nodes keep two pitches from any other trunk, so their
-        # loads do not depend on which supply runs beside them
         low, high = spans[net]
         for other, other_x in placed.items():
             other_low, other_high = spans[other]
-            pitch = TRUNK_PITCH * (2 if net in PROBED or other in PROBED else 1)
+            pitch = TRUNK_PITCH * (2 if net in QUIET or other in QUIET else 1)
             if other_low <= high and low <= other_high and abs(other_x - x) < pitch - 1e-6:
                 return False
         return True
@@ -379,6 +396,9 @@ def place_trunks(channels):
             yield centre + step * TRUNK_PITCH
             yield centre - step * TRUNK_PITCH
 
+    for net in CENTRED:
+        if net in spans:
+            placed[net] = 0.0
     for first, second in PAIRS:
         if first not in spans or second not in spans:
             continue
@@ -400,10 +420,13 @@ def place_trunks(channels):
     return placed
 
 
-def assign_levels(channel, trunk_x):
+def assign_levels(channel, trunk_x, crossings):
     # Nets whose tracks do not meet share a level. The widest go first, and
     # the nets of a pair take one level together, so mirrored rows get
-    # mirrored tracks.
+    # mirrored tracks. Where the tracks of a pair overlap (a net whose devices
+    # lie across the axis from its trunk), they take two adjacent levels, and
+    # which of them is lower alternates from one such channel to the next, so
+    # two channels alike give both nets the same neighbours.
     spans = {}
     for net, xs in channel.items():
         ends = list(xs) + ([trunk_x[net]] if net in trunk_x else [])
@@ -418,13 +441,8 @@ def assign_levels(channel, trunk_x):
 
     levels = []
     level_of = {}
-    for net in sorted(spans, key=lambda name: (spans[name][0] - spans[name][1], name)):
-        if net in level_of:
-            continue
-        group = [net]
-        mate = partner.get(net)
-        if mate in spans and mate not in level_of and apart(spans[net], spans[mate]):
-            group.append(mate)
+
+    def place(group):
         for number, used in enumerate(levels + [[]]):
             if all(apart(spans[member], other) for member in group for other in used):
                 if number == len(levels):
@@ -432,7 +450,27 @@ def assign_levels(channel, trunk_x):
                 levels[number] += [spans[member] for member in group]
                 for member in group:
                     level_of[member] = number
-                break
+                return
+
+    def width(name):
+        mate = partner.get(name)
+        ends = [spans[name]] + ([spans[mate]] if mate in spans else [])
+        return max(high - low for low, high in ends)
+
+    for net in sorted(spans, key=lambda name: (-width(name), min(name, partner.get(name, name)), name)):
+        if net in level_of:
+            continue
+        mate = partner.get(net)
+        if mate not in spans or mate in level_of:
+            place([net])
+        elif apart(spans[net], spans[mate]):
+            place([net, mate])
+        else:
+            pair = tuple(sorted((net, mate)))
+            turn = crossings.get(pair, 0)
+            crossings[pair] = turn + 1
+            place([pair[turn % 2]])
+            place([pair[1 - turn % 2]])
     return level_of, spans, len(levels)
 
 
@@ -462,7 +500,8 @@ def main():
             above.setdefault(net, []).append((x1 + x2) / 2)
         channels += [below, above]
     trunk_x = place_trunks(channels)
-    packed = [assign_levels(channel, trunk_x) for channel in channels]
+    crossings = {}
+    packed = [assign_levels(channel, trunk_x, crossings) for channel in channels]
 
     # rows and tracks, bottom up
     track_y = {}

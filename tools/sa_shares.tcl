@@ -63,8 +63,8 @@ set span      0.08
 # Cells with mismatch switched by group
 # ------------------------------------------------------------------------------
 # The kit's MOS subcircuits take mm_ok, which turns every mismatch draw of the
-# instance on (1) or off (0). Steering, bit drivers, bank and dummy form one
-# group, the bank.
+# instance on (1) or off (0). The side select, the bit drivers and the two
+# banks form one group, the bank.
 
 proc switched_cell {path} {
     global group_of_device
