@@ -31,13 +31,13 @@ VREF INN  INM dc 0
 * transient copy, SAE through a kit buffer
 VCLK CLKI 0 dc 0 pwl(0 0 1n 0 1.1n {vdd})
 XBS  SAET CLKI VDD VSS sg13g2_buf_4
-XST  INP INN SAET OUTPT OUTNT VSS VSS VSS VSS VSS VSS VSS VDD VSS awahold_sa
+XST  INP INN SAET OUTPT OUTNT VSS VSS VSS VSS VSS VSS VSS VSS VDD VSS awahold_sa
 XOLT OUTPT OUTNT QT VDD VSS awahold_outlatch
 XCWT QT VSS cparasitic c=10f
 
 * noise copy, held at its integration state; SAE is raised after the transient
 VSAE SAE  0 dc 0
-XSA  INP INN SAE OUTP OUTN VSS VSS VSS VSS VSS VSS VSS VDD VSS awahold_sa
+XSA  INP INN SAE OUTP OUTN VSS VSS VSS VSS VSS VSS VSS VSS VDD VSS awahold_sa
 XOL  OUTP OUTN Q VDD VSS awahold_outlatch
 XCWQ Q VSS cparasitic c=10f
 VHX  HX   0 dc {vdd}

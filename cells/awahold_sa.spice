@@ -9,10 +9,9 @@
 * NANDs of each node share one side device in their pull-down. At code 0 both
 * banks are off, so X and Y carry the same load.
 *
-* A fixed capacitor on each drain node dilutes the part of the node's own
-* capacitance that shrinks at the fast corner (the latch NMOS gates), so the
-* trip point moves less from ss to ff for one unit: 127 units reach 6 sigma
-* plus the mean at ss while one unit stays under 1 mV at ff.
+* A fixed load on each drain node (a capacitor and the node's wiring) makes
+* one unit move the trip point less at ff against ss, so 127 units reach 6
+* sigma plus the mean at ss while one unit stays under 1 mV at ff.
 *
 * The input pair carries about 2 um2 of gate a side, so its charge at SAE is a
 * fifth of the wide pair's and a quarter of the bitline's own. The latch NMOS
@@ -44,8 +43,8 @@ XPR3 X    SAE  VDD  VDD  sg13_lv_pmos w=2.00u l=0.13u ng=2
 XPR4 Y    SAE  VDD  VDD  sg13_lv_pmos w=2.00u l=0.13u ng=2
 
 * fixed load
-XCDX VSS   X     VSS   VSS  sg13_lv_nmos w=4.50u l=1.00u ng=5     $ 4.5 um2, cuts the ff to ss ratio of the unit's shift
-XCDY VSS   Y     VSS   VSS  sg13_lv_nmos w=4.50u l=1.00u ng=5
+XCDX VSS   X     VSS   VSS  sg13_lv_nmos w=1.20u l=1.00u ng=1     $ 1.2 um2 beside about 44 fF of wiring on X
+XCDY VSS   Y     VSS   VSS  sg13_lv_nmos w=1.20u l=1.00u ng=1
 
 * side select
 XNSI TC7B  TC7   VSS   VSS  sg13_lv_nmos w=0.60u l=0.13u
@@ -100,21 +99,21 @@ XPY6A CY6   TC6   VDD   VDD  sg13_lv_pmos w=2.40u l=0.13u ng=4
 XPY6B CY6   TC7B  VDD   VDD  sg13_lv_pmos w=2.40u l=0.13u ng=4
 
 * X bank, binary in unit fingers
-XCX0  CX0   X     CX0   VSS  sg13_lv_nmos w=0.15u l=0.33u ng=1   $ 0.15/0.33 um unit, 0.9 mV a step at ff
-XCX1  CX1   X     CX1   VSS  sg13_lv_nmos w=0.30u l=0.33u ng=2
-XCX2  CX2   X     CX2   VSS  sg13_lv_nmos w=0.60u l=0.33u ng=4
-XCX3  CX3   X     CX3   VSS  sg13_lv_nmos w=1.20u l=0.33u ng=8
-XCX4  CX4   X     CX4   VSS  sg13_lv_nmos w=2.40u l=0.33u ng=16
-XCX5  CX5   X     CX5   VSS  sg13_lv_nmos w=4.80u l=0.33u ng=32
-XCX6  CX6   X     CX6   VSS  sg13_lv_nmos w=9.60u l=0.33u ng=64
+XCX0  CX0   X     CX0   VSS  sg13_lv_nmos w=0.15u l=0.34u ng=1   $ 0.15/0.34 um unit, under 1 mV a step at ff
+XCX1  CX1   X     CX1   VSS  sg13_lv_nmos w=0.30u l=0.34u ng=2
+XCX2  CX2   X     CX2   VSS  sg13_lv_nmos w=0.60u l=0.34u ng=4
+XCX3  CX3   X     CX3   VSS  sg13_lv_nmos w=1.20u l=0.34u ng=8
+XCX4  CX4   X     CX4   VSS  sg13_lv_nmos w=2.40u l=0.34u ng=16
+XCX5  CX5   X     CX5   VSS  sg13_lv_nmos w=4.80u l=0.34u ng=32
+XCX6  CX6   X     CX6   VSS  sg13_lv_nmos w=9.60u l=0.34u ng=64
 
 * Y bank, binary in unit fingers
-XCY0  CY0   Y     CY0   VSS  sg13_lv_nmos w=0.15u l=0.33u ng=1
-XCY1  CY1   Y     CY1   VSS  sg13_lv_nmos w=0.30u l=0.33u ng=2
-XCY2  CY2   Y     CY2   VSS  sg13_lv_nmos w=0.60u l=0.33u ng=4
-XCY3  CY3   Y     CY3   VSS  sg13_lv_nmos w=1.20u l=0.33u ng=8
-XCY4  CY4   Y     CY4   VSS  sg13_lv_nmos w=2.40u l=0.33u ng=16
-XCY5  CY5   Y     CY5   VSS  sg13_lv_nmos w=4.80u l=0.33u ng=32
-XCY6  CY6   Y     CY6   VSS  sg13_lv_nmos w=9.60u l=0.33u ng=64
+XCY0  CY0   Y     CY0   VSS  sg13_lv_nmos w=0.15u l=0.34u ng=1
+XCY1  CY1   Y     CY1   VSS  sg13_lv_nmos w=0.30u l=0.34u ng=2
+XCY2  CY2   Y     CY2   VSS  sg13_lv_nmos w=0.60u l=0.34u ng=4
+XCY3  CY3   Y     CY3   VSS  sg13_lv_nmos w=1.20u l=0.34u ng=8
+XCY4  CY4   Y     CY4   VSS  sg13_lv_nmos w=2.40u l=0.34u ng=16
+XCY5  CY5   Y     CY5   VSS  sg13_lv_nmos w=4.80u l=0.34u ng=32
+XCY6  CY6   Y     CY6   VSS  sg13_lv_nmos w=9.60u l=0.34u ng=64
 
 .ends awahold_sa

@@ -24,23 +24,23 @@ import pya
 # VSS. "|" marks the axis: the pieces after it are mirrored.
 
 ROWS = [
-    ("p", [("XPSI", "all"), ("XPX5A", "all"), ("XPX5B", "all"), ("XPX4A", "all"), ("XPX4B", "all"),
-           ("XPX3A", "all"), ("XPX3B", "all"), ("XPX2A", "all"), ("XPX2B", "all"),
-           ("XPX1A", "all"), ("XPX1B", "all"), ("XPX0A", "all"), ("XPX0B", "all"), "|",
-           ("XPY0B", "all"), ("XPY0A", "all"), ("XPY1B", "all"), ("XPY1A", "all"),
-           ("XPY2B", "all"), ("XPY2A", "all"), ("XPY3B", "all"), ("XPY3A", "all"),
-           ("XPY4B", "all"), ("XPY4A", "all"), ("XPY5B", "all"), ("XPY5A", "all")]),
-    ("n", [("XNSI", "all"), ("XNX5A", "all"), ("XNX5B", "all"), ("XNX4A", "all"), ("XNX4B", "all"),
-           ("XNX3A", "all"), ("XNX3B", "all"), ("XNX2A", "all"), ("XNX2B", "all"),
-           ("XNX1A", "all"), ("XNX1B", "all"), ("XNX0A", "all"), ("XNX0B", "all"), "|",
-           ("XNY0B", "all"), ("XNY0A", "all"), ("XNY1B", "all"), ("XNY1A", "all"),
-           ("XNY2B", "all"), ("XNY2A", "all"), ("XNY3B", "all"), ("XNY3A", "all"),
-           ("XNY4B", "all"), ("XNY4A", "all"), ("XNY5B", "all"), ("XNY5A", "all")]),
+    ("p", [("tie",), ("XPSI", "all")] +
+          [("XPX%d%s" % (bit, half), "all") for bit in range(6, -1, -1) for half in "AB"] +
+          [("tie",), "|", ("tie",)] +
+          [("XPY%d%s" % (bit, half), "all") for bit in range(7) for half in "BA"] + [("tie",)]),
+    ("n", [("XNSI", "all")] + [("XNX%d" % bit, "all") for bit in range(6, -1, -1)] + ["|"] +
+          [("XNY%d" % bit, "all") for bit in range(7)]),
+    ("n", [("XNSX", "all"), "|", ("XNSY", "all")]),
     ("n", [("XCX3", "all"), ("XCX2", "all"), ("XCX1", "all"), ("XCX0", "all"), "|",
            ("XCY0", "all"), ("XCY1", "all"), ("XCY2", "all"), ("XCY3", "all")]),
     ("n", [("XCX4", "all"), "|", ("XCY4", "all")]),
     ("n", [("XCX5", "1/2"), "|", ("XCY5", "1/2")]),
     ("n", [("XCX5", "1/2"), "|", ("XCY5", "1/2")]),
+    ("n", [("XCX6", "1/4"), "|", ("XCY6", "1/4")]),
+    ("n", [("XCX6", "1/4"), "|", ("XCY6", "1/4")]),
+    ("n", [("XCX6", "1/4"), "|", ("XCY6", "1/4")]),
+    ("n", [("XCX6", "1/4"), "|", ("XCY6", "1/4")]),
+    ("n", [("XCDX", "all"), "|", ("XCDY", "all")]),
     ("n", [("tie",), ("XNT", "1/2"), "|", ("XNT", "1/2"), ("tie",)]),
     ("n", [("dummy", "XN1"), ("XN1", "1/4"), "|", ("XN2", "1/4"), ("dummy", "XN1")]),
     ("n", [("dummy", "XN1"), ("XN2", "1/4"), "|", ("XN1", "1/4"), ("dummy", "XN1")]),
@@ -53,11 +53,11 @@ ROWS = [
            ("XPR4", "all")]),
 ]
 
+
 # Metal3 trunks run over the rows near the net's own devices. The nets of a
 # pair get trunks mirrored about the axis.
 PAIRS = [("X", "Y"), ("OUTN", "OUTP"), ("INP", "INN")] + \
-    [("CX%d" % bit, "CY%d" % bit) for bit in range(6)] + \
-    [("MX%d" % bit, "MY%d" % bit) for bit in range(6)]
+    [("CX%d" % bit, "CY%d" % bit) for bit in range(7)] + [("PX", "PY")]
 
 # Nets whose trunk runs on the axis, so that both halves of a pair see the
 # same coupling to it. SAE off the axis coupled 1.3 fF into INP alone, a

@@ -48,10 +48,10 @@ set group_of_device {
 }
 set groups {pair latch_n latch_p reset tail bank outlatch}
 
-# trim codes of the group codes, side bit at 64
+# trim codes of the group codes, side bit at 128
 set codes {}
-foreach side {0 64} {
-    foreach magnitude {0 1 2 3 7 8 15 16 31 32 33 62 63} { lappend codes [expr {$side + $magnitude}] }
+foreach side {0 128} {
+    foreach magnitude {0 1 2 3 7 8 15 16 31 32 63 64 126 127} { lappend codes [expr {$side + $magnitude}] }
 }
 
 set period    4e-9
@@ -63,8 +63,8 @@ set span      0.08
 # Cells with mismatch switched by group
 # ------------------------------------------------------------------------------
 # The kit's MOS subcircuits take mm_ok, which turns every mismatch draw of the
-# instance on (1) or off (0). The side select, the bit drivers and the two
-# banks form one group, the bank.
+# instance on (1) or off (0). The side select, the bit drivers, the two
+# banks and the fixed loads form one group, the bank.
 
 proc switched_cell {path} {
     global group_of_device
@@ -128,7 +128,7 @@ proc deck {corner group seed copies} {
         lappend out "VIN$c INN$c BLB$c dc 0"
         lappend out "XBS$c SAE$c CLKI VDD VSS sg13g2_buf_4"
         set pins {}
-        for {set k 0} {$k < 7} {incr k} {
+        for {set k 0} {$k < 8} {incr k} {
             if {$group eq "codes" && ([lindex $codes $c] >> $k) & 1} { lappend pins VDD } else { lappend pins VSS }
         }
         lappend out "XSA$c INP$c INN$c SAE$c OUTP$c OUTN$c [join $pins] VDD VSS awahold_sa"
@@ -257,16 +257,16 @@ foreach corner $option(-corners) {
             puts stderr "$corner codes: $message"
             set status 1
         } else {
-            foreach side {0 64} {
-                set lsb [expr {([dict get $trip [expr {$side + 63}]] - [dict get $trip $side]) / 63.0}]
+            foreach side {0 128} {
+                set lsb [expr {([dict get $trip [expr {$side + 127}]] - [dict get $trip $side]) / 127.0}]
                 set steps {}
-                foreach magnitude {0 1 2 7 15 31 32 62} {
+                foreach magnitude {0 1 2 7 15 31 63 126} {
                     set step [expr {([dict get $trip [expr {$side + $magnitude + 1}]] - [dict get $trip [expr {$side + $magnitude}]])}]
                     lappend steps [format "%d:%.3f" $magnitude [expr {1e3 * ($step - $lsb)}]]
                 }
                 lappend report [format "%-3s codes side %d: trip0 %.3f mV, lsb %.4f mV, range %.2f mV, dnl mV %s" \
                     $corner [expr {$side > 0}] [expr {1e3 * [dict get $trip $side]}] [expr {1e3 * $lsb}] \
-                    [expr {63e3 * $lsb}] $steps]
+                    [expr {127e3 * $lsb}] $steps]
             }
         }
     }
