@@ -1,92 +1,119 @@
 * ==============================================================================
 * awahold_sa.spice : StrongARM sense amplifier with offset trim
 * ==============================================================================
-* The trim bank is a set of NMOS capacitors with their gates on BANK. Each
-* magnitude bit has its own local driver, so a bit set to 1 pulls the channels
-* of its capacitor to VSS and turns it on, and the charge returns through that
-* driver, not through the TC line. The side bit steers BANK to X (TC6 high,
-* which raises the trip point INP - INN) or to Y, and DUMMY, the bank with
-* every bit off, to the other node, so code 0 loads X and Y alike. The
-* steering switches are transmission gates, so BANK and DUMMY follow X and Y
-* over the whole swing and never float.
+* Each drain node has its own bank of NMOS capacitors with their gates on X or
+* Y. The side bit TC7 selects the bank on X (TC7 high, which raises the trip
+* point INP - INN) or on Y, and magnitude bit k turns on 2^k unit fingers of
+* it: a NAND of the bit and the side pulls the channels of a capacitor to VSS,
+* and the charge returns through that gate, not through the TC line. The two
+* NANDs of each node share one side device in their pull-down. At code 0 both
+* banks are off, so X and Y carry the same load.
 *
-* The latch NMOS conduct the pair's current while the outputs fall, so their
-* threshold mismatch is referred to the input by gm(latch) / gm(pair). W
-* cancels out of that ratio and L does not: the latch NMOS are long, and the
-* pair is wide and carries a large tail current. The latch devices are kept
-* short enough that a 0.1 mV input still resolves within 0.85 ns at ss 0 C.
+* A fixed load on each drain node (a capacitor and the node's wiring) makes
+* one unit move the trip point less at ff against ss, so 127 units reach 6
+* sigma plus the mean at ss while one unit stays under 1 mV at ff.
+*
+* The input pair carries about 2 um2 of gate a side, so its charge at SAE is a
+* fifth of the wide pair's and a quarter of the bitline's own. The latch NMOS
+* conduct the pair's current while the outputs fall, so their threshold
+* mismatch is referred to the input by gm(latch) / gm(pair). W cancels out of
+* that ratio and L does not: the latch NMOS are long and wide, and the tail
+* current is set where a 0.1 mV input resolves as fast as with the wide pair
+* at ss 85 C.
 
-.subckt awahold_sa INP INN SAE OUTP OUTN TC0 TC1 TC2 TC3 TC4 TC5 TC6 VDD VSS
+.subckt awahold_sa INP INN SAE OUTP OUTN TC0 TC1 TC2 TC3 TC4 TC5 TC6 TC7 VDD VSS
 
 * tail
-XNT  S    SAE  VSS  VSS  sg13_lv_nmos w=3.00u l=0.13u ng=2     $ current for gm(pair), 4 mV less offset than 1.5 um
+XNT  S    SAE  VSS  VSS  sg13_lv_nmos w=4.00u l=0.13u ng=2     $ speed; a smaller tail lowers the offset little
 
 * input pair
-XN1  X    INP  S    VSS  sg13_lv_nmos w=48.00u l=0.20u ng=24   $ 9.6 um2 for 1.7 mV, and the gm that refers the latch down
-XN2  Y    INN  S    VSS  sg13_lv_nmos w=48.00u l=0.20u ng=24
+XN1  X    INP  S    VSS  sg13_lv_nmos w=14.00u l=0.14u ng=4   $ 1.96 um2 for 3.8 mV, W/L for the gm that refers the latch down
+XN2  Y    INN  S    VSS  sg13_lv_nmos w=14.00u l=0.14u ng=4
 
 * cross-coupled latch
-XN3  OUTN OUTP X    VSS  sg13_lv_nmos w=6.00u l=0.30u ng=4     $ L sets the referred offset, W only the speed
-XN4  OUTP OUTN Y    VSS  sg13_lv_nmos w=6.00u l=0.30u ng=4
-XP3  OUTN OUTP VDD  VDD  sg13_lv_pmos w=6.00u l=0.15u ng=4     $ 0.9 mV share, turns on late in the decision
-XP4  OUTP OUTN VDD  VDD  sg13_lv_pmos w=6.00u l=0.15u ng=4
+XN3  OUTN OUTP X    VSS  sg13_lv_nmos w=8.00u l=0.60u ng=4     $ L sets the referred offset, W the speed
+XN4  OUTP OUTN Y    VSS  sg13_lv_nmos w=8.00u l=0.60u ng=4
+XP3  OUTN OUTP VDD  VDD  sg13_lv_pmos w=4.00u l=0.30u ng=2     $ 1.2 um2, 3.1 mV share at 0.45 um2
+XP4  OUTP OUTN VDD  VDD  sg13_lv_pmos w=4.00u l=0.30u ng=2
 
 * reset
-XPR1 OUTN SAE  VDD  VDD  sg13_lv_pmos w=1.50u l=0.13u
-XPR2 OUTP SAE  VDD  VDD  sg13_lv_pmos w=1.50u l=0.13u
-XPR3 X    SAE  VDD  VDD  sg13_lv_pmos w=2.00u l=0.13u ng=2     $ X back to VDD within 1 ns at ss 0 C
+XPR1 OUTN SAE  VDD  VDD  sg13_lv_pmos w=2.00u l=0.13u ng=2     $ at 1 um the extraction carried a decision into the next
+XPR2 OUTP SAE  VDD  VDD  sg13_lv_pmos w=2.00u l=0.13u ng=2
+XPR3 X    SAE  VDD  VDD  sg13_lv_pmos w=2.00u l=0.13u ng=2
 XPR4 Y    SAE  VDD  VDD  sg13_lv_pmos w=2.00u l=0.13u ng=2
 
-* bank and dummy reset
-* Reset through the steering gates alone, the node holding the extracted bank
-* (53 fF of wiring beside its capacitors) was still 115 mV below the other one
-* when SAE rose in the 3 ns trim cycle at ss 0 C, so that side fell first and
-* the trim moved the trip point the wrong way.
-XPRB BANK  SAE  VDD  VDD  sg13_lv_pmos w=2.00u l=0.13u ng=2     $ as X's reset, for a load of the same order
-XPRD DUMMY SAE  VDD  VDD  sg13_lv_pmos w=2.00u l=0.13u ng=2     $ copies XPRB so X and Y see the same junctions
+* fixed load
+XCDX VSS   X     VSS   VSS  sg13_lv_nmos w=1.20u l=1.00u ng=1     $ 1.2 um2 beside about 44 fF of wiring on X
+XCDY VSS   Y     VSS   VSS  sg13_lv_nmos w=1.20u l=1.00u ng=1
 
 * side select
-XNSI TC6B TC6  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u    $ holds TC6B against steering gate coupling
-XPSI TC6B TC6  VDD  VDD  sg13_lv_pmos w=0.45u l=0.13u
+XNSI TC7B  TC7   VSS   VSS  sg13_lv_nmos w=0.60u l=0.13u
+XPSI TC7B  TC7   VDD   VDD  sg13_lv_pmos w=0.90u l=0.13u
+XNSX PX    TC7   VSS   VSS  sg13_lv_nmos w=19.20u l=0.13u ng=16   $ shared by the X NANDs, wider than their sum
+XNSY PY    TC7B  VSS   VSS  sg13_lv_nmos w=19.20u l=0.13u ng=16
 
-* bank and dummy steering, transmission gates
-XPXB X    TC6B BANK  VDD sg13_lv_pmos w=4.00u l=0.13u ng=4    $ passes the upper half of the swing
-XNXB X    TC6  BANK  VSS sg13_lv_nmos w=2.00u l=0.13u ng=4    $ passes the lower half, sized with the bank so BANK keeps up with X
-XPXD X    TC6  DUMMY VDD sg13_lv_pmos w=4.00u l=0.13u ng=4    $ dummy switches copy the bank's, so X and Y see the same gates
-XNXD X    TC6B DUMMY VSS sg13_lv_nmos w=2.00u l=0.13u ng=4
-XPYB Y    TC6  BANK  VDD sg13_lv_pmos w=4.00u l=0.13u ng=4
-XNYB Y    TC6B BANK  VSS sg13_lv_nmos w=2.00u l=0.13u ng=4
-XPYD Y    TC6B DUMMY VDD sg13_lv_pmos w=4.00u l=0.13u ng=4
-XNYD Y    TC6  DUMMY VSS sg13_lv_nmos w=2.00u l=0.13u ng=4
+* bit drivers of the X bank, binary like the bank
+XNX0  CX0   TC0   PX    VSS  sg13_lv_nmos w=0.15u l=0.13u
+XPX0A CX0   TC0   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
+XPX0B CX0   TC7   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
+XNX1  CX1   TC1   PX    VSS  sg13_lv_nmos w=0.30u l=0.13u
+XPX1A CX1   TC1   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
+XPX1B CX1   TC7   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
+XNX2  CX2   TC2   PX    VSS  sg13_lv_nmos w=0.60u l=0.13u
+XPX2A CX2   TC2   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
+XPX2B CX2   TC7   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
+XNX3  CX3   TC3   PX    VSS  sg13_lv_nmos w=1.20u l=0.13u
+XPX3A CX3   TC3   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
+XPX3B CX3   TC7   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
+XNX4  CX4   TC4   PX    VSS  sg13_lv_nmos w=2.40u l=0.13u ng=2
+XPX4A CX4   TC4   VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
+XPX4B CX4   TC7   VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
+XNX5  CX5   TC5   PX    VSS  sg13_lv_nmos w=4.80u l=0.13u ng=4
+XPX5A CX5   TC5   VDD   VDD  sg13_lv_pmos w=1.20u l=0.13u ng=2
+XPX5B CX5   TC7   VDD   VDD  sg13_lv_pmos w=1.20u l=0.13u ng=2
+XNX6  CX6   TC6   PX    VSS  sg13_lv_nmos w=9.60u l=0.13u ng=8
+XPX6A CX6   TC6   VDD   VDD  sg13_lv_pmos w=2.40u l=0.13u ng=4
+XPX6B CX6   TC7   VDD   VDD  sg13_lv_pmos w=2.40u l=0.13u ng=4
 
-* bit drivers, binary like the bank
-XNC0 C0   TC0  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u         $ return path of an on bit, the same RC for every bit
-XPC0 C0   TC0  VDD  VDD  sg13_lv_pmos w=0.15u l=0.13u         $ holds an off bit at VDD
-XNC1 C1   TC1  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=2
-XPC1 C1   TC1  VDD  VDD  sg13_lv_pmos w=0.15u l=0.13u
-XNC2 C2   TC2  VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=4
-XPC2 C2   TC2  VDD  VDD  sg13_lv_pmos w=0.30u l=0.13u ng=2
-XNC3 C3   TC3  VSS  VSS  sg13_lv_nmos w=1.20u l=0.13u ng=8
-XPC3 C3   TC3  VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u ng=4
-XNC4 C4   TC4  VSS  VSS  sg13_lv_nmos w=2.40u l=0.13u ng=16
-XPC4 C4   TC4  VDD  VDD  sg13_lv_pmos w=1.20u l=0.13u ng=8
-XNC5 C5   TC5  VSS  VSS  sg13_lv_nmos w=4.80u l=0.13u ng=32
-XPC5 C5   TC5  VDD  VDD  sg13_lv_pmos w=2.40u l=0.13u ng=16
+* bit drivers of the Y bank, binary like the bank
+XNY0  CY0   TC0   PY    VSS  sg13_lv_nmos w=0.15u l=0.13u
+XPY0A CY0   TC0   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
+XPY0B CY0   TC7B  VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
+XNY1  CY1   TC1   PY    VSS  sg13_lv_nmos w=0.30u l=0.13u
+XPY1A CY1   TC1   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
+XPY1B CY1   TC7B  VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
+XNY2  CY2   TC2   PY    VSS  sg13_lv_nmos w=0.60u l=0.13u
+XPY2A CY2   TC2   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
+XPY2B CY2   TC7B  VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
+XNY3  CY3   TC3   PY    VSS  sg13_lv_nmos w=1.20u l=0.13u
+XPY3A CY3   TC3   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
+XPY3B CY3   TC7B  VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
+XNY4  CY4   TC4   PY    VSS  sg13_lv_nmos w=2.40u l=0.13u ng=2
+XPY4A CY4   TC4   VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
+XPY4B CY4   TC7B  VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
+XNY5  CY5   TC5   PY    VSS  sg13_lv_nmos w=4.80u l=0.13u ng=4
+XPY5A CY5   TC5   VDD   VDD  sg13_lv_pmos w=1.20u l=0.13u ng=2
+XPY5B CY5   TC7B  VDD   VDD  sg13_lv_pmos w=1.20u l=0.13u ng=2
+XNY6  CY6   TC6   PY    VSS  sg13_lv_nmos w=9.60u l=0.13u ng=8
+XPY6A CY6   TC6   VDD   VDD  sg13_lv_pmos w=2.40u l=0.13u ng=4
+XPY6B CY6   TC7B  VDD   VDD  sg13_lv_pmos w=2.40u l=0.13u ng=4
 
-* bank, binary in unit fingers
-XCB0 C0   BANK C0   VSS  sg13_lv_nmos w=0.30u l=0.40u         $ LSB, 0.28 to 1.0 mV over the corners against the wide pair
-XCB1 C1   BANK C1   VSS  sg13_lv_nmos w=0.60u l=0.40u ng=2
-XCB2 C2   BANK C2   VSS  sg13_lv_nmos w=1.20u l=0.40u ng=4
-XCB3 C3   BANK C3   VSS  sg13_lv_nmos w=2.40u l=0.40u ng=8
-XCB4 C4   BANK C4   VSS  sg13_lv_nmos w=4.80u l=0.40u ng=16
-XCB5 C5   BANK C5   VSS  sg13_lv_nmos w=9.60u l=0.40u ng=32
+* X bank, binary in unit fingers
+XCX0  CX0   X     CX0   VSS  sg13_lv_nmos w=0.15u l=0.34u ng=1   $ 0.15/0.34 um unit, under 1 mV a step at ff
+XCX1  CX1   X     CX1   VSS  sg13_lv_nmos w=0.30u l=0.34u ng=2
+XCX2  CX2   X     CX2   VSS  sg13_lv_nmos w=0.60u l=0.34u ng=4
+XCX3  CX3   X     CX3   VSS  sg13_lv_nmos w=1.20u l=0.34u ng=8
+XCX4  CX4   X     CX4   VSS  sg13_lv_nmos w=2.40u l=0.34u ng=16
+XCX5  CX5   X     CX5   VSS  sg13_lv_nmos w=4.80u l=0.34u ng=32
+XCX6  CX6   X     CX6   VSS  sg13_lv_nmos w=9.60u l=0.34u ng=64
 
-* dummy, the bank with every bit off
-XCD0 VDD  DUMMY VDD VSS  sg13_lv_nmos w=0.30u l=0.40u
-XCD1 VDD  DUMMY VDD VSS  sg13_lv_nmos w=0.60u l=0.40u ng=2
-XCD2 VDD  DUMMY VDD VSS  sg13_lv_nmos w=1.20u l=0.40u ng=4
-XCD3 VDD  DUMMY VDD VSS  sg13_lv_nmos w=2.40u l=0.40u ng=8
-XCD4 VDD  DUMMY VDD VSS  sg13_lv_nmos w=4.80u l=0.40u ng=16
-XCD5 VDD  DUMMY VDD VSS  sg13_lv_nmos w=9.60u l=0.40u ng=32
+* Y bank, binary in unit fingers
+XCY0  CY0   Y     CY0   VSS  sg13_lv_nmos w=0.15u l=0.34u ng=1
+XCY1  CY1   Y     CY1   VSS  sg13_lv_nmos w=0.30u l=0.34u ng=2
+XCY2  CY2   Y     CY2   VSS  sg13_lv_nmos w=0.60u l=0.34u ng=4
+XCY3  CY3   Y     CY3   VSS  sg13_lv_nmos w=1.20u l=0.34u ng=8
+XCY4  CY4   Y     CY4   VSS  sg13_lv_nmos w=2.40u l=0.34u ng=16
+XCY5  CY5   Y     CY5   VSS  sg13_lv_nmos w=4.80u l=0.34u ng=32
+XCY6  CY6   Y     CY6   VSS  sg13_lv_nmos w=9.60u l=0.34u ng=64
 
 .ends awahold_sa
