@@ -51,8 +51,8 @@ module offset_spread_tb #(
   // macros of 16 columns, each with its own trim logic
   for (genvar m = 0; m < MACROS; m++) begin : macro
     logic [COLUMNS-1:0] q;
-    logic [COLUMNS-1:0] tc0, tc1, tc2, tc3, tc4, tc5, tc6;
-    logic [COLUMNS-1:0] code0, code1, code2, code3, code4, code5, code6;
+    logic [COLUMNS-1:0] tc0, tc1, tc2, tc3, tc4, tc5, tc6, tc7;
+    logic [COLUMNS-1:0] code0, code1, code2, code3, code4, code5, code6, code7;
 
     for (genvar c = 0; c < COLUMNS; c++) begin : column
       awahold_column #(
@@ -63,7 +63,7 @@ module offset_spread_tb #(
       ) sense (
         .sae      (sae),
         .split_mv (shorted_mv),
-        .tc       ({tc6[c], tc5[c], tc4[c], tc3[c], tc2[c], tc1[c], tc0[c]}),
+        .tc       ({tc7[c], tc6[c], tc5[c], tc4[c], tc3[c], tc2[c], tc1[c], tc0[c]}),
         .q        (q[c])
       );
     end
@@ -73,10 +73,10 @@ module offset_spread_tb #(
       .rst_n   (rst_n),
       .trim_en (trim_en),
       .q       (q),
-      .fuse0   ('0), .fuse1 ('0), .fuse2 ('0), .fuse3 ('0), .fuse4 ('0), .fuse5 ('0), .fuse6 ('0),
-      .tc0     (tc0), .tc1 (tc1), .tc2 (tc2), .tc3 (tc3), .tc4 (tc4), .tc5 (tc5), .tc6 (tc6),
+      .fuse0   ('0), .fuse1 ('0), .fuse2 ('0), .fuse3 ('0), .fuse4 ('0), .fuse5 ('0), .fuse6 ('0), .fuse7 ('0),
+      .tc0     (tc0), .tc1 (tc1), .tc2 (tc2), .tc3 (tc3), .tc4 (tc4), .tc5 (tc5), .tc6 (tc6), .tc7 (tc7),
       .code0   (code0), .code1 (code1), .code2 (code2), .code3 (code3), .code4 (code4),
-      .code5   (code5), .code6 (code6),
+      .code5   (code5), .code6 (code6), .code7 (code7),
       .done    (done[m])
     );
   end
@@ -87,7 +87,7 @@ module offset_spread_tb #(
     rst_n = 1'b1;
     @(negedge clk);
     trim_en = 1'b1;
-    repeat (7 * (VOTES + 1) + 4) @(negedge clk);
+    repeat (8 * (VOTES + 1) + 4) @(negedge clk);
     if (done !== {MACROS{1'b1}})
       $display("error: done %b after the search", done);
     $display("columns %0d", MACROS * COLUMNS);
@@ -97,12 +97,12 @@ module offset_spread_tb #(
   for (genvar m = 0; m < MACROS; m++) begin : report
     for (genvar c = 0; c < COLUMNS; c++) begin : line
       initial begin
-        logic [6:0] code;
+        logic [7:0] code;
         int signed_code;
-        repeat (7 * (VOTES + 1) + 6) @(negedge clk);
-        code = {macro[m].code6[c], macro[m].code5[c], macro[m].code4[c], macro[m].code3[c],
+        repeat (8 * (VOTES + 1) + 6) @(negedge clk);
+        code = {macro[m].code7[c], macro[m].code6[c], macro[m].code5[c], macro[m].code4[c], macro[m].code3[c],
                 macro[m].code2[c], macro[m].code1[c], macro[m].code0[c]};
-        signed_code = code[6] ? int'(code[5:0]) : -int'(code[5:0]);
+        signed_code = code[7] ? int'(code[6:0]) : -int'(code[6:0]);
         $display("column %0d %.6f %.6f %0d", m * COLUMNS + c, offset_mv(m * COLUMNS + c),
                  offset_mv(m * COLUMNS + c) + real'(signed_code) * LSB_MV, signed_code);
       end

@@ -43,7 +43,7 @@ module awahold #(
   output logic [15:0]  Q,
   input  logic         RET,
   input  logic         TRIM_EN,
-  input  logic [111:0] TC,
+  input  logic [127:0] TC,
   input  real          VDD,
   input  real          VRET
 );
@@ -178,7 +178,7 @@ module awahold #(
     ) sense (
       .sae      (sae),
       .split_mv (column_split_mv[c]),
-      .tc       (TC[7*c +: 7]),
+      .tc       (TC[8*c +: 8]),
       .q        (decision[c])
     );
 

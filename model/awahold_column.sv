@@ -12,7 +12,7 @@ module awahold_column #(
 ) (
   input  logic       sae,           // decides on the rising edge
   input  real        split_mv,      // INP - INN at the decision, mV
-  input  logic [6:0] tc,            // {side, magnitude[5:0]}
+  input  logic [7:0] tc,            // {side, magnitude[6:0]}
   output logic       q              // 1 when split_mv plus noise is above the trip point
 );
 
@@ -23,8 +23,8 @@ module awahold_column #(
   real noise_mv;
 
   // the side bit high steers the bank to X and raises the trip point
-  function automatic real trip_mv(input logic [6:0] code);
-    return OFFSET_MV + (code[6] ? 1.0 : -1.0) * real'(code[5:0]) * LSB_MV;
+  function automatic real trip_mv(input logic [7:0] code);
+    return OFFSET_MV + (code[7] ? 1.0 : -1.0) * real'(code[6:0]) * LSB_MV;
   endfunction
 
   // decision

@@ -12,9 +12,9 @@ module awahold_trim #(
   input  logic                   rst_n,
   input  logic                   trim_en,
   input  logic [COLUMNS-1:0]     q,
-  input  logic [COLUMNS-1:0]     fuse0, fuse1, fuse2, fuse3, fuse4, fuse5, fuse6,
-  output logic [COLUMNS-1:0]     tc0, tc1, tc2, tc3, tc4, tc5, tc6,
-  output logic [COLUMNS-1:0]     code0, code1, code2, code3, code4, code5, code6,
+  input  logic [COLUMNS-1:0]     fuse0, fuse1, fuse2, fuse3, fuse4, fuse5, fuse6, fuse7,
+  output logic [COLUMNS-1:0]     tc0, tc1, tc2, tc3, tc4, tc5, tc6, tc7,
+  output logic [COLUMNS-1:0]     code0, code1, code2, code3, code4, code5, code6, code7,
   output logic                   done
 );
 
@@ -29,21 +29,21 @@ module awahold_trim #(
   logic [2:0]            step;
   logic [COUNT_BITS-1:0] count;
   logic [COUNT_BITS-1:0] ones [COLUMNS];
-  logic [6:0]            trial [COLUMNS];
+  logic [7:0]            trial [COLUMNS];
 
-  // step 0 finds the side, steps 1 to 6 try magnitude bits 5 to 0
-  function automatic logic [6:0] decide(input logic [6:0] now,
+  // step 0 finds the side, steps 1 to 7 try magnitude bits 6 to 0
+  function automatic logic [7:0] decide(input logic [7:0] now,
                                         input logic [2:0] at,
                                         input logic       high);
-    logic [6:0] next;
+    logic [7:0] next;
     next = now;
     if (at == 3'd0) begin
-      next = {high, 6'b100000};
+      next = {high, 7'b1000000};
     end else begin
-      if (high != now[6])
-        next[6 - at] = 1'b0;
-      if (at != 3'd6)
-        next[5 - at] = 1'b1;
+      if (high != now[7])
+        next[7 - at] = 1'b0;
+      if (at != 3'd7)
+        next[6 - at] = 1'b1;
     end
     return next;
   endfunction
@@ -85,7 +85,7 @@ module awahold_trim #(
           trial[c] <= decide(trial[c], step, (ones[c] + q[c]) > VOTES / 2);
           ones[c]  <= '0;
         end
-        if (step == 3'd6) begin
+        if (step == 3'd7) begin
           running <= 1'b0;
           done    <= 1'b1;
         end else begin
@@ -98,17 +98,17 @@ module awahold_trim #(
   // code port for the tester
   always_comb begin
     for (int c = 0; c < COLUMNS; c++)
-      {code6[c], code5[c], code4[c], code3[c], code2[c], code1[c], code0[c]} = trial[c];
+      {code7[c], code6[c], code5[c], code4[c], code3[c], code2[c], code1[c], code0[c]} = trial[c];
   end
 
   // TC moves on the falling edge only, while the amplifiers are in reset
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n)
-      {tc6, tc5, tc4, tc3, tc2, tc1, tc0} <= '0;
+      {tc7, tc6, tc5, tc4, tc3, tc2, tc1, tc0} <= '0;
     else if (trim_en)
-      {tc6, tc5, tc4, tc3, tc2, tc1, tc0} <= {code6, code5, code4, code3, code2, code1, code0};
+      {tc7, tc6, tc5, tc4, tc3, tc2, tc1, tc0} <= {code7, code6, code5, code4, code3, code2, code1, code0};
     else
-      {tc6, tc5, tc4, tc3, tc2, tc1, tc0} <= {fuse6, fuse5, fuse4, fuse3, fuse2, fuse1, fuse0};
+      {tc7, tc6, tc5, tc4, tc3, tc2, tc1, tc0} <= {fuse7, fuse6, fuse5, fuse4, fuse3, fuse2, fuse1, fuse0};
   end
 
 endmodule

@@ -6,6 +6,10 @@ namespace eval ::awahold::meas {
     namespace export read_table column crossings value_at window_mean window_min \
         scoreboard access_times retention_settle wake_figures smallest_split trim_figures \
         settled_level pattern_reads wake_time first_access window_max trim_decisions
+
+    # The trim code is a side bit and seven magnitude bits, so the largest
+    # magnitude is 127.
+    variable magnitude_max 127
 }
 
 # Decimal numbers only: Tcl's own test takes NaN and Inf.
@@ -529,7 +533,8 @@ proc ::awahold::meas::trim_figures {path columns} {
         }
         set magnitude [expr {int(round($magnitude))}]
         set side [expr {int(round($side))}]
-        if {$magnitude < 0 || $magnitude > 63 || ($side != 0 && $side != 1)} {
+        if {$magnitude < 0 || $magnitude > $::awahold::meas::magnitude_max
+            || ($side != 0 && $side != 1)} {
             error "$path: code out of range in '$line'"
         }
         dict set seen $column 1
@@ -554,7 +559,7 @@ proc ::awahold::meas::trim_figures {path columns} {
     if {$code_sum > 0 && !$pre_edges && !$post_edges} {
         set lsb [expr {$shift_sum / $code_sum}]
         dict set result lsb $lsb
-        dict set result range [expr {63 * $lsb}]
+        dict set result range [expr {$::awahold::meas::magnitude_max * $lsb}]
     }
     return $result
 }
@@ -869,11 +874,11 @@ proc ::awahold::meas::kick_droop {table pairs sae vdda} {
 # Trim range of one amplifier
 # ------------------------------------------------------------------------------
 # The trim range bench writes a line "code side magnitude trip edge" for each
-# of the 128 codes (trip point INP - INN in volts, edge nonzero where the
+# of the 256 codes (trip point INP - INN in volts, edge nonzero where the
 # bisection ran into the edge of its span). Side 1 must raise the trip point
 # and side 0 lower it, so each side's shifts are signed by its direction:
-# ranges holds each side's shift at magnitude 63 against code 0 (side 0,
-# magnitude 0), range the smaller, steps the shifts of the 126 magnitude
+# ranges holds each side's shift at magnitude 127 against code 0 (side 0,
+# magnitude 0), range the smaller, steps the shifts of the 254 magnitude
 # steps, and reversals the steps below zero. side_step is the trip point at
 # side 1 magnitude 0 less that at code 0, unsigned.
 
@@ -882,6 +887,8 @@ namespace eval ::awahold::meas {
 }
 
 proc ::awahold::meas::code_trips {path} {
+    set top $::awahold::meas::magnitude_max
+    set codes [expr {2 * ($top + 1)}]
     set lines [text_lines $path "code trip table"]
     set trip [dict create]
     foreach line $lines {
@@ -893,7 +900,7 @@ proc ::awahold::meas::code_trips {path} {
             || ![is_decimal $value] || ![is_decimal $edge]} {
             error "$path: unreadable line '$line'"
         }
-        if {$side ni {0 1} || $magnitude < 0 || $magnitude > 63} {
+        if {$side ni {0 1} || $magnitude < 0 || $magnitude > $top} {
             error "$path: code out of range in '$line'"
         }
         if {[dict exists $trip "$side $magnitude"]} {
@@ -904,8 +911,8 @@ proc ::awahold::meas::code_trips {path} {
         }
         dict set trip "$side $magnitude" $value
     }
-    if {[dict size $trip] != 128} {
-        error "$path holds [dict size $trip] codes, not 128"
+    if {[dict size $trip] != $codes} {
+        error "$path holds [dict size $trip] codes, not $codes"
     }
 
     set zero [dict get $trip "0 0"]
@@ -913,8 +920,8 @@ proc ::awahold::meas::code_trips {path} {
     set steps {}
     set reversals 0
     foreach side {0 1} sign {-1 1} {
-        lappend ranges [expr {$sign * ([dict get $trip "$side 63"] - $zero)}]
-        for {set magnitude 0} {$magnitude < 63} {incr magnitude} {
+        lappend ranges [expr {$sign * ([dict get $trip "$side $top"] - $zero)}]
+        for {set magnitude 0} {$magnitude < $top} {incr magnitude} {
             set step [expr {$sign * ([dict get $trip "$side [expr {$magnitude + 1}]"]
                                      - [dict get $trip "$side $magnitude"])}]
             lappend steps $step
@@ -965,7 +972,8 @@ proc ::awahold::meas::fused_columns {path columns} {
         if {$pre_edge != 0 || $post_edge != 0 || $trip_edge != 0} {
             error "$path: a trip point of column $column lies at the edge of its span"
         }
-        if {$side != 0 && $side != 1 || $magnitude != int($magnitude) || $magnitude < 0 || $magnitude > 63} {
+        if {$side != 0 && $side != 1 || $magnitude != int($magnitude) || $magnitude < 0
+            || $magnitude > $::awahold::meas::magnitude_max} {
             error "$path: code out of range in '$line'"
         }
         dict set result $column [dict create pre $pre side [expr {int($side)}] \

@@ -43,6 +43,8 @@ foreach path [list $header $netlist $trim_deck] {
 # ------------------------------------------------------------------------------
 
 set columns      16
+set tcbits       8          ;# side bit on top of seven magnitude bits
+set magnitudes   [expr {1 << ($tcbits - 1)}]
 set tester_vdd   1.2
 set tester_temp  25
 set period       3e-9
@@ -55,10 +57,10 @@ set pre_steps    10
 set post_span    0.016
 set post_steps   10
 
-# cycle plan at the tester's point: warm-up, pre bisection, seven search
+# cycle plan at the tester's point: warm-up, pre bisection, eight search
 # decisions, post bisection; at the corner's point: warm-up, residual
 set search_first [expr {1 + $pre_steps}]
-set post_first   [expr {$search_first + 7}]
+set post_first   [expr {$search_first + $tcbits}]
 set tester_cycles [expr {$post_first + $post_steps}]
 set corner_cycles [expr {1 + $post_steps}]
 set again [expr {abs($corner_vdd - $tester_vdd) > 1e-9 || abs($corner_temp - $tester_temp) > 1e-9}]
@@ -137,8 +139,8 @@ proc inputs_zero {} {
 proc codes_out {} {
     global columns
     for {set c 0} {$c < $columns} {incr c} {
-        line "let code = side$c * 64 + magnitude$c"
-        for {set k 0} {$k < 7} {incr k} {
+        line "let code = side$c * $::magnitudes + magnitude$c"
+        for {set k 0} {$k < $::tcbits} {incr k} {
             set weight [expr {1 << $k}]
             line "let bit = floor(code / $weight) - 2 * floor(code / [expr {2 * $weight}])"
             line "let level = supply * (1 - bit)"
@@ -169,7 +171,7 @@ line "* ------------------------------------------------------------------------
 line "* Fused code pins"
 line "* ------------------------------------------------------------------------------"
 for {set c 0} {$c < $columns} {incr c} {
-    for {set k 0} {$k < 7} {incr k} {
+    for {set k 0} {$k < $tcbits} {incr k} {
         line "VTC${c}_$k TCN${c}_$k 0 dc {vdd}"
     }
 }
@@ -180,7 +182,7 @@ line "* ------------------------------------------------------------------------
 line "* Search at the tester's point, residual at the corner's"
 line "* ------------------------------------------------------------------------------"
 line "* The search is awahold_trim's with one vote a decision: the side from the"
-line "* sign at code 0, then magnitude bits 5 to 0, each kept unless its decision"
+line "* sign at code 0, then magnitude bits [expr {$tcbits - 2}] to 0, each kept unless its decision"
 line "* differs from the side bit. Each decision is the first one after its code"
 line "* changed. The deck writes fused_table.txt, a line a column:"
 line "* \"fused COLUMN PRE PRE_EDGE SIDE MAGNITUDE POST POST_EDGE TRIP TRIP_EDGE\","
@@ -214,17 +216,18 @@ advance
 line "let last = length(time) - 1"
 for {set c 0} {$c < $columns} {incr c} {
     line "let side$c = v(q$c)\[last\] gt half"
-    line "let magnitude$c = 32"
+    line "let magnitude$c = [expr {$magnitudes / 2}]"
 }
 codes_out
-for {set step 1} {$step <= 6} {incr step} {
+set steps [expr {$tcbits - 1}]
+for {set step 1} {$step <= $steps} {incr step} {
     advance
     line "let last = length(time) - 1"
-    set tried [expr {1 << (6 - $step)}]
+    set tried [expr {1 << ($steps - $step)}]
     for {set c 0} {$c < $columns} {incr c} {
         line "let high = v(q$c)\[last\] gt half"
         line "let magnitude$c = magnitude$c - $tried * (high ne side$c)"
-        if {$step < 6} {
+        if {$step < $steps} {
             line "let magnitude$c = magnitude$c + [expr {$tried / 2}]"
         }
     }

@@ -5,7 +5,7 @@
 
 set words   16
 set bits    16
-set tcbits  7
+set tcbits  8
 set active_replicas 8
 
 # wire loads, 0.2 fF per um

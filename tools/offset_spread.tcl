@@ -115,7 +115,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             puts stderr "offset_spread: $corner: $columns"
             exit 1
         }
-        set range [expr {63 * $lsb}]
+        set range [expr {127 * $lsb}]    ;# seven magnitude bits
         set figures [::awahold::spread::statistics $columns $limit $range]
         lappend lines [format "%-7s %-7.2f %-9.2f %-8d %-16.3f %-15.3f %-15.3f %-14d %-7d %s" $corner $lsb $range \
             [dict get $figures count] [dict get $figures sigma_before] [dict get $figures sigma_after] \

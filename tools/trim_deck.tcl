@@ -5,6 +5,7 @@
 # Usage: tclsh tools/trim_deck.tcl > benches/trim.sp
 
 set columns    16
+set tcbits     8         ;# trim code bits a column: side (top bit) and magnitude
 set period     3e-9
 set clock_rise 0.4e-9
 set clock_high 1.7e-9
@@ -32,7 +33,7 @@ set votes 1
 # cycle plan: warm-up, pre bisection, one start cycle, the search, warm-up, post bisection
 set pre_first   1
 set trim_start  [expr {$pre_first + $pre_steps}]
-set search_end  [expr {$trim_start + 2 + 7 * ($votes + 1)}]
+set search_end  [expr {$trim_start + 2 + $tcbits * ($votes + 1)}]
 set post_first  [expr {$search_end + 1}]
 set last_cycle  [expr {$post_first + $post_steps - 1}]
 set stop_time   [expr {($last_cycle + 1) * $period}]
@@ -71,7 +72,7 @@ line "* Columns: precharge on, bitlines shorted, input step in series"
 line "* ------------------------------------------------------------------------------"
 for {set c 0} {$c < $columns} {incr c} {
   set tcs {}
-  for {set k 0} {$k < 7} {incr k} { lappend tcs TC${c}_$k }
+  for {set k 0} {$k < $tcbits} {incr k} { lappend tcs TC${c}_$k }
   line "XCP$c   BL$c BLB$c PREB WDRV D VSS VDDA VDD VSS awahold_colperi"
   line "XCWA$c  BL$c  VSS cparasitic c=8f    \$ 40 um of bitline"
   line "XCWB$c  BLB$c VSS cparasitic c=8f"
@@ -81,7 +82,7 @@ for {set c 0} {$c < $columns} {incr c} {
   line "XOL$c   OUTP$c OUTN$c Q$c VDD VSS awahold_outlatch"
   line "XLQ$c   QL$c Q$c VDD VSS sg13g2_inv_1    \$ heavier than a flip-flop D input"
   line "XCWQ$c  Q$c VSS cparasitic c=10f"
-  for {set k 0} {$k < 7} {incr k} {
+  for {set k 0} {$k < $tcbits} {incr k} {
     line "XTD${c}_$k TC${c}_$k TCN${c}_$k VDD VSS sg13g2_inv_1"
   }
   line ""
@@ -101,18 +102,18 @@ line "AZERO \[VSS\] \[dzero\] bridge_in"
 # One threshold, because a bridge output passing through unknown gives the
 # logic two rising clock edges (0 to x, x to 1) for every clock edge.
 line ".model bridge_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p"
-# bit planes in port order: tc0 to tc6, each column 15 down to 0
+# bit planes in port order: tc0 to tc7, each column 15 down to 0
 set douts {}
 set aouts {}
 set codes {}
-for {set k 0} {$k < 7} {incr k} {
+for {set k 0} {$k < $tcbits} {incr k} {
   for {set c [expr {$columns - 1}]} {$c >= 0} {incr c -1} {
     lappend douts dtc${c}_$k
     lappend aouts TCN${c}_$k
     lappend codes dcode${c}_$k
   }
 }
-line "ATRIM \[[join $dinputs] [string repeat "dzero " [expr {7 * $columns}]]\]"
+line "ATRIM \[[join $dinputs] [string repeat "dzero " [expr {$tcbits * $columns}]]\]"
 line "+ \[[join $douts] [join $codes] ddone\] trim_logic"
 line ".model trim_logic d_cosim simulation=\"ivlng\" sim_args=\[\"\$ROOT/build/rtl/awahold_trim_1vote.vvp\"\] delay=1p"
 line "* inverted levels, so each TC line is driven by a kit inverter"
@@ -134,14 +135,14 @@ line "* once. The sources change while the clock is low. Before the search every
 line "* code is 0, afterwards the search holds its codes on TC. The deck writes"
 line "* trim_table.txt, and tools/trim_post.tcl prints offset_pre_mv and"
 line "* offset_post_mv (largest trip point magnitude before and after), lsb_mv and"
-line "* range_mv (trim step and 63 steps) and tc_unstable: points during the"
+line "* range_mv (trim step and [expr {(1 << ($tcbits - 1)) - 1}] steps) and tc_unstable: points during the"
 line "* search where a TC line is between 10 % and 90 % of VDD in the first"
 line "* [format %g [expr {$clock_high * 1e9}]] ns after a rising clock edge, while the amplifiers decide."
 line ".control"
 set saves {v(sae)}
 for {set c 0} {$c < $columns} {incr c} {
   lappend saves v(q$c)
-  for {set k 0} {$k < 7} {incr k} { lappend saves v(tc${c}_$k) }
+  for {set k 0} {$k < $tcbits} {incr k} { lappend saves v(tc${c}_$k) }
 }
 line "save [join $saves]"
 
@@ -217,10 +218,10 @@ line "* codes that the search left on TC"
 line "let last = length(time) - 1"
 for {set c 0} {$c < $columns} {incr c} {
   line "let magnitude$c = 0"
-  for {set k 0} {$k < 6} {incr k} {
+  for {set k 0} {$k < $tcbits - 1} {incr k} {
     line "let magnitude$c = magnitude$c + [expr {1 << $k}] * (v(tc${c}_$k)\[last\] gt half)"
   }
-  line "let side$c = v(tc${c}_6)\[last\] gt half"
+  line "let side$c = v(tc${c}_[expr {$tcbits - 1}])\[last\] gt half"
 }
 
 line "* TC during the search, from each rising clock edge to the decision"
@@ -229,7 +230,7 @@ line "let phase = time - [format %g $clock_rise] - [format %g $period] * floor((
 line "let window = search * (phase lt [format %g $clock_high])"
 line "let tc_unstable = 0"
 for {set c 0} {$c < $columns} {incr c} {
-  for {set k 0} {$k < 7} {incr k} {
+  for {set k 0} {$k < $tcbits} {incr k} {
     line "let tc_unstable = tc_unstable + length(time) * mean(window * (v(tc${c}_$k) gt 0.1 * vdd_level) * (v(tc${c}_$k) lt 0.9 * vdd_level))"
   }
 }

@@ -43,12 +43,16 @@ set max_step     50e-12
 # Each code's trip point is bisected in a window around the one predicted
 # from the two codes before it; a trip point found at the window's edge is
 # bisected again over the whole span. Both end at 31.25 uV. Cycles: 1 + 7 for
-# each code, 1 + 12 for the two at magnitude 0, and 12 more for each code that
-# leaves its window.
+# each code, 1 + 13 for the two at magnitude 0, and 13 more for each code that
+# leaves its window. The span holds the whole bank's shift at the fast corner.
 set window_half  2e-3
 set window_steps 7
-set span         0.064
-set span_steps   12
+set span         0.128
+set span_steps   13
+
+# trim code: side bit on top of seven magnitude bits
+set tcbits       8
+set magnitudes   [expr {1 << ($tcbits - 1)}]
 
 # ------------------------------------------------------------------------------
 # Deck
@@ -103,7 +107,7 @@ line "XCWB BLB VSS cparasitic c=8f"
 line "VIP  INP BL  dc 0"
 line "VIN  INN BLB dc 0"
 set pins {}
-for {set k 0} {$k < 7} {incr k} {
+for {set k 0} {$k < $tcbits} {incr k} {
     lappend pins TC$k
     line "VTC$k TCN$k 0 dc {vdd}"
     line "XTD$k TC$k TCN$k VDD VSS sg13g2_inv_1"
@@ -115,10 +119,10 @@ line "XCWQ Q VSS cparasitic c=10f"
 line ""
 line ".options method=gear"
 line ".csparam vdd_level = {vdd}"
-set longest [expr {128 * (2 + $window_steps + $span_steps) * $period}]
+set longest [expr {2 * $magnitudes * (2 + $window_steps + $span_steps) * $period}]
 line ".tran 0.1n [format %.4g $longest] 0 [format %g $max_step]"
 line ""
-line "* Codes side 0 then side 1, magnitude 0 to 63 each. A code is set while the"
+line "* Codes side 0 then side 1, magnitude 0 to [expr {$magnitudes - 1}] each. A code is set while the"
 line "* clock is low and held one cycle before its first decision, so the bank"
 line "* has settled. The deck writes trips.txt, a line"
 line "* \"code SIDE MAGNITUDE TRIP EDGE\" for each code; EDGE is nonzero where the"
@@ -130,10 +134,10 @@ line "tran 0.1n [format %.4g $longest] 0 [format %g $max_step]"
 line "let cycle = 0"
 line "let half = vdd_level / 2"
 foreach side {0 1} {
-    for {set magnitude 0} {$magnitude < 64} {incr magnitude} {
-        set code [expr {64 * $side + $magnitude}]
+    for {set magnitude 0} {$magnitude < $magnitudes} {incr magnitude} {
+        set code [expr {$magnitudes * $side + $magnitude}]
         line "* side $side magnitude $magnitude"
-        for {set k 0} {$k < 7} {incr k} {
+        for {set k 0} {$k < $tcbits} {incr k} {
             # the inverters drive TC, so the sources take the inverse
             line "alter vtc$k dc = [expr {(($code >> $k) & 1) ? "0" : "\$&vdd_level"}]"
         }

@@ -271,11 +271,11 @@ proc trim_case {name} {
 
 test trim-worst-early {worst columns near the top of the table} -body {
     trim_case trim_worst_early.txt
-} -result {12 0.35 0.75 47.25 0}
+} -result {12 0.35 0.75 95.25 0}
 
 test trim-worst-late {worst columns near the bottom of the table} -body {
     trim_case trim_worst_late.txt
-} -result {12 0.35 0.75 47.25 0}
+} -result {12 0.35 0.75 95.25 0}
 
 test trim-pre-edge {a bisection at the edge of its span gives no offset and no step} -body {
     trim_case trim_pre_edge.txt
@@ -288,7 +288,7 @@ test trim-post-script {the post prints millivolts} -setup {
     exec [info nameofexecutable] [file join $root tools trim_post.tcl] $folder
 } -cleanup {
     removeDirectory trimpost
-} -result "offset_pre_mv = 12.0000\noffset_post_mv = 0.3500\nlsb_mv = 0.7500\nrange_mv = 47.2500\ntc_unstable = 0"
+} -result "offset_pre_mv = 12.0000\noffset_post_mv = 0.3500\nlsb_mv = 0.7500\nrange_mv = 95.2500\ntc_unstable = 0"
 
 test trim-garbled {a value that is no number fails} -body {
     trim_case trim_garbled.txt
@@ -302,7 +302,7 @@ test trim-no-unstable {a table without the TC check fails} -body {
     trim_case trim_no_unstable.txt
 } -returnCodes error -match glob -result {*no tc_unstable line}
 
-test trim-code-range {a magnitude past 63 fails} -body {
+test trim-code-range {a magnitude past 127 fails} -body {
     trim_case trim_code_range.txt
 } -returnCodes error -match glob -result {*code out of range*}
 

@@ -58,8 +58,8 @@ test fused-edge {a residual at the edge of its span fails} -body {
     fused_columns [fused_file [fused_text 0 "fused 0 0.0052 0 0 12 0.0003 0 0.016 1"]] 3
 } -returnCodes error -match glob -result {*column 0 lies at the edge of its span}
 
-test fused-code-range {a magnitude above 63 fails} -body {
-    fused_columns [fused_file [fused_text 0 "fused 0 0.0052 0 0 64 0.0003 0 0.0011 0"]] 3
+test fused-code-range {a magnitude above 127 fails} -body {
+    fused_columns [fused_file [fused_text 0 "fused 0 0.0052 0 0 128 0.0003 0 0.0011 0"]] 3
 } -returnCodes error -match glob -result {*code out of range*}
 
 test fused-side-range {a side other than 0 or 1 fails} -body {

@@ -9,9 +9,9 @@ module trimlogic_reset_tb #(
 );
 
   localparam int  COLUMNS       = 16;
-  localparam int  PLANES        = 14;
+  localparam int  PLANES        = 16;
   localparam int  PHASES        = 7;
-  localparam int  SEARCH_CYCLES = 7 * (VOTES + 1);
+  localparam int  SEARCH_CYCLES = 8 * (VOTES + 1);
   localparam real PERIOD_NS     = 10.0;
   localparam real SAE_DELAY_NS  = 2.0;
 
@@ -31,14 +31,14 @@ module trimlogic_reset_tb #(
   assign #(SAE_DELAY_NS) sae = clk & trim_en;
 
   logic [COLUMNS-1:0] q;
-  logic [COLUMNS-1:0] fuse0, fuse1, fuse2, fuse3, fuse4, fuse5, fuse6;
-  logic [COLUMNS-1:0] tc0, tc1, tc2, tc3, tc4, tc5, tc6;
-  logic [COLUMNS-1:0] code0, code1, code2, code3, code4, code5, code6;
+  logic [COLUMNS-1:0] fuse0, fuse1, fuse2, fuse3, fuse4, fuse5, fuse6, fuse7;
+  logic [COLUMNS-1:0] tc0, tc1, tc2, tc3, tc4, tc5, tc6, tc7;
+  logic [COLUMNS-1:0] code0, code1, code2, code3, code4, code5, code6, code7;
   logic               done;
 
   initial
     for (int c = 0; c < COLUMNS; c++)
-      {fuse6[c], fuse5[c], fuse4[c], fuse3[c], fuse2[c], fuse1[c], fuse0[c]} = 7'((c * 37 + 11) % 128);
+      {fuse7[c], fuse6[c], fuse5[c], fuse4[c], fuse3[c], fuse2[c], fuse1[c], fuse0[c]} = 8'((c * 37 + 11) % 256);
 
   for (genvar c = 0; c < COLUMNS; c++) begin : columns
     awahold_column #(
@@ -47,7 +47,7 @@ module trimlogic_reset_tb #(
     ) column (
       .sae      (sae),
       .split_mv (split_mv),
-      .tc       ({tc6[c], tc5[c], tc4[c], tc3[c], tc2[c], tc1[c], tc0[c]}),
+      .tc       ({tc7[c], tc6[c], tc5[c], tc4[c], tc3[c], tc2[c], tc1[c], tc0[c]}),
       .q        (q[c])
     );
   end
@@ -61,10 +61,10 @@ module trimlogic_reset_tb #(
     .trim_en (trim_en),
     .q       (q),
     .fuse0   (fuse0), .fuse1 (fuse1), .fuse2 (fuse2), .fuse3 (fuse3),
-    .fuse4   (fuse4), .fuse5 (fuse5), .fuse6 (fuse6),
-    .tc0     (tc0), .tc1 (tc1), .tc2 (tc2), .tc3 (tc3), .tc4 (tc4), .tc5 (tc5), .tc6 (tc6),
+    .fuse4   (fuse4), .fuse5 (fuse5), .fuse6 (fuse6), .fuse7 (fuse7),
+    .tc0     (tc0), .tc1 (tc1), .tc2 (tc2), .tc3 (tc3), .tc4 (tc4), .tc5 (tc5), .tc6 (tc6), .tc7 (tc7),
     .code0   (code0), .code1 (code1), .code2 (code2), .code3 (code3),
-    .code4   (code4), .code5 (code5), .code6 (code6),
+    .code4   (code4), .code5 (code5), .code6 (code6), .code7 (code7),
     .done    (done)
   );
 
@@ -74,8 +74,8 @@ module trimlogic_reset_tb #(
 
   function automatic string plane_name(input int plane);
     string name;
-    name = plane < 7 ? "tc" : "code";
-    return $sformatf("%s%0d", name, plane % 7);
+    name = plane < 8 ? "tc" : "code";
+    return $sformatf("%s%0d", name, plane % 8);
   endfunction
 
   function automatic logic [COLUMNS-1:0] plane_value(input int plane);
@@ -87,13 +87,15 @@ module trimlogic_reset_tb #(
       4:  return tc4;
       5:  return tc5;
       6:  return tc6;
-      7:  return code0;
-      8:  return code1;
-      9:  return code2;
-      10: return code3;
-      11: return code4;
-      12: return code5;
-      13: return code6;
+      7:  return tc7;
+      8:  return code0;
+      9:  return code1;
+      10: return code2;
+      11: return code3;
+      12: return code4;
+      13: return code5;
+      14: return code6;
+      15: return code7;
       default: return 'x;
     endcase
   endfunction

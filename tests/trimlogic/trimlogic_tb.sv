@@ -15,7 +15,7 @@ module trimlogic_tb #(
   localparam int  COLUMNS       = 16;
   localparam real LSB_MV        = 0.35;
   localparam real SIGMA_MV      = 3.3;
-  localparam int  SEARCH_CYCLES = 7 * (VOTES + 1);
+  localparam int  SEARCH_CYCLES = 8 * (VOTES + 1);
   localparam real PERIOD_NS     = 10.0;
   localparam real SAE_DELAY_NS  = 2.0;
 
@@ -37,33 +37,33 @@ module trimlogic_tb #(
     return (real'(mix(value) >> 11) + 0.5) / 9007199254740992.0;
   endfunction
 
-  // Beyond the trim range no code is best, so an offset is clipped to 62 LSB.
+  // Beyond the trim range no code is best, so an offset is clipped to 126 LSB.
   function automatic real offset_mv(input int seed, input int column);
     longint unsigned base;
     real normal, offset;
     base   = 64'(seed) * 64'd1000 + 64'(column) * 64'd2;
     normal = $sqrt(-2.0 * $ln(uniform(base))) * $cos(6.283185307179586 * uniform(base + 1));
     offset = SIGMA_MV * normal;
-    if (offset > 62.0 * LSB_MV)
-      offset = 62.0 * LSB_MV;
-    if (offset < -62.0 * LSB_MV)
-      offset = -62.0 * LSB_MV;
+    if (offset > 126.0 * LSB_MV)
+      offset = 126.0 * LSB_MV;
+    if (offset < -126.0 * LSB_MV)
+      offset = -126.0 * LSB_MV;
     return offset;
   endfunction
 
   // signed code: + magnitude with the side bit high, - with it low
-  function automatic int signed_code(input logic [6:0] code);
-    return code[6] ? int'(code[5:0]) : -int'(code[5:0]);
+  function automatic int signed_code(input logic [7:0] code);
+    return code[7] ? int'(code[6:0]) : -int'(code[6:0]);
   endfunction
 
   // nearest code to a zero trip point, inside the range
   function automatic int best_code(input real offset);
     int best;
     best = $rtoi(-offset / LSB_MV + (offset < 0.0 ? 0.5 : -0.5));
-    if (best > 63)
-      best = 63;
-    if (best < -63)
-      best = -63;
+    if (best > 127)
+      best = 127;
+    if (best < -127)
+      best = -127;
     return best;
   endfunction
 
@@ -75,8 +75,8 @@ module trimlogic_tb #(
   endfunction
 
   // fused codes, distinct for every column
-  function automatic logic [6:0] fused(input int column);
-    return 7'((column * 37 + 11) % 128);
+  function automatic logic [7:0] fused(input int column);
+    return 8'((column * 37 + 11) % 256);
   endfunction
 
   // ---------------------------------------------------------------------------
@@ -94,10 +94,10 @@ module trimlogic_tb #(
   always #(PERIOD_NS / 2.0) clk = ~clk;
   assign #(SAE_DELAY_NS) sae = clk & trim_en;
 
-  logic [COLUMNS-1:0] fuse0, fuse1, fuse2, fuse3, fuse4, fuse5, fuse6;
+  logic [COLUMNS-1:0] fuse0, fuse1, fuse2, fuse3, fuse4, fuse5, fuse6, fuse7;
   initial
     for (int c = 0; c < COLUMNS; c++)
-      {fuse6[c], fuse5[c], fuse4[c], fuse3[c], fuse2[c], fuse1[c], fuse0[c]} = fused(c);
+      {fuse7[c], fuse6[c], fuse5[c], fuse4[c], fuse3[c], fuse2[c], fuse1[c], fuse0[c]} = fused(c);
 
   // ---------------------------------------------------------------------------
   // Sequencer
@@ -155,8 +155,8 @@ module trimlogic_tb #(
     localparam int SEED = FIRST_SEED + k;
 
     logic [COLUMNS-1:0] q;
-    logic [COLUMNS-1:0] tc0, tc1, tc2, tc3, tc4, tc5, tc6;
-    logic [COLUMNS-1:0] code0, code1, code2, code3, code4, code5, code6;
+    logic [COLUMNS-1:0] tc0, tc1, tc2, tc3, tc4, tc5, tc6, tc7;
+    logic [COLUMNS-1:0] code0, code1, code2, code3, code4, code5, code6, code7;
     logic               done;
 
     for (genvar c = 0; c < COLUMNS; c++) begin : columns
@@ -168,7 +168,7 @@ module trimlogic_tb #(
       ) column (
         .sae      (sae),
         .split_mv (split_mv),
-        .tc       ({tc6[c], tc5[c], tc4[c], tc3[c], tc2[c], tc1[c], tc0[c]}),
+        .tc       ({tc7[c], tc6[c], tc5[c], tc4[c], tc3[c], tc2[c], tc1[c], tc0[c]}),
         .q        (q[c])
       );
     end
@@ -182,20 +182,20 @@ module trimlogic_tb #(
       .trim_en (trim_en),
       .q       (q),
       .fuse0   (fuse0), .fuse1 (fuse1), .fuse2 (fuse2), .fuse3 (fuse3),
-      .fuse4   (fuse4), .fuse5 (fuse5), .fuse6 (fuse6),
-      .tc0     (tc0), .tc1 (tc1), .tc2 (tc2), .tc3 (tc3), .tc4 (tc4), .tc5 (tc5), .tc6 (tc6),
+      .fuse4   (fuse4), .fuse5 (fuse5), .fuse6 (fuse6), .fuse7 (fuse7),
+      .tc0     (tc0), .tc1 (tc1), .tc2 (tc2), .tc3 (tc3), .tc4 (tc4), .tc5 (tc5), .tc6 (tc6), .tc7 (tc7),
       .code0   (code0), .code1 (code1), .code2 (code2), .code3 (code3),
-      .code4   (code4), .code5 (code5), .code6 (code6),
+      .code4   (code4), .code5 (code5), .code6 (code6), .code7 (code7),
       .done    (done)
     );
 
-    function automatic logic [6:0] code_of(input int column);
-      return {code6[column], code5[column], code4[column], code3[column],
+    function automatic logic [7:0] code_of(input int column);
+      return {code7[column], code6[column], code5[column], code4[column], code3[column],
               code2[column], code1[column], code0[column]};
     endfunction
 
-    function automatic logic [6:0] tc_of(input int column);
-      return {tc6[column], tc5[column], tc4[column], tc3[column],
+    function automatic logic [7:0] tc_of(input int column);
+      return {tc7[column], tc6[column], tc5[column], tc4[column], tc3[column],
               tc2[column], tc1[column], tc0[column]};
     endfunction
 
@@ -225,7 +225,7 @@ module trimlogic_tb #(
       done_fell  = 1'b0;
 
       for (int c = 0; c < COLUMNS; c++) begin
-        logic [6:0] code;
+        logic [7:0] code;
         real        offset;
         int         found, best;
         code   = code_of(c);

@@ -9,7 +9,7 @@ module trimlogic_votes_tb #(
 );
 
   localparam int  COLUMNS       = 16;
-  localparam int  STEPS         = 7;
+  localparam int  STEPS         = 8;
   localparam int  SEARCH_CYCLES = STEPS * (VOTES + 1);
   localparam real PERIOD_NS     = 10.0;
 
@@ -20,9 +20,9 @@ module trimlogic_votes_tb #(
   always #(PERIOD_NS / 2.0) clk = ~clk;
 
   logic [COLUMNS-1:0] q = '0;
-  logic [COLUMNS-1:0] fuse0 = '0, fuse1 = '0, fuse2 = '0, fuse3 = '0, fuse4 = '0, fuse5 = '0, fuse6 = '0;
-  logic [COLUMNS-1:0] tc0, tc1, tc2, tc3, tc4, tc5, tc6;
-  logic [COLUMNS-1:0] code0, code1, code2, code3, code4, code5, code6;
+  logic [COLUMNS-1:0] fuse0 = '0, fuse1 = '0, fuse2 = '0, fuse3 = '0, fuse4 = '0, fuse5 = '0, fuse6 = '0, fuse7 = '0;
+  logic [COLUMNS-1:0] tc0, tc1, tc2, tc3, tc4, tc5, tc6, tc7;
+  logic [COLUMNS-1:0] code0, code1, code2, code3, code4, code5, code6, code7;
   logic               done;
 
   awahold_trim #(
@@ -34,10 +34,10 @@ module trimlogic_votes_tb #(
     .trim_en (trim_en),
     .q       (q),
     .fuse0   (fuse0), .fuse1 (fuse1), .fuse2 (fuse2), .fuse3 (fuse3),
-    .fuse4   (fuse4), .fuse5 (fuse5), .fuse6 (fuse6),
-    .tc0     (tc0), .tc1 (tc1), .tc2 (tc2), .tc3 (tc3), .tc4 (tc4), .tc5 (tc5), .tc6 (tc6),
+    .fuse4   (fuse4), .fuse5 (fuse5), .fuse6 (fuse6), .fuse7 (fuse7),
+    .tc0     (tc0), .tc1 (tc1), .tc2 (tc2), .tc3 (tc3), .tc4 (tc4), .tc5 (tc5), .tc6 (tc6), .tc7 (tc7),
     .code0   (code0), .code1 (code1), .code2 (code2), .code3 (code3),
-    .code4   (code4), .code5 (code5), .code6 (code6),
+    .code4   (code4), .code5 (code5), .code6 (code6), .code7 (code7),
     .done    (done)
   );
 
@@ -65,28 +65,28 @@ module trimlogic_votes_tb #(
 
   // The side is the first decision; magnitude bit b is kept when its decision
   // agrees with the side.
-  function automatic logic [6:0] trial_code(input int column, input int step);
+  function automatic logic [7:0] trial_code(input int column, input int step);
     logic       side;
-    logic [5:0] magnitude;
+    logic [6:0] magnitude;
     if (step == 0)
-      return 7'd0;
+      return 8'd0;
     side      = majority(column, 0);
     magnitude = '0;
     for (int s = 1; s < step; s++)
       if (majority(column, s) == side)
-        magnitude[6 - s] = 1'b1;
+        magnitude[7 - s] = 1'b1;
     if (step < STEPS)
-      magnitude[6 - step] = 1'b1;
+      magnitude[7 - step] = 1'b1;
     return {side, magnitude};
   endfunction
 
-  function automatic logic [6:0] tc_of(input int column);
-    return {tc6[column], tc5[column], tc4[column], tc3[column],
+  function automatic logic [7:0] tc_of(input int column);
+    return {tc7[column], tc6[column], tc5[column], tc4[column], tc3[column],
             tc2[column], tc1[column], tc0[column]};
   endfunction
 
-  function automatic logic [6:0] code_of(input int column);
-    return {code6[column], code5[column], code4[column], code3[column],
+  function automatic logic [7:0] code_of(input int column);
+    return {code7[column], code6[column], code5[column], code4[column], code3[column],
             code2[column], code1[column], code0[column]};
   endfunction
 
@@ -141,7 +141,7 @@ module trimlogic_votes_tb #(
 
     failures = 0;
     for (int c = 0; c < COLUMNS; c++) begin
-      logic [6:0] code, expected;
+      logic [7:0] code, expected;
       bit         ok;
       code     = code_of(c);
       expected = trial_code(c, STEPS);
