@@ -12,7 +12,7 @@ the active supply VDD or to the 0.5 V retention rail VRET. In retention the
 array's NMOS sources move to their own ground, VSSA, which a diode clamp holds
 about 0.1 V above VSS, so the held cells leak less and hold more firmly. Each
 of the 16 columns is read by a StrongARM sense amplifier whose offset is
-cancelled by a 7-bit capacitive trim bank (a side bit and six magnitude bits),
+cancelled by an 8-bit capacitive trim bank (a side bit and seven magnitude bits),
 so the bitline split at the sense enable can stay near 100 mV. The trim codes
 are found by a binary search in the trim logic (awahold_trim, SystemVerilog,
 placed and routed apart from the macro), fused on the tester, and returned to
@@ -74,8 +74,8 @@ edge of CLK unless stated otherwise.
      - trim mode, level sensitive (section 3.3)
    * - TC
      - in
-     - 112
-     - trim codes, column c on TC[7c+6:7c], bit 6 the side and bits 5 to 0 the magnitude
+     - 128
+     - trim codes, column c on TC[8c+7:8c], bit 7 the side and bits 6 to 0 the magnitude
    * - VDD
      - supply
      -
@@ -167,11 +167,11 @@ With TRIM_EN high, wordlines stay low, precharge and equalise stay on, so BL
 and BLB of each column are shorted at the read common mode, and SAE fires on
 every rising edge of CLK. Q[c] then shows the sign of column c's offset at its
 present code. The trim logic first decides each column's side bit and then
-sets magnitude bits 5 to 0 in turn, keeping each bit whose decision has not
+sets magnitude bits 6 to 0 in turn, keeping each bit whose decision has not
 flipped. Each decision is the majority of N results (N = 5), and the first
 result after each code change is discarded, because TC changes on the falling
 edge of CLK, while the amplifiers are in reset. A search of all 16 columns
-takes 7 x (N + 1) = 42 cycles, after which done is asserted and the codes are
+takes 8 x (N + 1) = 48 cycles, after which done is asserted and the codes are
 presented to the tester for fusing. Outside trim mode the logic passes its
 fuse inputs to TC.
 

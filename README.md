@@ -4,7 +4,7 @@ awahold is a 16-word by 16-bit retentive SRAM hard macro on IHP SG13G2 for an
 ultra-low-power microcontroller whose deep sleep keeps all memory. Its 256 6T
 bitcells sit on an array rail (VDDA) that a PMOS header moves from the active
 supply (1.08 to 1.32 V) to a 0.5 V retention rail. Each column reads through a
-StrongARM sense amplifier with a 7-bit capacitive offset-trim bank, so the
+StrongARM sense amplifier with an 8-bit capacitive offset-trim bank, so the
 bitline split at sense time stays small. The bitcell is sized with the
 deterministic-plus-analytical hold method of "Analytical Prediction of
 Subthreshold SRAM Hold Failure Probability" (Van Brandt and Flandre, sections
@@ -30,7 +30,7 @@ design note 35).
 ## 1. Block diagram
 
 ```
-            CLK CE WE A[3:0] D[15:0]     RET      TRIM_EN    TC[111:0]
+            CLK CE WE A[3:0] D[15:0]     RET      TRIM_EN    TC[127:0]
               |   |  |   |      |          |          |           |
         +-----v---v--v---v------v----------v----------v--+        |
         |  awahold_ctrl: input registers, dummy address |        |
