@@ -56,19 +56,19 @@ XCWSAE sae 0 cparasitic c=8f
 
 * the other 13 amplifiers on SAE, each deciding a full input between the
 * supply pin and the array ground, so their input pairs draw nothing from VDDA
-XSA0 vdd_pin vssa sae outp0 outn0 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
-XSA1 vdd_pin vssa sae outp1 outn1 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
-XSA2 vdd_pin vssa sae outp2 outn2 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
-XSA3 vdd_pin vssa sae outp3 outn3 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
-XSA4 vdd_pin vssa sae outp4 outn4 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
-XSA5 vdd_pin vssa sae outp5 outn5 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
-XSA6 vdd_pin vssa sae outp6 outn6 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
-XSA7 vdd_pin vssa sae outp7 outn7 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
-XSA8 vdd_pin vssa sae outp8 outn8 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
-XSA9 vdd_pin vssa sae outp9 outn9 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
-XSA10 vdd_pin vssa sae outp10 outn10 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
-XSA11 vdd_pin vssa sae outp11 outn11 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
-XSA12 vdd_pin vssa sae outp12 outn12 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
+XSA0 vdd_pin vssa sae outp0 outn0 0 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
+XSA1 vdd_pin vssa sae outp1 outn1 0 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
+XSA2 vdd_pin vssa sae outp2 outn2 0 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
+XSA3 vdd_pin vssa sae outp3 outn3 0 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
+XSA4 vdd_pin vssa sae outp4 outn4 0 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
+XSA5 vdd_pin vssa sae outp5 outn5 0 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
+XSA6 vdd_pin vssa sae outp6 outn6 0 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
+XSA7 vdd_pin vssa sae outp7 outn7 0 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
+XSA8 vdd_pin vssa sae outp8 outn8 0 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
+XSA9 vdd_pin vssa sae outp9 outn9 0 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
+XSA10 vdd_pin vssa sae outp10 outn10 0 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
+XSA11 vdd_pin vssa sae outp11 outn11 0 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
+XSA12 vdd_pin vssa sae outp12 outn12 0 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
 
 * wordline drivers, each row gate with both predecoder lines high
 XRWP wlp vdd_pin vdd_pin enp vdd_pin 0 awahold_rowdec_row
@@ -83,9 +83,9 @@ XLWLA vdd_pin wla vdd_pin 0 sg13_lv_nmos w=5.6u l=0.13u ng=28
 XLWLC vdd_pin wlc vdd_pin 0 sg13_lv_nmos w=6.0u l=0.13u ng=30
 
 * columns, trim codes at 0
-XCOLA bla blba preb low low low sae 0 0 0 0 0 0 0 qa vdda vdd_pin 0 awahold_col
-XCOLB blb blbb preb low low low sae 0 0 0 0 0 0 0 qb vdda vdd_pin 0 awahold_col
-XCOLC blc blbc preb low low low sae 0 0 0 0 0 0 0 qc vdda vdd_pin 0 awahold_col
+XCOLA bla blba preb low low low sae 0 0 0 0 0 0 0 0 qa vdda vdd_pin 0 awahold_col
+XCOLB blb blbb preb low low low sae 0 0 0 0 0 0 0 0 qb vdda vdd_pin 0 awahold_col
+XCOLC blc blbc preb low low low sae 0 0 0 0 0 0 0 0 qc vdda vdd_pin 0 awahold_col
 
 * bitlines: rows 0 and 15 read, fourteen held cells, 40 um of wire
 XCa0  bla blba wlp vdda vssa 0 awahold_cell

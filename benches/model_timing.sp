@@ -118,22 +118,22 @@ XLWDRV vdda wdrv vdda 0    sg13_lv_nmos w=19.2u l=0.13u ng=16
 * SAE drives the 16 amplifiers themselves, so an extracted amplifier brings
 * its own wiring. Each decides a full input between the supply pin and the
 * array ground, so their input pairs draw nothing from VDDA.
-XSA0 vdd_pin vssa sae outp0 outn0 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
-XSA1 vdd_pin vssa sae outp1 outn1 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
-XSA2 vdd_pin vssa sae outp2 outn2 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
-XSA3 vdd_pin vssa sae outp3 outn3 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
-XSA4 vdd_pin vssa sae outp4 outn4 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
-XSA5 vdd_pin vssa sae outp5 outn5 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
-XSA6 vdd_pin vssa sae outp6 outn6 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
-XSA7 vdd_pin vssa sae outp7 outn7 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
-XSA8 vdd_pin vssa sae outp8 outn8 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
-XSA9 vdd_pin vssa sae outp9 outn9 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
-XSA10 vdd_pin vssa sae outp10 outn10 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
-XSA11 vdd_pin vssa sae outp11 outn11 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
-XSA12 vdd_pin vssa sae outp12 outn12 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
-XSA13 vdd_pin vssa sae outp13 outn13 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
-XSA14 vdd_pin vssa sae outp14 outn14 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
-XSA15 vdd_pin vssa sae outp15 outn15 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
+XSA0 vdd_pin vssa sae outp0 outn0 0 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
+XSA1 vdd_pin vssa sae outp1 outn1 0 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
+XSA2 vdd_pin vssa sae outp2 outn2 0 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
+XSA3 vdd_pin vssa sae outp3 outn3 0 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
+XSA4 vdd_pin vssa sae outp4 outn4 0 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
+XSA5 vdd_pin vssa sae outp5 outn5 0 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
+XSA6 vdd_pin vssa sae outp6 outn6 0 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
+XSA7 vdd_pin vssa sae outp7 outn7 0 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
+XSA8 vdd_pin vssa sae outp8 outn8 0 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
+XSA9 vdd_pin vssa sae outp9 outn9 0 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
+XSA10 vdd_pin vssa sae outp10 outn10 0 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
+XSA11 vdd_pin vssa sae outp11 outn11 0 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
+XSA12 vdd_pin vssa sae outp12 outn12 0 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
+XSA13 vdd_pin vssa sae outp13 outn13 0 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
+XSA14 vdd_pin vssa sae outp14 outn14 0 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
+XSA15 vdd_pin vssa sae outp15 outn15 0 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
 
 .options method=gear reltol=1e-3 klu rshunt=1e12
 .tran 1n 18n 0 5n
