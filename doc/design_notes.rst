@@ -908,3 +908,98 @@ five wake runs (`signoff sim signoff/awahold.toml wake --corner C`) read 256 of
 256 and 16 of 16 in 322 to 349 s of CPU. Over the same retention runs the
 kick is 611.4 to 868.4 mV (ff), the read droop 120.3 to 136.5 mV (fs) and the
 write droop 286.7 to 373.7 mV (ff).
+
+51. Eight-bit trim code and the compression of the bank
+=======================================================
+
+The range row asks for 41.54 mV at magnitude 127 at ss and the step row for
+at most 1 mV at ff, so 127 steps at ss must average at least 0.327 mV while
+the largest at ff stays under 1 mV: the largest step at ff may be at most
+3.06 times the mean step at ss. Three banks missed that ratio or the rows,
+each swept on the schematic (one amplifier, the column's precharge and output
+latch, a deck after tools/trimrange_bench.tcl, each listed code bisected over
++-80 mV to 19.5 uV, or all 256 codes to 31.25 uV).
+
+A bank of series switches, the units' channels left floating when off, with
+one bit switch shared by both nodes, needed 51 devices but misread codes
+after a change: after code 1:127, code 0:1 read -19.2 mV at ss. The channels
+of the units just turned off are left near VSS, where the falling drain node
+can forward-bias their junctions and keep those units acting (the floating
+nodes were not probed). It was not kept.
+
+A bank whose bit 6 took a fixed capacitor off the opposite node (a baseline
+on both nodes at code 0) instead of adding 64 units to its own node was tried
+next. With 18 fingers of 0.15/0.42 um it spanned 45.2 mV at ss, but the carry
+from magnitude 63 to 64 went against the side bit (-0.88 mV at ss, -0.72 mV
+at ff). That carry compares the capacitor with the node's own capacitance,
+which does not scale from ss to ff as the units do. With 53 fingers of the
+unit's shape it was +1.97 mV at ss and +7.1 mV at ff, and its change per
+finger (from 32, 36 and 53 fingers) put the best count near 49 to 50 at ss and
+47 to 48 at ff, so no count gave a carry above zero at ss and under 1 mV at
+ff. It was not kept.
+
+Seven binary bits of units added on their own node, with no other load, gave
+43.7 mV at ss with a 0.20 um unit length but steps up to 1.25 mV at ff, and
+with 0.16 um 31.2 mV at ss and steps up to 0.94 mV at ff: the ratio above was
+3.6 to 3.8. The baseline of the bank before had cut the step at ff by 11 %
+and at ss by 3 %, so a fixed MOS capacitor on each drain node was added. It
+lowered the ratio to 2.78 (3 um2) and 2.60 (6 um2). The bank kept is that one: units of 0.15/0.34 um, bit k
+2^k fingers, a fixed capacitor on each node, and NANDs of each magnitude bit
+with the side bit whose two NMOS share one side device a node, 73 devices in
+all (the six-bit bank had 73 too).
+
+The schematic was sized with a 4.5 um2 capacitor, and the first extraction
+spanned only 29.9 mV at ss: the drawing adds about 44 fF of wiring to X and to
+Y, which does the fixed capacitor's work. The capacitor came down to 1.2 um2
+and the unit length from 0.33 to 0.34 um. The wider driver row of the bank
+also failed LU.a (P+ active farther than 20 um from an n-well tie) until it
+got ties on its axis.
+
+One amplifier swept through all 256 codes in one ngspice run (the deck
+above, 1 + 7 cycles a code in a 4 mV window predicted from the two codes
+before, 31.25 uV) gave the figures below on the extraction of the drawing
+(`make layout pex`, parallel fingers merged). Range is the smaller side's
+shift at magnitude 127 against code 0, a reversal a magnitude step against its
+side bit, and CPU the run's analysis time with two such runs side by side.
+
+====== ========= ========= ========= ========= ========= ========= ========= =======
+Corner Range     Side 0    Side 1    Step max  Step min  Side step Reversals CPU
+====== ========= ========= ========= ========= ========= ========= ========= =======
+tt     63.410 mV 64.062 mV 63.410 mV 0.750 mV  0.375 mV  -0.996 mV 0         345.4 s
+ss     43.547 mV 43.781 mV 43.547 mV 0.531 mV  0.188 mV  -0.703 mV 0         297.0 s
+ff     84.137 mV 84.656 mV 84.137 mV 0.969 mV  0.391 mV  -1.270 mV 0         337.8 s
+sf     48.785 mV 49.000 mV 48.785 mV 0.594 mV  0.172 mV  -0.684 mV 0         313.4 s
+fs     80.129 mV 80.531 mV 80.129 mV 0.938 mV  0.406 mV  -1.309 mV 0         345.7 s
+====== ========= ========= ========= ========= ========= ========= ========= =======
+
+Every corner meets the range row (41.54 mV, ss the smallest) and the step
+row (1 mV, ff the largest) with no step against its side bit. The largest
+step at tt, ff and fs is the carry into bit 4 (magnitude 15 to 16), where
+bit 4 weighs 2.02 times bit 3 at ff, and the largest step at ff is 2.83
+times the mean step at ss. The plan's budget for the trim step (0.56 to 0.9
+mV at every corner, code steps within 0.2 mV of each other) is not met: the
+mean step at ss is 0.343 mV, the largest at ff 0.969 mV.
+
+The schematic carries none of the drawing's wiring on X and Y, so one unit
+moves its trip point about one and a half times as far, and it misses the
+step row at tt, ff and fs on its own (the same deck on the schematic netlist):
+
+====== ========== ========== ========== ========= ========= ========= ========= =======
+Corner Range      Side 0     Side 1     Step max  Step min  Side step Reversals CPU
+====== ========== ========== ========== ========= ========= ========= ========= =======
+tt     95.496 mV  97.000 mV  95.496 mV  1.156 mV  0.500 mV  -1.504 mV 0         365.6 s
+ss     65.113 mV  66.031 mV  65.113 mV  0.750 mV  0.359 mV  -0.918 mV 0         325.4 s
+ff     123.579 mV 125.750 mV 123.579 mV 1.594 mV  0.640 mV  -2.109 mV 0         381.7 s
+sf     71.895 mV  72.781 mV  71.895 mV  0.812 mV  0.391 mV  -0.918 mV 0         316.3 s
+fs     121.067 mV 123.656 mV 121.067 mV 1.531 mV  0.625 mV  -2.559 mV 0         341.3 s
+====== ========== ========== ========== ========= ========= ========= ========= =======
+
+The offset shares at tt (`tclsh tools/sa_shares.tcl -corners tt -copies 32
+-jobs 1 -out runs/sa_offset_shares.txt`, schematic, 32 samples, 1,089 s of
+CPU for the eight groups) give a sigma of 5.41 mV and a mean of +3.37 mV,
+under the 6.03 mV and +3.92 mV of the six-bit amplifier that set the bar. The
+latch shares fell with the heavier drain nodes (NMOS 3.52 to 2.64 mV, PMOS
+2.60 to 1.77 mV) and the bank's, which holds the fixed capacitors, rose from
+0.14 to 0.21 mV. The noise on the extraction is 0.148 mV (ss) to 0.239 mV (ff),
+and the drawing (52.65 by 125.22 um, 6,593 um2) passes its own configuration
+(`signoff run signoff/awahold_sa.toml`, SIGNOFF PASS).
