@@ -1003,3 +1003,10 @@ latch shares fell with the heavier drain nodes (NMOS 3.52 to 2.64 mV, PMOS
 0.14 to 0.21 mV. The noise on the extraction is 0.148 mV (ss) to 0.239 mV (ff),
 and the drawing (52.65 by 125.22 um, 6,593 um2) passes its own configuration
 (`signoff run signoff/awahold_sa.toml`, SIGNOFF PASS).
+
+The heavier drain nodes slow the decision. From SAE at half swing to the
+first output at half swing, with the input 1 mV past the trip point at ss
+1.08 V 85 C (one amplifier with its column load, a deck of its own), the
+extraction takes 388 ps at code 0 and 431 ps at side 1 magnitude 127, the
+schematic 260 ps at code 0, and the six-bit amplifier's schematic 192 ps. The
+access time and the SAE pulse of the macro were not run with this amplifier.
