@@ -163,11 +163,11 @@ XIOK  OK    IDLE VDD VSS awahold_ctrl_inv
 XIWE  WEQB  WEQ  VDD VSS awahold_ctrl_inv
 
 * access window, from the settled address to after CLK falls
-XNACT ACTB START OK VDD VSS awahold_ctrl_nand2 wp=0.8u wn=0.8u
+XNACT ACTB START OK VDD VSS awahold_ctrl_nand2 wp=1.6u wn=1.6u      $ drives the wordline enable's NOR too
 
-* wordline enable, ended by SAE in a read
-XNWL  WLENB START OK SAEB VDD VSS awahold_ctrl_nand3 wp=0.8u wn=1.2u
-XIWL  WLEN  WLENB VDD VSS awahold_ctrl_inv wp=2u wn=1u
+* wordline enable, ended by the replica detector in a read, one gate after
+* DET, so that the split at SAE of the light bitline stays in its band
+XNWL  WLEN  ACTB DET VDD VSS awahold_ctrl_nor2 wp=4u wn=2u
 XCWWL WLEN VSS cparasitic c=6f
 
 * precharge off for the access, held until the wordline has fallen
@@ -183,11 +183,11 @@ XNWD  WDRV ACTB WEQB VDD VSS awahold_ctrl_nor2 wp=4u wn=1u
 
 * replica detector, off unless a read is armed. Strong PMOS against weak
 * NMOS puts the trip near VDD less one PMOS threshold.
-XNDS  DIS  OK WEQB VDD VSS awahold_ctrl_nand2
-XPDD  DETM DIS VDD  VDD sg13_lv_pmos w=4.0u l=0.13u
-XPDR  DET  RBL DETM VDD sg13_lv_pmos w=4.0u l=0.13u
-XNDR  DET  RBL VSS  VSS sg13_lv_nmos w=0.15u l=0.13u
-XNDD  DET  DIS VSS  VSS sg13_lv_nmos w=0.3u l=0.13u
+XNDS  DIS  OK WEQB VDD VSS awahold_ctrl_nand2 wp=0.8u wn=0.8u
+XPDD  DETM DIS VDD  VDD sg13_lv_pmos w=8.0u l=0.13u    $ the wordline's end waits on DET
+XPDR  DET  RBL DETM VDD sg13_lv_pmos w=8.0u l=0.13u
+XNDR  DET  RBL VSS  VSS sg13_lv_nmos w=0.3u l=0.13u    $ 8 to 0.3 keeps the trip
+XNDD  DET  DIS VSS  VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * sense enable, from the detector or from CLK in trim
 XNTC  TRIMCK TRIMB CKB VDD VSS awahold_ctrl_nor2

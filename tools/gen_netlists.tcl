@@ -6,7 +6,7 @@
 set words   16
 set bits    16
 set tcbits  8
-set active_replicas 8
+set active_replicas 16
 
 # wire loads, 0.2 fF per um
 set fF_per_um 0.2
