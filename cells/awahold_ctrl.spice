@@ -163,11 +163,11 @@ XIOK  OK    IDLE VDD VSS awahold_ctrl_inv
 XIWE  WEQB  WEQ  VDD VSS awahold_ctrl_inv
 
 * access window, from the settled address to after CLK falls
-XNACT ACTB START OK VDD VSS awahold_ctrl_nand2 wp=1.6u wn=1.6u      $ drives the wordline enable's NOR too
+XNACT ACTB START OK VDD VSS awahold_ctrl_nand2 wp=3.2u wn=3.2u      $ drives the wordline enable's NOR too
 
 * wordline enable, ended by the replica detector in a read, one gate after
 * DET, so that the split at SAE of the light bitline stays in its band
-XNWL  WLEN  ACTB DET VDD VSS awahold_ctrl_nor2 wp=4u wn=2u
+XNWL  WLEN  ACTB DET VDD VSS awahold_ctrl_nor2 wp=10u wn=5u    $ 16 row gates and the replica wordline
 XCWWL WLEN VSS cparasitic c=6f
 
 * precharge off for the access, held until the wordline has fallen

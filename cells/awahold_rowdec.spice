@@ -23,14 +23,14 @@ XNB M B VSS VSS sg13_lv_nmos w={wn} l=0.13u
 .subckt awahold_rowdec_row WL P0 P1 EN VDD VSS
 XPA  S  P0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XPB  S  P1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XPC  S  EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPC  S  EN VDD VDD sg13_lv_pmos w=1.2u l=0.13u    $ ends the wordline
 XNC  S  EN M1  VSS sg13_lv_nmos w=1.2u l=0.13u
 XNB  M1 P1 M2  VSS sg13_lv_nmos w=1.2u l=0.13u
 XNA  M2 P0 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 
 * driver for 32 access gates and 30 um of wire
 XPD  WL S  VDD VDD sg13_lv_pmos w=3u   l=0.13u ng=2
-XND  WL S  VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XND  WL S  VSS VSS sg13_lv_nmos w=3u   l=0.13u    $ fall sets the end of the read
 .ends awahold_rowdec_row
 
 * ------------------------------------------------------------------------------
@@ -76,37 +76,36 @@ XCWH1 H1 VSS cparasitic c=6f
 XCWH2 H2 VSS cparasitic c=6f
 XCWH3 H3 VSS cparasitic c=6f
 
-* enable, forced low by RET
-XIRET RETB RET VDD VSS awahold_rowdec_inv
-XNEN  ENB WLEN RETB VDD VSS awahold_rowdec_nand2 wp=1.6u wn=1.6u    $ drives EN and RWL drivers
-* drives sixteen row gates and 30 um of wire
-XIEN  EN ENB VDD VSS awahold_rowdec_inv wp=4u wn=2u
-XCWEN EN VSS cparasitic c=6f
+* enable
+* WLEN reaches the row gates directly, without a gate of its own here. The
+* control holds it low in retention and in trim, so RET is not needed to keep
+* the rows off.
+XCWEN WLEN VSS cparasitic c=6f
 
 * rows
-XR0  WL0  L0 H0 EN VDD VSS awahold_rowdec_row
-XR1  WL1  L1 H0 EN VDD VSS awahold_rowdec_row
-XR2  WL2  L2 H0 EN VDD VSS awahold_rowdec_row
-XR3  WL3  L3 H0 EN VDD VSS awahold_rowdec_row
-XR4  WL4  L0 H1 EN VDD VSS awahold_rowdec_row
-XR5  WL5  L1 H1 EN VDD VSS awahold_rowdec_row
-XR6  WL6  L2 H1 EN VDD VSS awahold_rowdec_row
-XR7  WL7  L3 H1 EN VDD VSS awahold_rowdec_row
-XR8  WL8  L0 H2 EN VDD VSS awahold_rowdec_row
-XR9  WL9  L1 H2 EN VDD VSS awahold_rowdec_row
-XR10 WL10 L2 H2 EN VDD VSS awahold_rowdec_row
-XR11 WL11 L3 H2 EN VDD VSS awahold_rowdec_row
-XR12 WL12 L0 H3 EN VDD VSS awahold_rowdec_row
-XR13 WL13 L1 H3 EN VDD VSS awahold_rowdec_row
-XR14 WL14 L2 H3 EN VDD VSS awahold_rowdec_row
-XR15 WL15 L3 H3 EN VDD VSS awahold_rowdec_row
+XR0  WL0  L0 H0 WLEN VDD VSS awahold_rowdec_row
+XR1  WL1  L1 H0 WLEN VDD VSS awahold_rowdec_row
+XR2  WL2  L2 H0 WLEN VDD VSS awahold_rowdec_row
+XR3  WL3  L3 H0 WLEN VDD VSS awahold_rowdec_row
+XR4  WL4  L0 H1 WLEN VDD VSS awahold_rowdec_row
+XR5  WL5  L1 H1 WLEN VDD VSS awahold_rowdec_row
+XR6  WL6  L2 H1 WLEN VDD VSS awahold_rowdec_row
+XR7  WL7  L3 H1 WLEN VDD VSS awahold_rowdec_row
+XR8  WL8  L0 H2 WLEN VDD VSS awahold_rowdec_row
+XR9  WL9  L1 H2 WLEN VDD VSS awahold_rowdec_row
+XR10 WL10 L2 H2 WLEN VDD VSS awahold_rowdec_row
+XR11 WL11 L3 H2 WLEN VDD VSS awahold_rowdec_row
+XR12 WL12 L0 H3 WLEN VDD VSS awahold_rowdec_row
+XR13 WL13 L1 H3 WLEN VDD VSS awahold_rowdec_row
+XR14 WL14 L2 H3 WLEN VDD VSS awahold_rowdec_row
+XR15 WL15 L3 H3 WLEN VDD VSS awahold_rowdec_row
 
 * replica wordline
-* RWL is driven straight from ENB, so it leads every data wordline by the
-* EN buffer, the row gate and the wordline driver (about 120 ps at tt). That
-* lead cancels most of the detector and SAE driver delay, so the split at
-* SAE is set by the replica's drop at the detector's trip over eight cells,
-* 200 to 260 mV at every corner, instead of growing with the whole chain.
-XIRW RWL ENB VDD VSS awahold_rowdec_inv wp=2u wn=1u    $ 16 replica access gates and 30 um of wire
+* RWL is buffered off the enable line by two inverters, about one row gate
+* and wordline driver less than a data wordline. Tied to WLEN itself it led
+* by the whole row path and the detector tripped before the data wordlines
+* were up (design note 54).
+XIRWB RWLB WLEN VDD VSS awahold_rowdec_inv wp=2u wn=1u
+XIRW  RWL  RWLB VDD VSS awahold_rowdec_inv wp=4u wn=2u    $ 16 replica access gates and 30 um of wire
 
 .ends awahold_rowdec
