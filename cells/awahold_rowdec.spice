@@ -101,11 +101,11 @@ XR14 WL14 L2 H3 WLEN VDD VSS awahold_rowdec_row
 XR15 WL15 L3 H3 WLEN VDD VSS awahold_rowdec_row
 
 * replica wordline
-* RWL is buffered off the enable line by two inverters, about one row gate
-* and wordline driver less than a data wordline. Tied to WLEN itself it led
-* by the whole row path and the detector tripped before the data wordlines
-* were up (design note 54).
-XIRWB RWLB WLEN VDD VSS awahold_rowdec_inv wp=2u wn=1u
-XIRW  RWL  RWLB VDD VSS awahold_rowdec_inv wp=4u wn=2u    $ 16 replica access gates and 30 um of wire
+* RWL is buffered off the enable line by two inverters skewed for its rise,
+* so it leads the data wordlines by 56 to 77 ps (fs and sf). Tied to WLEN
+* itself it led by the whole row path, and the detector tripped before the
+* data wordlines were up (design note 54).
+XIRWB RWLB WLEN VDD VSS awahold_rowdec_inv wp=1u wn=1.2u
+XIRW  RWL  RWLB VDD VSS awahold_rowdec_inv wp=5u wn=1.5u    $ 16 replica access gates and 30 um of wire
 
 .ends awahold_rowdec
