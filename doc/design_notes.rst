@@ -1129,3 +1129,69 @@ mV) are the same, the kick spans 611.4 to 868.3 mV instead of 611.4 to 868.4
 mV and the read droop 119.5 to 136.5 mV instead of 120.3 to 136.5 mV. The
 analysis times are not comparable with the 412.6 to 449.6 s of those runs,
 which ran eight side by side.
+
+54. Split at SAE of the light bitline above its band
+====================================================
+
+With the amplifier at the bitline's scale (about 42 fF on each bitline instead
+of 142 fF) the retention runs gave splits at SAE of 443.7 to 468.9 mV at fs
+pattern 0 and 280.1 to 305.3 mV at sf pattern 1, against the 350 mV of
+sae_split_max. The timing deck (benches/model_timing.sp, run alone in ngspice
+at the retention runs' sf and fs settings) shows why. DET tripped before the
+data wordline was up (1244 ps and 1258 ps after CLK at sf), and the wordline
+fell only after SAE (1666 ps against 1606 ps), five gates after DET (the
+enable NOR, the decoder's NAND2 with RETB and its inverter, the row's NAND3
+and the wordline driver). The split was then set by the detector-to-SAE chain
+and not by the replica, and the lighter bitline turned that time into a
+larger split.
+
+The rows now take WLEN straight from the control, and the decoder's NAND2 and
+inverter are removed. The control holds WLEN low in retention and in trim
+(OK low, so ACTB high), so RET is no longer needed to keep the rows off. The
+enable NOR is 10 um against 5 um and the access NAND2 3.2 um to drive the 16
+row gates. The row gate's enable PMOS is 1.2 um and the wordline driver's
+NMOS 3 um, for the wordline's fall. The wordline then falls three gates after
+DET and ahead of SAE at every corner.
+
+The first version (not kept) tied RWL to WLEN through a silicided-poly link, so
+the replica led the data wordlines by the whole row path. The detector then
+tripped while the data wordlines were still rising (WL15 open 145 ps at fs
+and 230 ps at sf in the timing deck) and the splits fell to 0.2 to 16.1 mV at
+fs pattern 0, with 232 of 256 bits read, and 22.5 to 96.7 mV at ss pattern 0.
+The sf run of pattern 1 stopped with "time step too small" at vdd_pin at
+1.277 us, in the fifth read after the wake, after reads of 21 to 37 mV. RWL is
+now buffered off WLEN by two inverters, so the replica starts ahead of the
+data wordlines by less than the row path.
+
+With the buffer at 2/1 um and 4/2 um (even in the table below, commit
+3471655) the splits were 319.3 to 326.9 mV at fs, above the 300 mV aimed at
+for the fastest corner. The buffer is now skewed for the rise of RWL (skewed,
+1/1.2 um and 5/1.5 um, commit 2a9d8d2), which shortens the data wordline's pulse by 16 ps at fs and 24 ps at
+sf in the timing deck. The retention runs below (`signoff sim
+signoff/awahold.toml retention --corner C --at pattern=P`, three side by side
+with other runs on the machine) read 256 of 256 held bits and 16 of 16 after
+the write. None stopped.
+
+====== ======= ======= ======== ======= ======= ======== ======= ======= ========
+Buffer Corner  Pattern Analysis Min     Max     Wake     Kick    Droop   Wr droop
+====== ======= ======= ======== ======= ======= ======== ======= ======= ========
+even   fs      0       488.4 s  319.3   326.9   8.03 ns  518.6   81.2    311.4
+even   sf      1       491.3 s  209.6   236.3   10.61 ns 401.0   70.0    264.8
+even   ss      0       498.8 s  252.3   262.8   15.24 ns 383.4   83.1    254.5
+even   tt      0       527.8 s  283.9   296.8   9.25 ns  465.7   82.0    280.8
+even   ff      0       503.9 s  254.9   277.6   5.77 ns  545.2   71.0    320.0
+skewed fs      0       460.3 s  240.2   280.5   8.03 ns  523.7   72.9    311.5
+skewed sf      1       419.5 s  187.2   212.4   10.61 ns 403.2   66.2    261.8
+skewed ss      0       475.0 s  221.4   235.9   15.24 ns 384.3   77.8    251.1
+skewed tt      0       588.0 s  246.8   260.0   9.24 ns  462.7   75.9    282.3
+skewed ff      0       561.5 s  195.1   237.3   5.77 ns  544.4   63.3    317.0
+skewed fs      1       561.8 s  240.2   280.5   8.03 ns  523.7   72.9    311.5
+====== ======= ======= ======== ======= ======= ======== ======= ======= ========
+
+Voltages are in mV. VDDA held within 0.2 mV of VRET in every run. The fs run
+of pattern 1 gave the figures of pattern 0 to the digit, in 561.8 s against
+460.3 s, so the analysis times here follow the load of the machine as much as
+the deck. They stay above the 6 minutes of retention_run_time, and the runs
+took 7.1 to 9.9 minutes of wall time each (9.5 to 9.9 for tt, ff and fs
+pattern 1 of the skewed buffer), above the 8-minute line. The kick and the read droop (Droop, after reads) stay above their rows
+of 50 mV and 30 mV.
