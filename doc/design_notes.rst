@@ -909,109 +909,7 @@ five wake runs (`signoff sim signoff/awahold.toml wake --corner C`) read 256 of
 kick is 611.4 to 868.4 mV (ff), the read droop 120.3 to 136.5 mV (fs) and the
 write droop 286.7 to 373.7 mV (ff).
 
-51. Eight-bit trim code and the compression of the bank
-=======================================================
-
-The range row asks for 41.54 mV at magnitude 127 at ss and the step row for
-at most 1 mV at ff, so 127 steps at ss must average at least 0.327 mV while
-the largest at ff stays under 1 mV: the largest step at ff may be at most
-3.06 times the mean step at ss. Three banks missed that ratio or the rows,
-each swept on the schematic (one amplifier, the column's precharge and output
-latch, a deck after tools/trimrange_bench.tcl, each listed code bisected over
-+-80 mV to 19.5 uV, or all 256 codes to 31.25 uV).
-
-A bank of series switches, the units' channels left floating when off, with
-one bit switch shared by both nodes, needed 51 devices but misread codes
-after a change: after code 1:127, code 0:1 read -19.2 mV at ss. The channels
-of the units just turned off are left near VSS, where the falling drain node
-can forward-bias their junctions and keep those units acting (the floating
-nodes were not probed). It was not kept.
-
-A bank whose bit 6 took a fixed capacitor off the opposite node (a baseline
-on both nodes at code 0) instead of adding 64 units to its own node was tried
-next. With 18 fingers of 0.15/0.42 um it spanned 45.2 mV at ss, but the carry
-from magnitude 63 to 64 went against the side bit (-0.88 mV at ss, -0.72 mV
-at ff). That carry compares the capacitor with the node's own capacitance,
-which does not scale from ss to ff as the units do. With 53 fingers of the
-unit's shape it was +1.97 mV at ss and +7.1 mV at ff, and its change per
-finger (from 32, 36 and 53 fingers) put the best count near 49 to 50 at ss and
-47 to 48 at ff, so no count gave a carry above zero at ss and under 1 mV at
-ff. It was not kept.
-
-Seven binary bits of units added on their own node, with no other load, gave
-43.7 mV at ss with a 0.20 um unit length but steps up to 1.25 mV at ff, and
-with 0.16 um 31.2 mV at ss and steps up to 0.94 mV at ff: the ratio above was
-3.6 to 3.8. The baseline of the bank before had cut the step at ff by 11 %
-and at ss by 3 %, so a fixed MOS capacitor on each drain node was added. It
-lowered the ratio to 2.78 (3 um2) and 2.60 (6 um2). The bank kept is that one: units of 0.15/0.34 um, bit k
-2^k fingers, a fixed capacitor on each node, and NANDs of each magnitude bit
-with the side bit whose two NMOS share one side device a node, 73 devices in
-all (the six-bit bank had 73 too).
-
-The schematic was sized with a 4.5 um2 capacitor, and the first extraction
-spanned only 29.9 mV at ss: the drawing adds about 44 fF of wiring to X and to
-Y, which does the fixed capacitor's work. The capacitor came down to 1.2 um2
-and the unit length from 0.33 to 0.34 um. The wider driver row of the bank
-also failed LU.a (P+ active farther than 20 um from an n-well tie) until it
-got ties on its axis.
-
-One amplifier swept through all 256 codes in one ngspice run (the deck
-above, 1 + 7 cycles a code in a 4 mV window predicted from the two codes
-before, 31.25 uV) gave the figures below on the extraction of the drawing
-(`make layout pex`, parallel fingers merged). Range is the smaller side's
-shift at magnitude 127 against code 0, a reversal a magnitude step against its
-side bit, and CPU the run's analysis time with two such runs side by side.
-
-====== ========= ========= ========= ========= ========= ========= ========= =======
-Corner Range     Side 0    Side 1    Step max  Step min  Side step Reversals CPU
-====== ========= ========= ========= ========= ========= ========= ========= =======
-tt     63.410 mV 64.062 mV 63.410 mV 0.750 mV  0.375 mV  -0.996 mV 0         345.4 s
-ss     43.547 mV 43.781 mV 43.547 mV 0.531 mV  0.188 mV  -0.703 mV 0         297.0 s
-ff     84.137 mV 84.656 mV 84.137 mV 0.969 mV  0.391 mV  -1.270 mV 0         337.8 s
-sf     48.785 mV 49.000 mV 48.785 mV 0.594 mV  0.172 mV  -0.684 mV 0         313.4 s
-fs     80.129 mV 80.531 mV 80.129 mV 0.938 mV  0.406 mV  -1.309 mV 0         345.7 s
-====== ========= ========= ========= ========= ========= ========= ========= =======
-
-Every corner meets the range row (41.54 mV, ss the smallest) and the step
-row (1 mV, ff the largest) with no step against its side bit. The largest
-step at tt, ff and fs is the carry into bit 4 (magnitude 15 to 16), where
-bit 4 weighs 2.02 times bit 3 at ff, and the largest step at ff is 2.83
-times the mean step at ss. The plan's budget for the trim step (0.56 to 0.9
-mV at every corner, code steps within 0.2 mV of each other) is not met: the
-mean step at ss is 0.343 mV, the largest at ff 0.969 mV.
-
-The schematic carries none of the drawing's wiring on X and Y, so one unit
-moves its trip point about one and a half times as far, and it misses the
-step row at tt, ff and fs on its own (the same deck on the schematic netlist):
-
-====== ========== ========== ========== ========= ========= ========= ========= =======
-Corner Range      Side 0     Side 1     Step max  Step min  Side step Reversals CPU
-====== ========== ========== ========== ========= ========= ========= ========= =======
-tt     95.496 mV  97.000 mV  95.496 mV  1.156 mV  0.500 mV  -1.504 mV 0         365.6 s
-ss     65.113 mV  66.031 mV  65.113 mV  0.750 mV  0.359 mV  -0.918 mV 0         325.4 s
-ff     123.579 mV 125.750 mV 123.579 mV 1.594 mV  0.640 mV  -2.109 mV 0         381.7 s
-sf     71.895 mV  72.781 mV  71.895 mV  0.812 mV  0.391 mV  -0.918 mV 0         316.3 s
-fs     121.067 mV 123.656 mV 121.067 mV 1.531 mV  0.625 mV  -2.559 mV 0         341.3 s
-====== ========== ========== ========== ========= ========= ========= ========= =======
-
-The offset shares at tt (`tclsh tools/sa_shares.tcl -corners tt -copies 32
--jobs 1 -out runs/sa_offset_shares.txt`, schematic, 32 samples, 1,089 s of
-CPU for the eight groups) give a sigma of 5.41 mV and a mean of +3.37 mV,
-under the 6.03 mV and +3.92 mV of the six-bit amplifier that set the bar. The
-latch shares fell with the heavier drain nodes (NMOS 3.52 to 2.64 mV, PMOS
-2.60 to 1.77 mV) and the bank's, which holds the fixed capacitors, rose from
-0.14 to 0.21 mV. The noise on the extraction is 0.148 mV (ss) to 0.239 mV (ff),
-and the drawing (52.65 by 125.22 um, 6,593 um2) passes its own configuration
-(`signoff run signoff/awahold_sa.toml`, SIGNOFF PASS).
-
-The heavier drain nodes slow the decision. From SAE at half swing to the
-first output at half swing, with the input 1 mV past the trip point at ss
-1.08 V 85 C (one amplifier with its column load, a deck of its own), the
-extraction takes 388 ps at code 0 and 431 ps at side 1 magnitude 127, the
-schematic 260 ps at code 0, and the six-bit amplifier's schematic 192 ps. The
-access time and the SAE pulse of the macro were not run with this amplifier.
-
-52. Retention run time: where the iterations go
+51. Retention run time: where the iterations go
 ===============================================
 
 The retention run at tt, pattern 0, was profiled with ngspice's `rusage all`
@@ -1130,11 +1028,232 @@ mV and the read droop 119.5 to 136.5 mV instead of 120.3 to 136.5 mV. The
 analysis times are not comparable with the 412.6 to 449.6 s of those runs,
 which ran eight side by side.
 
-54. Split at SAE of the light bitline above its band
-====================================================
+52. Eight-bit trim code on the bitline-scale amplifier, not kept
+================================================================
 
-With the amplifier at the bitline's scale (about 42 fF on each bitline instead
-of 142 fF) the retention runs gave splits at SAE of 443.7 to 468.9 mV at fs
+The range row asks for 41.54 mV at ss and the step row for at most 1 mV at
+ff, and the shift of a unit doubles from ss to ff (note 48), so six magnitude
+bits cannot give both. A code of a side bit and seven magnitude bits (TC7 the
+side, TC[127:0] at the macro, the search eight decisions long) was built on a
+tree of its own, with the trim logic, the model, the trim, trimrange and fused
+benches and their measurements widened to it, and the bitline-scale amplifier
+of note 48 given a seven-bit bank. It is not in this design, because the
+amplifier it trims could not join the macro (notes 53 and 54); the code stays
+at seven bits, and trim_range and trim_step stay in signoff/pending.
+
+Three banks missed the rows before the one below (each swept on the
+schematic, one amplifier with its column's precharge and output latch).
+Series switches whose units' channels float when off (51 devices) misread
+codes after a change: after code 1:127, code 0:1 read -19.2 mV at ss. A bit 6
+that took a fixed capacitor off the opposite node left the carry from 63 to 64
+against the side bit at ss or above 1 mV at ff for every finger count, since
+that carry compares the capacitor with the node's own capacitance, which does
+not scale from ss to ff as the units do. Seven binary bits with no other load
+on the drain nodes gave a largest step at ff 3.6 to 3.8 times the mean step
+at ss, where both rows together allow 3.06. A fixed MOS capacitor on each
+drain node lowered that ratio, and the bank built has units of 0.15/0.34 um
+(bit k of 2^k fingers), a 1.2/1.0 um capacitor on each node (4.5 um2 on the
+schematic first, which with the drawing's 44 fF of wiring on X and Y left only
+29.9 mV at ss), and NANDs of each magnitude bit with the side bit that share
+one side device a node, 73 devices as before. Its drawing (52.65 by 125.22 um)
+passed its own configuration (`signoff run signoff/awahold_sa.toml`, SIGNOFF
+PASS) once the wider driver row got n-well ties on its axis for LU.a.
+
+One amplifier swept through all 256 codes in one ngspice run (a deck after
+tools/trimrange_bench.tcl, 31.25 uV, two such runs side by side) gave on the
+extraction:
+
+====== ========= ========= ========= ========= ========= =======
+Corner Range     Step max  Step min  Side step Reversals CPU
+====== ========= ========= ========= ========= ========= =======
+tt     63.410 mV 0.750 mV  0.375 mV  -0.996 mV 0         345.4 s
+ss     43.547 mV 0.531 mV  0.188 mV  -0.703 mV 0         297.0 s
+ff     84.137 mV 0.969 mV  0.391 mV  -1.270 mV 0         337.8 s
+sf     48.785 mV 0.594 mV  0.172 mV  -0.684 mV 0         313.4 s
+fs     80.129 mV 0.938 mV  0.406 mV  -1.309 mV 0         345.7 s
+====== ========= ========= ========= ========= ========= =======
+
+The product bench widened to 256 codes (`signoff sim signoff/awahold.toml
+trimrange --corner ss`, one run, 314.6 s of analysis) gave 43.562 mV, a
+largest step of 0.531 mV and no reversal at ss. Both rows are met at every
+corner, with 4.8 % of margin on the range and 3 % on the step; the largest
+step at ff is the carry into bit 4 (bit 4 2.02 times bit 3), and the plan's
+budget of 0.56 to 0.9 mV a step is not met (0.343 mV mean at ss, 0.969 mV
+largest at ff). The schematic, without the wiring on X and Y, moves each unit
+about one and a half times as far and misses the step row at tt, ff and fs
+(1.156, 1.594 and 1.531 mV). Its offset shares at tt (`tools/sa_shares.tcl`,
+32 samples, 1,089 s) are 5.41 mV of sigma and +3.37 mV of mean, under the
+6.03 and +3.92 mV of the record that set the bar; the noise on the extraction
+is 0.148 mV (ss) to 0.239 mV (ff). The heavier drain nodes slow the decision:
+1 mV past the trip point at ss 1.08 V 85 C, the extraction takes 388 ps from
+SAE to the first output at code 0 and 431 ps at side 1 magnitude 127, against
+192 ps for the six-bit amplifier's schematic.
+
+53. Amplifier inputs isolated from the bitlines, not kept
+=========================================================
+
+The kick is the pair's channel charge taken from a 12 fF bitline (note 47),
+so the amplifier's inputs were cut off from the bitlines at SAE, on a tree of
+its own with the bitline-scale amplifier. Each column got a PMOS pass device
+from BL to INP and from BLB to INN, gates on a line ISO from the control, high
+from before SAE until the detector resets after the replica bitline is
+precharged, so the amplifier resets with its gates still isolated and the
+gate nodes refill with the bitlines.
+
+In a one-column deck (16 schematic cells, the bitline wires, the colperi, the
+amplifier's schematic and the output latch, driven by kit buffers, 2 to 3 s a
+run) the bitline that the cell does not pull fell 498 to 753 mV during SAE
+with the gates tied and at most 4.2 mV with 1 um pass devices. But the isolated
+gates then followed the pair's source down by 0.70 to 1.06 V, and the
+amplifier did not decide at ss or sf: a gate node has only the pass device's
+junction and its wire beside the pair's own gate, so the gate follows the
+source when the tail turns on. A matched pair of MIM capacitors (1.5 by 1.5
+um, about 3.4 fF) from SAE to INP and INN lifts both gate nodes as the tail
+turns on, and with it every corner decided as fast as with the gates tied.
+The lift takes the higher gate node to 1.31 V (sf) to 1.54 V (ff), above the
+1.32 V top of the supply on thin-oxide devices. The pass devices lift the
+bitlines by 50 (ss) to 99 mV (ff) as they turn off, a rise.
+
+In the macro, the wordline stays on about 300 ps after the replica detector
+trips (its enable, then the row decoder's enable gate, inverter, row gate and
+wordline driver), and a bitline cut off from its gates falls at the cell
+current on its own 12 fF, so ISO was set only once the wordline enable had
+fallen and SAE was started by ISO. Four recorded attempts at the split, each
+a retention run at tt pattern 0 (`signoff sim signoff/awahold.toml retention
+--corner tt --at pattern=0`, three side by side with other work), read every
+bit with a kick of 0 to 9.5 mV:
+
+=================================== ================ ======== ======
+Step                                Split at SAE     Droop    Time
+=================================== ================ ======== ======
+ISO from the detector, 12 replicas  969.6-986.0 mV   155.7 mV 498 s
+ISO after the wordline enable       916.4-938.1 mV   116.2 mV 485 s
+1 um pass devices, 8 um detector,   648.2-667.8 mV   87.6 mV  518 s
+16 replica cells
+wordline enable as one NOR with DET 561.1-576.5 mV   77.2 mV  543 s
+=================================== ================ ======== ======
+
+With the last step the ten runs gave splits of 437.9 (sf) to 659.2 mV (fs)
+against sae_split_max's 350 mV, read droops of 60.6 to 86.3 mV against 30 mV,
+and 457 to 543 s of analysis each; the sf run of pattern 1 stopped with a
+time step too small at vdd_pin at 1.369 us, in the reads. The gate nodes hold
+about 215 mV of the 570 mV the bitlines reach at tt, because the pass
+device's resistance leaves the 30 fF gate behind the 12 fF bitline while the
+wordline is on. The access time at ss 85 C was 3.316 ns (96 of 96 bits). The
+same tree with a relative tolerance of 3e-3 moved the smallest split at tt by
+42 mV (519.4 against 561.1 mV). The isolation is not in this design: it meets
+the kick row but breaks sae_split_max and one binding retention run, and its
+runs took up to 543 s, past the 8-minute line. The split and the droop follow the wordline's
+time on, which the row decoder sets.
+
+54. The bitline-scale amplifier with a faster wordline end, not kept
+====================================================================
+
+Without isolation, the eight-bit amplifier of note 52, the faster wordline
+end of note 53 (the enable one NOR of the access window and DET, the detector
+8 um against 0.3 um, 16 replica cells) and the 20 ns step bound of note 51
+were run together in the macro (`signoff sim signoff/awahold.toml retention
+--corner C --at pattern=P`, up to four side by side). At fs pattern 0 every
+bit read back, with a split at SAE of 443.7 to 468.9 mV (sae_split_max
+350 mV), a kick of 535.9 mV and a read droop of 128.8 mV; at sf pattern 1,
+280.1 to 305.3 mV, 407.1 mV and 109.2 mV; tt pattern 0 stopped with a time
+step too small at vdd_pin at 1.2666 us, in the reads. The lighter amplifier
+speeds the bitline, and the wordline's end, four gates after the enable, is
+too late for it at the fast corners; every run of this amplifier in the
+macro so far has stopped at vdd_pin in some read (notes 48 and 53), which the
+wide pair never did; note 55 follows the tt stop. The amplifier, its eight-bit code and this control are
+not in this design.
+
+55. Retention reads stopped at the regeneration of the light amplifier
+======================================================================
+
+With the amplifier at the bitline's scale, its eight-bit bank and the NOR
+wordline end (note 54, not in this design), the tt retention run of pattern 0 stopped with "time step too
+small" at vdd_pin at 1.2666 us, in the fourth read after the wake, while the 16
+amplifiers regenerated (SAE at 1.06 V, OUTN of column 0 at 0.43 V). The deck
+that `signoff sim signoff/awahold.toml retention --corner tt --at pattern=0`
+writes was copied and run outside signoff with one change a copy, one thread a
+run, beside two to six other ngspice runs. Every copy without a tolerance
+change stopped at 1.2666 us.
+
+The circuit does nothing unphysical before the stop. With every node saved
+from 1255 ns to the stop (136 points, 1,600 nodes), the node voltages stay
+between -0.231 V, on the internal node of a row decoder NAND, and 1.390 V, on
+the first stage of the SAE delay chain, which the Miller charge of its 0.7 um
+devices lifts when REQ rises. RBL dips to -87 mV when RWL falls. As SAE rises,
+the amplifier outputs reach 1.338 V, the bitlines 1.230 V and VDDA 1.215 V.
+The supply current stays under 7.9 mA. At code 0 (TC7 low) PX, the foot shared
+by the X bank, has no driven path, but it holds 0.047 to 0.050 V in every
+column over the whole window, PY sits at VSS and the 224 bank nodes at 1.160
+to 1.219 V. No node jumps between two points.
+
+As far as these runs show, the stop is in the solver. Through the regeneration
+the step grew to 43 to 64 ps, seven points from 1266.26 to 1266.60 ns, and the
+next step failed. Resumed from a stop at 1266.59 ns, that first attempt ended
+with "too many iterations without convergence", every device voltage finite and
+within 0.1 V of the last point. When the unchanged deck gave up, the gate
+voltage of 4,192 of the 4,195 PSP instances read NaN (`show all` after the
+run). The solution went to NaN somewhere in the cut steps and no smaller step
+converged after it. vdd_pin, the first node of the deck after the supply
+source, is then likely only the first node that the convergence test reaches.
+At most 50 iterations a time point (itl4) and ngspice's voltage-based
+truncation (newtrunc) each stopped at the same instant.
+
+Tighter tolerances took the run through. ngspice holds the truncation error of
+each charge to the relative tolerance times the larger of that charge and
+chgtol (10 fC by default). Apart from the latch NMOS (about 34 fF of gate
+each), the light amplifier's devices and the output latch they drive carry
+under 15 fF of gate each (the input pair about 14 fF, the reset devices about 2
+fF), while the wide pair of the earlier amplifier carried about 130 fF a side
+(note 30). With chgtol at 1, 3 or 5 fC, or with the relative tolerance at 1e-3
+instead of the bench's 2e-3, the run read every bit. The largest step from
+1266.25 to 1266.60 ns was still 46 to 63 ps in those runs, against 64 ps in the
+one that stopped, so the length of that step alone does not explain the stop,
+and any of these changes moves the whole step sequence. Each of them costs
+points in the writes and in the reads. The table gives the copies that were
+run.
+
+====================== ========= ======== ====== ====== ======================
+Copy of the deck       End       Analysis Points 1st rd Result
+====================== ========= ======== ====== ====== ======================
+all nodes from 1255 ns 1.2666 us 306.7 s  136           stop, vdd_pin
+20 more vectors        1.2666 us 302.6 s  1,900  97     stop, vdd_pin
+show all after run     1.2666 us 292.4 s  1,900  97     stop, PSP voltages NaN
+stop, then resume      1.2666 us 261.6 s  1,902  97     too many iterations
+itl4=50                1.2666 us 303.2 s  1,900  97     stop, vdd_pin
+newtrunc               1.2666 us 282.7 s  1,900  97     stop, vdd_pin
+chgtol=1e-15           1.42 us   825.2 s  6,663  215    256 of 256, 16 of 16
+chgtol=3e-15           1.42 us   672.3 s  4,841  150    256 of 256, 16 of 16
+chgtol=5e-15           1.42 us   583.9 s  4,143  126    256 of 256, 16 of 16
+reltol=1e-3            1.42 us   650.7 s  4,437  135    256 of 256, 16 of 16
+====================== ========= ======== ====== ====== ======================
+
+Points are the saved time points of the whole run and of the first read cycle
+(1235 to 1245 ns). The first copy saved only from 1255 ns. The next table gives
+the figures of the runs that went through, from tools/retention_post.tcl on
+their tables.
+
+============ ============= ======= ======= ======== ======
+Copy         Split at SAE  Kick    Droop   Wr droop Wake
+============ ============= ======= ======= ======== ======
+chgtol=1e-15 407.1 - 413.3 475.7   127.1   266.5    9.26
+chgtol=3e-15 401.6 - 412.9 473.6   126.8   269.6    9.23
+chgtol=5e-15 399.8 - 409.1 470.7   124.2   271.5    9.30
+reltol=1e-3  395.7 - 408.3 473.5   126.1   270.0    9.34
+============ ============= ======= ======= ======== ======
+
+Voltages are in mV and the wake in ns. Every one of these runs took more than
+the 8 minutes that a run may take with eight side by side, measured here beside
+two to six other runs, and only tt pattern 0 was run, so no tolerance was taken
+into the bench. The stop has no circuit cause that these runs found, and it
+stays open.
+
+56. Split at SAE of the light bitline, the wordline enable straight to the rows
+==============================================================================
+
+On the tree of notes 54 and 55 (the amplifier at the bitline's scale with its
+eight-bit bank, about 42 fF on each bitline instead of 142 fF; not in this
+design) the retention runs gave splits at SAE of 443.7 to 468.9 mV at fs
 pattern 0 and 280.1 to 305.3 mV at sf pattern 1, against the 350 mV of
 sae_split_max. The timing deck (benches/model_timing.sp, run alone in ngspice
 at the retention runs' sf and fs settings) shows why. DET tripped before the
@@ -1163,10 +1282,9 @@ The sf run of pattern 1 stopped with "time step too small" at vdd_pin at
 now buffered off WLEN by two inverters, so the replica starts ahead of the
 data wordlines by less than the row path.
 
-With the buffer at 2/1 um and 4/2 um (even in the table below, commit
-3471655) the splits were 319.3 to 326.9 mV at fs, above the 300 mV aimed at
+With the buffer at 2/1 um and 4/2 um (even in the table below) the splits were 319.3 to 326.9 mV at fs, above the 300 mV aimed at
 for the fastest corner. The buffer is now skewed for the rise of RWL (skewed,
-1/1.2 um and 5/1.5 um, commit 2a9d8d2), which shortens the data wordline's pulse by 16 ps at fs and 24 ps at
+1/1.2 um and 5/1.5 um), which shortens the data wordline's pulse by 16 ps at fs and 24 ps at
 sf in the timing deck. The retention runs below (`signoff sim
 signoff/awahold.toml retention --corner C --at pattern=P`, three side by side
 with other runs on the machine) read 256 of 256 held bits and 16 of 16 after
@@ -1195,3 +1313,9 @@ the deck. They stay above the 6 minutes of retention_run_time, and the runs
 took 7.1 to 9.9 minutes of wall time each (9.5 to 9.9 for tt, ff and fs
 pattern 1 of the skewed buffer), above the 8-minute line. The kick and the read droop (Droop, after reads) stay above their rows
 of 50 mV and 30 mV.
+
+This row decoder and control bring the split of the light bitline into its
+band at the corners run, and no run stopped, but with the retention runs above
+the 8-minute line and kick_mv and vdda_droop_mv still missed they are not in
+this design. The patterns 0 of sf and 1 of ss, tt and ff, and the access,
+model, trim, trimmode and wake benches were not run on that tree.
