@@ -46,10 +46,11 @@ build/rtl/awahold_trim.vvp: rtl/awahold_trim.sv
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ $<
 
-# one vote per code, for the transistor-level trim bench
-build/rtl/awahold_trim_1vote.vvp: rtl/awahold_trim.sv
+# one vote per code and the fuse inputs tied low, for the transistor-level
+# trim bench (benches/trim_logic_bench.sv says why)
+build/rtl/awahold_trim_1vote.vvp: rtl/awahold_trim.sv benches/trim_logic_bench.sv
 	mkdir -p build/rtl
-	$(IVERILOG) -g2012 -P awahold_trim.VOTES=1 -o $@ $<
+	$(IVERILOG) -g2012 -s trim_logic_bench -o $@ $^
 
 # ------------------------------------------------------------------------------
 # Layout

@@ -89,13 +89,12 @@ for {set c 0} {$c < $columns} {incr c} {
 }
 
 line "* ------------------------------------------------------------------------------"
-line "* Trim logic in Icarus"
+line "* Trim logic in Icarus, its fuse inputs tied low in benches/trim_logic_bench.sv"
 line "* ------------------------------------------------------------------------------"
 set inputs  {CLK RSTI TRIMI}
 set dinputs {dclk drst dtrim}
 for {set c [expr {$columns - 1}]} {$c >= 0} {incr c -1} { lappend inputs Q$c; lappend dinputs dq$c }
 line "AIN \[[join $inputs]\] \[[join $dinputs]\] bridge_in"
-line "AZERO \[VSS\] \[dzero\] bridge_in"
 # Bridges and co-simulation take 1 ps. At 10 ps the logic's code outputs
 # changed after a clock edge that the analog solution then stepped back
 # across, and the Icarus shim reported a time reversal, which voids the run.
@@ -113,7 +112,7 @@ for {set k 0} {$k < $tcbits} {incr k} {
     lappend codes dcode${c}_$k
   }
 }
-line "ATRIM \[[join $dinputs] [string repeat "dzero " [expr {$tcbits * $columns}]]\]"
+line "ATRIM \[[join $dinputs]\]"
 line "+ \[[join $douts] [join $codes] ddone\] trim_logic"
 line ".model trim_logic d_cosim simulation=\"ivlng\" sim_args=\[\"\$ROOT/build/rtl/awahold_trim_1vote.vvp\"\] delay=1p"
 line "* inverted levels, so each TC line is driven by a kit inverter"
