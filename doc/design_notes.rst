@@ -1319,3 +1319,78 @@ band at the corners run, and no run stopped, but with the retention runs above
 the 8-minute line and kick_mv and vdda_droop_mv still missed they are not in
 this design. The patterns 0 of sf and 1 of ss, tt and ff, and the access,
 model, trim, trimmode and wake benches were not run on that tree.
+
+57. Trim bank switched at its gate node, not kept
+=================================================
+
+The bank of note 52 spends 44 of the amplifier's 73 devices on the drivers of
+its 14 channel lines, and every PSP device adds to the cost of an iteration in
+the macro's runs. A bank that selects its side at the gate node instead was
+built and simulated on a tree of its own, from commit 0112f94, and it is not
+in this design. One bank of 127 unit fingers (0.15/0.34 um, bit k of 2^k
+fingers) had its gates on a node BANK, and a matching load of 127 fingers of
+the same unit, channels on VDD, had its gates on a node DUMMY. Four PMOS
+switches of 12/0.13 um connected BANK to X and DUMMY to Y with TC7 high, and
+the reverse with TC7 low, so neither node floated and codes 0 and 128 loaded X
+and Y alike. One inverter of each magnitude bit drove the channels of that bit
+in the one bank. The fixed loads of X and Y were left out, because the
+switches' channels and junctions add more than they did. The amplifier came to
+39 devices, and its drawing (layout/awahold_sa.py with the bank and the
+matching load in mirrored rows) passed extraction and LVS.
+
+The codes group of tools/sa_shares.tcl (schematic, its span widened to 160 mV,
+one run a corner) showed where the range goes. The table gives one unit's
+mean shift (127 codes) on side 0.
+
+=================================== ========= ========= =======
+Variant                             ss        ff        CPU
+=================================== ========= ========= =======
+note 52 bank, 73 devices            0.557 mV  n/a       146 s
+PMOS switches 6/0.13 um             0.299 mV  0.634 mV  83 s
+PMOS switches 12/0.13 um            0.309 mV  0.668 mV  93 s
+PMOS switches 24/0.13 um            0.257 mV  0.584 mV  94 s
+12/0.13 um and 1.2/1.0 um loads     0.263 mV  0.585 mV  88 s
+BANK tied to X by 1 ohm, side 1     0.669 mV  n/a       83 s
+=================================== ========= ========= =======
+
+The switches halve the bank's effect at ss, mostly through their own channel
+and junction capacitance on X and Y (a wider switch loses more), and the
+largest step at ff is 3.0 to 3.3 times the mean step at ss, where both rows
+together allow 3.06. At ff the note 52 bank and the tied variant ran past the
+160 mV span and were not measured. The probe runs of 28 amplifiers took 83 to
+94 s with the 39-device amplifier against 138 to 146 s with the 73-device one.
+
+On the extraction (the trimrange deck written by `signoff sim
+signoff/awahold.toml trimrange --corner C`, with the variant's merged
+extraction in place of the amplifier, run alone in ngspice) the variants gave
+the figures below. The 0.34 um units were drawn with the bank on one side of
+the axis, the others with bank and matching load alternating sides row by row
+and TC7 and TC7B on mirrored trunks. The last two rows add NMOS switches of
+4/0.13 um beside the PMOS (43 devices).
+
+=========== ====== ========= ========= ========= ========= ========= ==== =======
+Units       Corner Range     Side 1    Step max  Step min  Side step Rev. CPU
+=========== ====== ========= ========= ========= ========= ========= ==== =======
+0.15/0.34   ss     25.781 mV 30.406 mV 0.391 mV  0.141 mV  +3.625 mV 0    270 s
+0.15/0.34   ff     59.062 mV 67.781 mV 0.688 mV  0.328 mV  +7.063 mV 0    315 s
+0.15/0.60   ss     29.984 mV 32.359 mV 1.359 mV  -1.156 mV +1.250 mV 27   313 s
+0.15/0.60   ff     84.281 mV 89.375 mV 1.109 mV  -0.188 mV +2.750 mV 1    327 s
+0.15/0.75   ss     27.953 mV 30.500 mV 1.766 mV  -1.766 mV +0.500 mV 53   383 s
+0.34, TG    ss     18.125 mV 18.219 mV 0.859 mV  -0.906 mV +0.219 mV 9    305 s
+0.60, TG    ss     10.875 mV 11.125 mV 1.531 mV  -1.906 mV -0.250 mV 64   331 s
+0.60, TG    ff     84.281 mV 83.969 mV 1.016 mV  0.344 mV  +0.219 mV 0    336 s
+=========== ====== ========= ========= ========= ========= ========= ==== =======
+
+At ss the range stops near 30 mV whatever the unit, and with longer units the
+trip point moves back as more units turn on (27 and 53 steps against the side
+bit), while the largest step at ff passes 1 mV. The same 0.60 um units tied to
+X without switches gave 121 mV at ss with no reversal (codes group), so the
+reversal comes from the switches, and NMOS beside them made it worse. The
+cause was not found. With the bank on one side, BANK carried 36.3 fF of wiring
+against 32.4 fF on DUMMY (its trunk ran beside TC7 and the channel lines),
+which left a gap of 3.6 mV (ss) and 7.1 mV (ff) between codes 0 and 128 in
+which no code trims. Alternating the rows cut the difference to 2.2 fF.
+
+The trim_range row at ss (41.54 mV) is out of reach of this bank, so the bank
+of note 52 stays. The noise, offset shares, tt, sf and fs corners and the
+sign-off of the drawing were not run for it.
