@@ -1335,12 +1335,13 @@ the reverse with TC7 low, so neither node floated and codes 0 and 128 loaded X
 and Y alike. One inverter of each magnitude bit drove the channels of that bit
 in the one bank. The fixed loads of X and Y were left out, because the
 switches' channels and junctions add more than they did. The amplifier came to
-39 devices, and its drawing (layout/awahold_sa.py with the bank and the
-matching load in mirrored rows) passed extraction and LVS.
+39 devices. Its first drawing (layout/awahold_sa.py with the bank and the
+matching load in mirrored rows) matched the schematic in the netgen compare of
+`signoff sim`; the drawing's rule checks were not run.
 
 The codes group of tools/sa_shares.tcl (schematic, its span widened to 160 mV,
 one run a corner) showed where the range goes. The table gives one unit's
-mean shift (127 codes) on side 0.
+mean shift (127 codes) on side 0 and the CPU time of the ss run.
 
 =================================== ========= ========= =======
 Variant                             ss        ff        CPU
