@@ -1339,8 +1339,9 @@ switches' channels and junctions add more than they did. The amplifier came to
 matching load in mirrored rows) matched the schematic in the netgen compare of
 `signoff sim`; the drawing's rule checks were not run.
 
-The codes group of tools/sa_shares.tcl (schematic, its span widened to 160 mV,
-one run a corner) showed where the range goes. The table gives one unit's
+The codes group of tools/sa_shares.tcl (schematic, one run a corner, its span
+widened to 160 mV except for the note 52 bank and the ss run of the 12 um
+switches, which kept its 80 mV) showed where the range goes. The table gives one unit's
 mean shift (127 codes) on side 0 and the CPU time of the ss run.
 
 =================================== ========= ========= =======
