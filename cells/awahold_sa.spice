@@ -1,17 +1,21 @@
 * ==============================================================================
 * awahold_sa.spice : StrongARM sense amplifier with offset trim
 * ==============================================================================
-* Each drain node has its own bank of NMOS capacitors with their gates on X or
-* Y. The side bit TC7 selects the bank on X (TC7 high, which raises the trip
-* point INP - INN) or on Y, and magnitude bit k turns on 2^k unit fingers of
-* it: a NAND of the bit and the side pulls the channels of a capacitor to VSS,
-* and the charge returns through that gate, not through the TC line. The two
-* NANDs of each node share one side device in their pull-down. At code 0 both
-* banks are off, so X and Y carry the same load.
+* One bank of NMOS capacitors serves both drain nodes. Its gates sit on BANK,
+* and a matching load of the same fingers, channels on VDD, sits on DUMMY. The
+* side bit TC7 connects BANK to X and DUMMY to Y (TC7 high, which raises the
+* trip point INP - INN) or the reverse, so both nodes always carry 127 fingers
+* and codes 0 and 128 load them alike. Magnitude bit k turns on 2^k unit
+* fingers: its inverter pulls their channels to VSS, and the charge returns
+* through that inverter, not through the TC line.
 *
-* A fixed load on each drain node (a capacitor and the node's wiring) makes
-* one unit move the trip point less at ff against ss, so 127 units reach 6
-* sigma plus the mean at ss while one unit stays under 1 mV at ff.
+* BANK and DUMMY have reset devices of their own. Recharged through the side
+* switches alone, BANK started the next decision up to 40 mV below X at ss
+* and the trip point moved back as units were added.
+*
+* The side switches' channels and junctions are the fixed load of X and Y.
+* It makes one unit move the trip point less at ff against ss, so 127 units
+* reach 6 sigma plus the mean at ss while one unit stays under 1 mV at ff.
 *
 * The input pair carries about 2 um2 of gate a side, so its charge at SAE is a
 * fifth of the wide pair's and a quarter of the bitline's own. The latch NMOS
@@ -41,79 +45,43 @@ XPR1 OUTN SAE  VDD  VDD  sg13_lv_pmos w=2.00u l=0.13u ng=2     $ at 1 um the ext
 XPR2 OUTP SAE  VDD  VDD  sg13_lv_pmos w=2.00u l=0.13u ng=2
 XPR3 X    SAE  VDD  VDD  sg13_lv_pmos w=2.00u l=0.13u ng=2
 XPR4 Y    SAE  VDD  VDD  sg13_lv_pmos w=2.00u l=0.13u ng=2
-
-* fixed load
-XCDX VSS   X     VSS   VSS  sg13_lv_nmos w=1.20u l=1.00u ng=1     $ 1.2 um2 beside about 44 fF of wiring on X
-XCDY VSS   Y     VSS   VSS  sg13_lv_nmos w=1.20u l=1.00u ng=1
+XPRB BANK  SAE  VDD  VDD  sg13_lv_pmos w=2.00u l=0.13u ng=2    $ as X; the side switch is weak near mid-rail at ss
+XPRD DUMMY SAE  VDD  VDD  sg13_lv_pmos w=2.00u l=0.13u ng=2
 
 * side select
 XNSI TC7B  TC7   VSS   VSS  sg13_lv_nmos w=0.60u l=0.13u
 XPSI TC7B  TC7   VDD   VDD  sg13_lv_pmos w=0.90u l=0.13u
-XNSX PX    TC7   VSS   VSS  sg13_lv_nmos w=19.20u l=0.13u ng=16   $ shared by the X NANDs, wider than their sum
-XNSY PY    TC7B  VSS   VSS  sg13_lv_nmos w=19.20u l=0.13u ng=16
+XSXB X     TC7B  BANK  VDD  sg13_lv_pmos w=24.00u l=0.13u ng=12  $ wider adds more junction than it saves in lag at ss
+XSYB Y     TC7   BANK  VDD  sg13_lv_pmos w=24.00u l=0.13u ng=12
+XSXD X     TC7   DUMMY VDD  sg13_lv_pmos w=24.00u l=0.13u ng=12
+XSYD Y     TC7B  DUMMY VDD  sg13_lv_pmos w=24.00u l=0.13u ng=12
 
-* bit drivers of the X bank, binary like the bank
-XNX0  CX0   TC0   PX    VSS  sg13_lv_nmos w=0.15u l=0.13u
-XPX0A CX0   TC0   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
-XPX0B CX0   TC7   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
-XNX1  CX1   TC1   PX    VSS  sg13_lv_nmos w=0.30u l=0.13u
-XPX1A CX1   TC1   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
-XPX1B CX1   TC7   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
-XNX2  CX2   TC2   PX    VSS  sg13_lv_nmos w=0.60u l=0.13u
-XPX2A CX2   TC2   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
-XPX2B CX2   TC7   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
-XNX3  CX3   TC3   PX    VSS  sg13_lv_nmos w=1.20u l=0.13u
-XPX3A CX3   TC3   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
-XPX3B CX3   TC7   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
-XNX4  CX4   TC4   PX    VSS  sg13_lv_nmos w=2.40u l=0.13u ng=2
-XPX4A CX4   TC4   VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
-XPX4B CX4   TC7   VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
-XNX5  CX5   TC5   PX    VSS  sg13_lv_nmos w=4.80u l=0.13u ng=4
-XPX5A CX5   TC5   VDD   VDD  sg13_lv_pmos w=1.20u l=0.13u ng=2
-XPX5B CX5   TC7   VDD   VDD  sg13_lv_pmos w=1.20u l=0.13u ng=2
-XNX6  CX6   TC6   PX    VSS  sg13_lv_nmos w=9.60u l=0.13u ng=8
-XPX6A CX6   TC6   VDD   VDD  sg13_lv_pmos w=2.40u l=0.13u ng=4
-XPX6B CX6   TC7   VDD   VDD  sg13_lv_pmos w=2.40u l=0.13u ng=4
+* bit inverters, binary like the bank
+XNB0 C0    TC0   VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u
+XPB0 C0    TC0   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
+XNB1 C1    TC1   VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
+XPB1 C1    TC1   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
+XNB2 C2    TC2   VSS   VSS  sg13_lv_nmos w=0.60u l=0.13u
+XPB2 C2    TC2   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
+XNB3 C3    TC3   VSS   VSS  sg13_lv_nmos w=1.20u l=0.13u
+XPB3 C3    TC3   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
+XNB4 C4    TC4   VSS   VSS  sg13_lv_nmos w=2.40u l=0.13u ng=2
+XPB4 C4    TC4   VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
+XNB5 C5    TC5   VSS   VSS  sg13_lv_nmos w=4.80u l=0.13u ng=4
+XPB5 C5    TC5   VDD   VDD  sg13_lv_pmos w=1.20u l=0.13u ng=2
+XNB6 C6    TC6   VSS   VSS  sg13_lv_nmos w=9.60u l=0.13u ng=8
+XPB6 C6    TC6   VDD   VDD  sg13_lv_pmos w=2.40u l=0.13u ng=4
 
-* bit drivers of the Y bank, binary like the bank
-XNY0  CY0   TC0   PY    VSS  sg13_lv_nmos w=0.15u l=0.13u
-XPY0A CY0   TC0   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
-XPY0B CY0   TC7B  VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
-XNY1  CY1   TC1   PY    VSS  sg13_lv_nmos w=0.30u l=0.13u
-XPY1A CY1   TC1   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
-XPY1B CY1   TC7B  VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
-XNY2  CY2   TC2   PY    VSS  sg13_lv_nmos w=0.60u l=0.13u
-XPY2A CY2   TC2   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
-XPY2B CY2   TC7B  VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
-XNY3  CY3   TC3   PY    VSS  sg13_lv_nmos w=1.20u l=0.13u
-XPY3A CY3   TC3   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
-XPY3B CY3   TC7B  VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
-XNY4  CY4   TC4   PY    VSS  sg13_lv_nmos w=2.40u l=0.13u ng=2
-XPY4A CY4   TC4   VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
-XPY4B CY4   TC7B  VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
-XNY5  CY5   TC5   PY    VSS  sg13_lv_nmos w=4.80u l=0.13u ng=4
-XPY5A CY5   TC5   VDD   VDD  sg13_lv_pmos w=1.20u l=0.13u ng=2
-XPY5B CY5   TC7B  VDD   VDD  sg13_lv_pmos w=1.20u l=0.13u ng=2
-XNY6  CY6   TC6   PY    VSS  sg13_lv_nmos w=9.60u l=0.13u ng=8
-XPY6A CY6   TC6   VDD   VDD  sg13_lv_pmos w=2.40u l=0.13u ng=4
-XPY6B CY6   TC7B  VDD   VDD  sg13_lv_pmos w=2.40u l=0.13u ng=4
+* bank, binary in unit fingers
+XCB0 C0    BANK  C0    VSS  sg13_lv_nmos w=0.15u l=0.58u ng=1    $ 0.15/0.58 um unit, under 1 mV a step at ff
+XCB1 C1    BANK  C1    VSS  sg13_lv_nmos w=0.30u l=0.58u ng=2
+XCB2 C2    BANK  C2    VSS  sg13_lv_nmos w=0.60u l=0.58u ng=4
+XCB3 C3    BANK  C3    VSS  sg13_lv_nmos w=1.20u l=0.58u ng=8
+XCB4 C4    BANK  C4    VSS  sg13_lv_nmos w=2.40u l=0.58u ng=16
+XCB5 C5    BANK  C5    VSS  sg13_lv_nmos w=4.80u l=0.58u ng=32
+XCB6 C6    BANK  C6    VSS  sg13_lv_nmos w=9.60u l=0.58u ng=64
 
-* X bank, binary in unit fingers
-XCX0  CX0   X     CX0   VSS  sg13_lv_nmos w=0.15u l=0.34u ng=1   $ 0.15/0.34 um unit, under 1 mV a step at ff
-XCX1  CX1   X     CX1   VSS  sg13_lv_nmos w=0.30u l=0.34u ng=2
-XCX2  CX2   X     CX2   VSS  sg13_lv_nmos w=0.60u l=0.34u ng=4
-XCX3  CX3   X     CX3   VSS  sg13_lv_nmos w=1.20u l=0.34u ng=8
-XCX4  CX4   X     CX4   VSS  sg13_lv_nmos w=2.40u l=0.34u ng=16
-XCX5  CX5   X     CX5   VSS  sg13_lv_nmos w=4.80u l=0.34u ng=32
-XCX6  CX6   X     CX6   VSS  sg13_lv_nmos w=9.60u l=0.34u ng=64
-
-* Y bank, binary in unit fingers
-XCY0  CY0   Y     CY0   VSS  sg13_lv_nmos w=0.15u l=0.34u ng=1
-XCY1  CY1   Y     CY1   VSS  sg13_lv_nmos w=0.30u l=0.34u ng=2
-XCY2  CY2   Y     CY2   VSS  sg13_lv_nmos w=0.60u l=0.34u ng=4
-XCY3  CY3   Y     CY3   VSS  sg13_lv_nmos w=1.20u l=0.34u ng=8
-XCY4  CY4   Y     CY4   VSS  sg13_lv_nmos w=2.40u l=0.34u ng=16
-XCY5  CY5   Y     CY5   VSS  sg13_lv_nmos w=4.80u l=0.34u ng=32
-XCY6  CY6   Y     CY6   VSS  sg13_lv_nmos w=9.60u l=0.34u ng=64
+* matching load, every finger off
+XCBD VDD   DUMMY VDD   VSS  sg13_lv_nmos w=19.05u l=0.58u ng=127 $ the bank at code 0, for either side
 
 .ends awahold_sa

@@ -19,28 +19,27 @@ import pya
 # Placement
 # ------------------------------------------------------------------------------
 # Rows from the bottom. A piece is (device, share), where the share of the
-# device's fingers is "all", "1/2" or "1/4" (rounded up), ("tie",), or
-# ("dummy", device), a one-finger copy of the device with every terminal on
-# VSS. "|" marks the axis: the pieces after it are mirrored.
+# device's fingers is "all", "1/2", "1/4" (rounded up) or a finger count,
+# ("tie",), or ("dummy", device), a one-finger copy of the device with every
+# terminal on VSS. "|" marks the axis: the pieces after it are mirrored.
 
 ROWS = [
-    ("p", [("tie",), ("XPSI", "all")] +
-          [("XPX%d%s" % (bit, half), "all") for bit in range(6, -1, -1) for half in "AB"] +
-          [("tie",), "|", ("tie",)] +
-          [("XPY%d%s" % (bit, half), "all") for bit in range(7) for half in "BA"] + [("tie",)]),
-    ("n", [("XNSI", "all")] + [("XNX%d" % bit, "all") for bit in range(6, -1, -1)] + ["|"] +
-          [("XNY%d" % bit, "all") for bit in range(7)]),
-    ("n", [("XNSX", "all"), "|", ("XNSY", "all")]),
-    ("n", [("XCX3", "all"), ("XCX2", "all"), ("XCX1", "all"), ("XCX0", "all"), "|",
-           ("XCY0", "all"), ("XCY1", "all"), ("XCY2", "all"), ("XCY3", "all")]),
-    ("n", [("XCX4", "all"), "|", ("XCY4", "all")]),
-    ("n", [("XCX5", "1/2"), "|", ("XCY5", "1/2")]),
-    ("n", [("XCX5", "1/2"), "|", ("XCY5", "1/2")]),
-    ("n", [("XCX6", "1/4"), "|", ("XCY6", "1/4")]),
-    ("n", [("XCX6", "1/4"), "|", ("XCY6", "1/4")]),
-    ("n", [("XCX6", "1/4"), "|", ("XCY6", "1/4")]),
-    ("n", [("XCX6", "1/4"), "|", ("XCY6", "1/4")]),
-    ("n", [("XCDX", "all"), "|", ("XCDY", "all")]),
+    ("p", [("tie",), ("XPSI", "all")] + [("XPB%d" % bit, "all") for bit in range(6, -1, -1)] + [("tie",)]),
+    ("n", [("XNSI", "all")] + [("XNB%d" % bit, "all") for bit in range(6, -1, -1)]),
+    # Bank and matching load change sides from row to row, so BANK and DUMMY
+    # see the same wiring. With the bank on one side BANK carried 3.9 fF
+    # more, a gap of 3.6 mV (ss) to 7.1 mV (ff) between codes 0 and 128.
+    ("n", [("XCB3", "all"), ("XCB2", "all"), ("XCB1", "all"), ("XCB0", "all"), "|", ("XCBD", 15)]),
+    ("n", [("XCBD", 16), "|", ("XCB4", "all")]),
+    ("n", [("XCB5", "1/2"), "|", ("XCBD", 16)]),
+    ("n", [("XCBD", 16), "|", ("XCB5", "1/2")]),
+    ("n", [("XCB6", "1/4"), "|", ("XCBD", 16)]),
+    ("n", [("XCBD", 16), "|", ("XCB6", "1/4")]),
+    ("n", [("XCB6", "1/4"), "|", ("XCBD", 16)]),
+    ("n", [("XCBD", 16), "|", ("XCB6", "1/4")]),
+    ("p", [("tie",), ("XSXD", "all"), "|", ("XSYD", "all"), ("tie",)]),
+    ("p", [("tie",), ("XSXB", "all"), "|", ("XSYB", "all"), ("tie",)]),
+    ("p", [("tie",), ("XPRB", "all"), "|", ("XPRD", "all"), ("tie",)]),
     ("n", [("tie",), ("XNT", "1/2"), "|", ("XNT", "1/2"), ("tie",)]),
     ("n", [("dummy", "XN1"), ("XN1", "1/4"), "|", ("XN2", "1/4"), ("dummy", "XN1")]),
     ("n", [("dummy", "XN1"), ("XN2", "1/4"), "|", ("XN1", "1/4"), ("dummy", "XN1")]),
@@ -56,8 +55,7 @@ ROWS = [
 
 # Metal3 trunks run over the rows near the net's own devices. The nets of a
 # pair get trunks mirrored about the axis.
-PAIRS = [("X", "Y"), ("OUTN", "OUTP"), ("INP", "INN")] + \
-    [("CX%d" % bit, "CY%d" % bit) for bit in range(7)] + [("PX", "PY")]
+PAIRS = [("X", "Y"), ("OUTN", "OUTP"), ("INP", "INN"), ("BANK", "DUMMY"), ("TC7", "TC7B")]
 
 # Nets whose trunk runs on the axis, so that both halves of a pair see the
 # same coupling to it. SAE off the axis coupled 1.3 fF into INP alone, a
@@ -195,8 +193,11 @@ def expand_rows(devices):
             device = devices[name]
             if device["type"] != kind:
                 fail(name + " is placed in a row of the other type")
-            parts = {"all": 1, "1/2": 2, "1/4": 4}[share]
-            fingers = min(-(-device["ng"] // parts), device["ng"] - used[name])
+            if isinstance(share, int):
+                fingers = min(share, device["ng"] - used[name])
+            else:
+                parts = {"all": 1, "1/2": 2, "1/4": 4}[share]
+                fingers = min(-(-device["ng"] // parts), device["ng"] - used[name])
             if fingers <= 0:
                 continue
             used[name] += fingers
