@@ -494,9 +494,10 @@ hold_leakage row of section 4.
 =========
 
 The sense amplifier with its trim bank is drawn by `layout/awahold_sa.py`
-from the kit's PCells: 35.66 x 79.76 um (2,844 um2), common-centroid input pair
-with dummies, mirrored X and Y nodes, bank and dummy bank mirrored on both
-sides, substrate and well ties. It passes the kit's DRC, LVS and a
+from the kit's PCells: 36.56 x 135.04 um (4,937 um2), common-centroid input
+pair with dummies, mirrored X and Y nodes, the bank and its matching load
+changing sides from row to row, substrate and well ties. The figure comes from
+`make layout-png` at commit a2694af. It passes the kit's DRC, LVS and a
 capacitance-only extraction in signoff/awahold_sa.toml, and every macro bench
 simulates that extraction with the parallel fingers merged. The rest of the
 macro is not drawn yet; its netlists carry estimated wire loads.

@@ -1320,32 +1320,52 @@ the 8-minute line and kick_mv and vdda_droop_mv still missed they are not in
 this design. The patterns 0 of sf and 1 of ss, tt and ff, and the access,
 model, trim, trimmode and wake benches were not run on that tree.
 
-57. Trim bank switched at its gate node, not kept
-=================================================
+57. Trim bank switched at its gate node
+=======================================
 
-The bank of note 52 spends 44 of the amplifier's 73 devices on the drivers of
+The bank of note 52 spent 44 of the amplifier's 73 devices on the drivers of
 its 14 channel lines, and every PSP device adds to the cost of an iteration in
-the macro's runs. A bank that selects its side at the gate node instead was
-built and simulated on a tree of its own, from commit 0112f94, and it is not
-in this design. One bank of 127 unit fingers (0.15/0.34 um, bit k of 2^k
-fingers) had its gates on a node BANK, and a matching load of 127 fingers of
-the same unit, channels on VDD, had its gates on a node DUMMY. Four PMOS
-switches of 12/0.13 um connected BANK to X and DUMMY to Y with TC7 high, and
-the reverse with TC7 low, so neither node floated and codes 0 and 128 loaded X
-and Y alike. One inverter of each magnitude bit drove the channels of that bit
-in the one bank. The fixed loads of X and Y were left out, because the
-switches' channels and junctions add more than they did. The amplifier came to
-39 devices. Its first drawing (layout/awahold_sa.py with the bank and the
-matching load in mirrored rows) matched the schematic in the netgen compare of
-`signoff sim`; the drawing's rule checks were not run.
+the macro's runs. The amplifier now has one bank of 127 unit fingers
+(0.15/0.58 um, bit k of 2^k fingers) with its gates on a node BANK, and a
+matching load of 127 fingers of the same unit, channels on VDD, on a node
+DUMMY. Four PMOS switches of 24/0.13 um connect BANK to X and DUMMY to Y with
+TC7 high, and the reverse with TC7 low, so neither node floats and codes 0 and
+128 load X and Y alike. One inverter of each magnitude bit drives the channels
+of that bit. BANK and DUMMY have reset devices of their own, and X and Y no
+fixed load, since the switches' channels and junctions take its place. The
+amplifier has 41 devices (core 11, resets of BANK and DUMMY 2, side inverter
+2, switches 4, bit inverters 14, bank 7, matching load 1) and its drawing is 36.56 by 135.04
+um.
 
-The codes group of tools/sa_shares.tcl (schematic, one run a corner, its span
-widened to 160 mV except for the note 52 bank and the ss run of the 12 um
-switches, which kept its 80 mV) showed where the range goes. The table gives one unit's
-mean shift (127 codes) on side 0 and the CPU time of the ss run.
+Three failures were met on the way, each on the extraction unless stated.
+
+* The switches halve the bank's effect, mostly through their own channel and
+  junction capacitance on X and Y, so a wider switch loses more. The codes
+  group of tools/sa_shares.tcl (schematic, its span widened to 160 mV except
+  for the note 52 bank and the ss run of the 12 um switches) gave one unit's
+  mean shift on side 0 as in the table below. The unit is longer to make up
+  for it.
+* With 0.60 um units and 12 um switches the trip point at ss stopped near
+  30 mV and moved back as units turned on (27 steps against the side bit, 53
+  with 0.75 um units). BANK was recharged only through its switch, which
+  conducts little near mid-rail at ss: in a transient at code 1:127 and ss,
+  X started the next decision at 1.041 V and Y at 1.081 V, with BANK at
+  1.033 V. NMOS beside the switches made it worse (64 reversals), because
+  BANK then fell to VSS. Reset devices of 2 um on BANK and DUMMY removed
+  every reversal.
+* With the bank on one side of the axis, BANK carried 36.3 fF of wiring
+  against 32.4 fF on DUMMY (its trunk ran beside TC7 and the channel lines).
+  That left a gap between codes 0 and 128 in which no code trims, +3.6 mV at
+  ss and +7.1 mV at ff. The bank and the matching load now change sides from
+  row to row and TC7 and TC7B run on mirrored trunks, which cut the
+  difference to 2.2 fF (0.4 fF in the final drawing) and the side step to
+  0.19 mV or less.
+
+The probe runs of 28 amplifiers took 83 to 94 s of CPU with the 39-device
+amplifier against 138 to 146 s with the 73-device one.
 
 =================================== ========= ========= =======
-Variant                             ss        ff        CPU
+Variant (switches, no reset)        ss        ff        CPU ss
 =================================== ========= ========= =======
 note 52 bank, 73 devices            0.557 mV  n/a       146 s
 PMOS switches 6/0.13 um             0.299 mV  0.634 mV  83 s
@@ -1355,44 +1375,93 @@ PMOS switches 24/0.13 um            0.257 mV  0.584 mV  94 s
 BANK tied to X by 1 ohm, side 1     0.669 mV  n/a       83 s
 =================================== ========= ========= =======
 
-The switches halve the bank's effect at ss, mostly through their own channel
-and junction capacitance on X and Y (a wider switch loses more), and the
-largest step at ff is 3.0 to 3.3 times the mean step at ss, where both rows
-together allow 3.06. At ff the note 52 bank and the tied variant ran past the
-160 mV span and were not measured. The probe runs of 28 amplifiers took 83 to
-94 s with the 39-device amplifier against 138 to 146 s with the 73-device one.
+The sizes were chosen from the sweeps below (the trimrange deck written by
+`signoff sim signoff/awahold.toml trimrange --corner C`, with each variant's
+merged extraction in place of the amplifier, run alone in ngspice; CPU is
+user time). Switches and units are in um; TG adds NMOS of 4/0.13 um beside
+the switches, and loads are the 1.2/1.0 um capacitors of note 52.
 
-On the extraction (the trimrange deck written by `signoff sim
-signoff/awahold.toml trimrange --corner C`, with the variant's merged
-extraction in place of the amplifier, run alone in ngspice) the variants gave
-the figures below. The 0.34 um units were drawn with the bank on one side of
-the axis, the others with bank and matching load alternating sides row by row
-and TC7 and TC7B on mirrored trunks. The last two rows add NMOS switches of
-4/0.13 um beside the PMOS (43 devices).
+================ ====== ========= ========= ========= ========= ==== =======
+Variant          Corner Range     Step max  Step min  Side step Rev. CPU
+================ ====== ========= ========= ========= ========= ==== =======
+12, 0.34, one    ss     25.781 mV 0.391 mV  0.141 mV  +3.625 mV 0    273 s
+12, 0.34, one    ff     59.062 mV 0.688 mV  0.328 mV  +7.063 mV 0    318 s
+12, 0.60         ss     29.984 mV 1.359 mV  -1.156 mV +1.250 mV 27   313 s
+12, 0.60         ff     84.281 mV 1.109 mV  -0.188 mV +2.750 mV 1    327 s
+12, 0.75         ss     27.953 mV 1.766 mV  -1.766 mV +0.500 mV 53   383 s
+12, 0.34, TG     ss     18.125 mV 0.859 mV  -0.906 mV +0.219 mV 9    305 s
+12, 0.60, TG     ss     10.875 mV 1.531 mV  -1.906 mV -0.250 mV 64   331 s
+12, 0.60, TG     ff     83.969 mV 1.016 mV  0.344 mV  +0.219 mV 0    336 s
+12, 0.50, reset  ss     36.812 mV 0.406 mV  0.203 mV  +0.687 mV 0    297 s
+12, 0.50, reset  ff     76.031 mV 0.859 mV  0.438 mV  +1.000 mV 0    330 s
+24, 0.50, reset  ss     37.531 mV 0.406 mV  0.219 mV  +0.125 mV 0    282 s
+24, 0.50, reset  ff     79.719 mV 0.859 mV  0.453 mV  +0.500 mV 0    312 s
+24, 0.58, reset  ss     42.094 mV 0.484 mV  0.234 mV  -0.156 mV 0    268 s
+24, 0.58, reset  ff     88.750 mV 0.984 mV  0.500 mV  +0.031 mV 0    312 s
+36, 0.58, reset  ss     38.719 mV 0.438 mV  0.219 mV  -2.375 mV 0    267 s
+36, 0.58, reset  ff     79.594 mV 0.922 mV  0.469 mV  -4.563 mV 0    311 s
+24, 0.64, loads  ss     41.313 mV 0.484 mV  0.234 mV  -0.219 mV 0    282 s
+24, 0.64, loads  ff     87.687 mV 0.953 mV  0.484 mV  -0.219 mV 0    325 s
+24, 0.70, loads  ss     43.844 mV 0.484 mV  0.219 mV  -0.250 mV 0    274 s
+24, 0.70, loads  ff     92.875 mV 1.047 mV  0.297 mV  -0.281 mV 0    326 s
+================ ====== ========= ========= ========= ========= ==== =======
 
-=========== ====== ========= ========= ========= ========= ========= ==== =======
-Units       Corner Range     Side 1    Step max  Step min  Side step Rev. CPU
-=========== ====== ========= ========= ========= ========= ========= ==== =======
-0.15/0.34   ss     25.781 mV 30.406 mV 0.391 mV  0.141 mV  +3.625 mV 0    270 s
-0.15/0.34   ff     59.062 mV 67.781 mV 0.688 mV  0.328 mV  +7.063 mV 0    315 s
-0.15/0.60   ss     29.984 mV 32.359 mV 1.359 mV  -1.156 mV +1.250 mV 27   313 s
-0.15/0.60   ff     84.281 mV 89.375 mV 1.109 mV  -0.188 mV +2.750 mV 1    327 s
-0.15/0.75   ss     27.953 mV 30.500 mV 1.766 mV  -1.766 mV +0.500 mV 53   383 s
-0.34, TG    ss     18.125 mV 18.219 mV 0.859 mV  -0.906 mV +0.219 mV 9    305 s
-0.60, TG    ss     10.875 mV 11.125 mV 1.531 mV  -1.906 mV -0.250 mV 64   331 s
-0.60, TG    ff     84.281 mV 83.969 mV 1.016 mV  0.344 mV  +0.219 mV 0    336 s
-=========== ====== ========= ========= ========= ========= ========= ==== =======
+"One" marks the drawing with the bank on one side; the 0.34 um and 0.60 um
+runs without reset have 39 devices. Range and step move together: the
+largest step at ff is 2.91 to 3.03 times the mean step at ss over the
+variants with reset devices, where both rows together allow 3.06, and the fixed loads did not
+lower that ratio here as they did in note 52. The largest steps at ff are
+those of codes 0 to 15, where the bank is empty (0.91 to 0.98 mV against a
+mean of 0.70 mV).
 
-At ss the range stops near 30 mV whatever the unit, and with longer units the
-trip point moves back as more units turn on (27 and 53 steps against the side
-bit), while the largest step at ff passes 1 mV. The same 0.60 um units tied to
-X without switches gave 121 mV at ss with no reversal (codes group), so the
-reversal comes from the switches, and NMOS beside them made it worse. The
-cause was not found. With the bank on one side, BANK carried 36.3 fF of wiring
-against 32.4 fF on DUMMY (its trunk ran beside TC7 and the channel lines),
-which left a gap of 3.6 mV (ss) and 7.1 mV (ff) between codes 0 and 128 in
-which no code trims. Alternating the rows cut the difference to 2.2 fF.
+The design was then run through the product benches (`signoff sim
+signoff/awahold.toml trimrange --corner C`, on the extraction unless marked
+schematic, up to three runs side by side).
 
-The trim_range row at ss (41.54 mV) is out of reach of this bank, so the bank
-of note 52 stays. The noise, offset shares, tt, sf and fs corners and the
-sign-off of the drawing were not run for it.
+====== ========= ========= ========= ========= ========= ==== =======
+View   Corner    Range     Step max  Step min  Side step Rev. CPU
+====== ========= ========= ========= ========= ========= ==== =======
+drawn  tt        63.094 mV 0.703 mV  0.328 mV  -0.094 mV 0    299.2 s
+drawn  ss        42.094 mV 0.484 mV  0.234 mV  -0.156 mV 0    261.2 s
+drawn  ff        88.750 mV 0.984 mV  0.500 mV  +0.031 mV 0    303.3 s
+drawn  sf        49.125 mV 0.531 mV  0.266 mV  +0.125 mV 0    271.9 s
+drawn  fs        79.062 mV 0.875 mV  0.438 mV  -0.188 mV 0    280.7 s
+sch.   tt        86.969 mV 1.172 mV  0.438 mV  -0.313 mV 0    310.0 s
+sch.   ss        58.625 mV 0.781 mV  0.297 mV  +0.063 mV 0    261.9 s
+sch.   ff        120.72 mV 1.578 mV  0.594 mV  -0.844 mV 0    297.0 s
+sch.   sf        67.062 mV 0.875 mV  0.344 mV  +0.094 mV 0    280.4 s
+sch.   fs        110.91 mV 1.484 mV  0.531 mV  -1.219 mV 0    294.4 s
+====== ========= ========= ========= ========= ========= ==== =======
+
+CPU is ngspice's analysis time. The drawing meets trim_range, trim_step and
+trim_monotonic at every corner, with 1.3 % of margin on the range at ss and
+1.6 % on the step at ff, where the margin (16 uV) is half the bench's
+resolution of 31.25 uV. The schematic has none of the wiring (about 30 fF on
+X and Y, 62 fF on BANK and DUMMY), so each unit moves the trip point about one
+and a half times as far, and it misses trim_step at tt, ff and fs (1.172,
+1.578 and 1.484 mV), as the bank of note 52 did.
+
+The noise on the extraction is 0.143 to 0.239 mV at tt, ss and ff
+(`signoff run signoff/awahold_sa.toml -j 2`, SIGNOFF PASS with DRC, LVS, extraction, noise
+and its planted fault, 71 s of CPU) and 0.251 mV at ff 85 C in the macro's
+configuration (`signoff sim signoff/awahold.toml noise --corner ff`; 0.265 mV
+on the schematic). The offset shares at tt (`tools/sa_shares.tcl -jobs 2`, 32
+samples a group, schematic, 663 s of CPU) are 4.965 mV of sigma and a mean of
+-0.686 mV, under the 6.282 and +3.842 mV that set the trim_range bar.
+
+========= ======== ========= =======
+Group     Mean     Sigma     CPU
+========= ======== ========= =======
+all       -0.686   4.965     77 s
+pair      -0.314   3.641     79 s
+latch_n   +0.172   1.996     88 s
+latch_p   +0.210   1.238     85 s
+reset     +0.143   0.876     83 s
+tail      +0.281   0.018     82 s
+bank      +0.282   1.068     82 s
+outlatch  +0.367   0.248     88 s
+========= ======== ========= =======
+
+The table gives the shares in mV. The bank group holds the side inverter, the
+switches, the reset devices of BANK and DUMMY, the bit inverters, the bank
+and the matching load.

@@ -21,7 +21,7 @@ and the top level are regular netlists typed out by `tools/gen_netlists.tcl`,
 and the bench stimuli and the trim bench deck are typed out by
 `tools/gen_stimulus.tcl`, `tools/gen_hold_stimulus.tcl` and
 `tools/trim_deck.tcl`; `make` rebuilds them. The sense amplifier with its trim
-bank is drawn by `layout/awahold_sa.py` from the kit's PCells (2,844 um2,
+bank is drawn by `layout/awahold_sa.py` from the kit's PCells (4,937 um2,
 doc/awahold_sa_layout.png) and passes DRC, LVS and extraction in its own
 configuration. Every macro bench simulates that extraction, with the parallel
 fingers of each transistor merged by `tools/merge_fingers.tcl` (`make pex`,
