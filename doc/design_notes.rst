@@ -1465,3 +1465,16 @@ outlatch  +0.367   0.248     88 s
 The table gives the shares in mV. The bank group holds the side inverter, the
 switches, the reset devices of BANK and DUMMY, the bit inverters, the bank
 and the matching load.
+
+In the macro, the retention run at tt pattern 0 (`signoff sim
+signoff/awahold.toml retention --corner tt --at pattern=0`) stopped with a
+time step too small at vdd_pin at 1.3167 us, in the reads, after 315.8 s of
+analysis, as the eight-bit amplifier of note 55 did at 1.2666 us. A copy of
+its deck with chgtol at 5 fC, the option that took note 55's run through, read
+256 of 256 held bits and 16 of 16 after the write in 517.0 s of analysis and
+4,215 points, against 583.9 s and 4,143 points for the 73-device amplifier in
+note 55 (a different day's machine load). Its figures from
+tools/retention_post.tcl were splits at SAE of 251.0 to 264.7 mV, a kick of
+537.6 mV, a read droop of 80.3 mV and a wake of 9.22 ns. The stop without the
+option stays open as in note 55, and the other corners and pattern 1 were not
+run.
