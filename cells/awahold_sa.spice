@@ -10,12 +10,12 @@
 * through that inverter, not through the TC line.
 *
 * BANK and DUMMY have reset devices of their own. Recharged through the side
-* switches alone, BANK started the next decision up to 40 mV below X at ss
-* and the trip point moved back as units were added.
+* switches alone, BANK held X 40 mV below Y at the next decision at ss, and
+* the trip point moved back as units were added.
 *
-* The side switches' channels and junctions are the fixed load of X and Y.
-* It makes one unit move the trip point less at ff against ss, so 127 units
-* reach 6 sigma plus the mean at ss while one unit stays under 1 mV at ff.
+* The side switches' channels and junctions load X and Y in place of fixed
+* capacitors. The unit is sized so that 127 units reach 6 sigma plus the
+* mean at ss while one unit stays under 1 mV at ff.
 *
 * The input pair carries about 2 um2 of gate a side, so its charge at SAE is a
 * fifth of the wide pair's and a quarter of the bitline's own. The latch NMOS
