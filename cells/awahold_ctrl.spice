@@ -100,7 +100,7 @@ XI2 Y  N2 VDD VSS awahold_ctrl_inv
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + RET TRIM_EN RBL AQ0 AQ1 AQ2 AQ3
 + DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15
-+ WLEN PREB WDRV SAE RETV RETR VDD VSS
++ WLEN PREB WDRV SAE ISO RETV RETR VDD VSS
 
 * clock phases, 23 registers and the trim gate
 XICKB CKB CLK VDD VSS awahold_ctrl_inv wp=4u wn=2u
@@ -194,20 +194,28 @@ XNTC  TRIMCK TRIMB CKB VDD VSS awahold_ctrl_nor2
 XNSA  SAEB DET TRIMCK VDD VSS awahold_ctrl_nor2 wp=3u wn=2u
 XIRQ  REQ  SAEB VDD VSS awahold_ctrl_inv wp=1u wn=0.5u
 
-* SAE as a pulse as long as seven slow stages. The input pair's
-* channel charge pulls the floating bitlines down to about one threshold while
-* SAE is high and returns it when SAE falls. SAE held until the detector reset
-* had the precharge refill 32 bitlines from VDDA, and the return then drove
-* them above VDD (design note 30). The output latch keeps the decision. In trim
-* the bitlines are precharged and equal, and SAE follows the clock as before.
-XDS1  RD1  REQ VDD VSS awahold_ctrl_inv wp=0.3u wn=0.15u l=0.7u    $ L sets the pulse: the drawn amplifier needs 0.7 um at ss 85 C
+* input isolation, set once both the detector and the wordline enable have
+* switched, so the pass devices turn off a gate after the wordline has fallen,
+* and cleared when the detector resets after the replica bitline is
+* precharged. A bitline cut off from its amplifier carries 12 of its 42 fF and
+* falls three times as fast, so ISO must not lead the wordline's end. In trim
+* WLEN stays low and ISO follows the clock.
+XNIS  ISOA SAEB WLEN VDD VSS awahold_ctrl_nor2
+XII1  ISON ISOA VDD VSS awahold_ctrl_inv wp=0.8u wn=0.4u
+XII2  ISO  ISON VDD VSS awahold_ctrl_inv wp=2u wn=1u          $ 32 pass gates and 40 um of wire
+
+* SAE as a pulse as long as seven slow stages, started by ISO so the pass
+* devices are off before the tails turn on. The output latch keeps the
+* decision, and ISO stays high until the amplifier has reset. In trim the
+* bitlines are precharged and equal, and SAE follows ISO and so the clock.
+XDS1  RD1  ISO VDD VSS awahold_ctrl_inv wp=0.3u wn=0.15u l=0.7u    $ L sets the pulse: the drawn amplifier needs 0.7 um at ss 85 C
 XDS2  RD2  RD1 VDD VSS awahold_ctrl_inv wp=0.3u wn=0.15u l=0.7u
 XDS3  RD3  RD2 VDD VSS awahold_ctrl_inv wp=0.3u wn=0.15u l=0.7u
 XDS4  RD4  RD3 VDD VSS awahold_ctrl_inv wp=0.3u wn=0.15u l=0.7u
 XDS5  RD5  RD4 VDD VSS awahold_ctrl_inv wp=0.3u wn=0.15u l=0.7u
 XDS6  RD6  RD5 VDD VSS awahold_ctrl_inv wp=0.3u wn=0.15u l=0.7u
 XNDT  REQDB RD6 TRIMB VDD VSS awahold_ctrl_nand2 wp=0.4u wn=0.4u
-XNSP  SAEN REQ REQDB VDD VSS awahold_ctrl_nand2 wp=3u wn=3u
+XNSP  SAEN REQ ISO REQDB VDD VSS awahold_ctrl_nand3 wp=3u wn=4.5u
 XISA  SAE  SAEN VDD VSS awahold_ctrl_inv wp=10u wn=4u
 
 * header drivers, break before make

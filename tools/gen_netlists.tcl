@@ -101,7 +101,7 @@ puts $out [wrap_ports $ports]
 puts $out ""
 puts $out "* control"
 set ctrl [concat CLK CE WE $address $data RET TRIM_EN RBL \
-              [range_names AQ 4] [range_names DQ $bits] {WLEN PREB WDRV SAE RETV RETR VDD VSS}]
+              [range_names AQ 4] [range_names DQ $bits] {WLEN PREB WDRV SAE ISO RETV RETR VDD VSS}]
 puts $out "XCTRL"
 puts $out [wrap_ports [concat $ctrl awahold_ctrl]]
 puts $out ""
@@ -124,7 +124,7 @@ puts $out "* columns"
 for {set c 0} {$c < $bits} {incr c} {
     set tc {}
     for {set b 0} {$b < $tcbits} {incr b} { lappend tc TC[expr {$c * $tcbits + $b}] }
-    puts $out "XCOL$c BL$c BLB$c PREB WDRV DQ$c RET SAE [join $tc] Q$c VDDA VDD VSS awahold_col"
+    puts $out "XCOL$c BL$c BLB$c PREB WDRV DQ$c RET SAE ISO [join $tc] Q$c VDDA VDD VSS awahold_col"
 }
 puts $out ""
 puts $out "* replica precharge, a column periphery that never writes, on the replica rail"
@@ -132,7 +132,7 @@ puts $out "XRPERI RBL RBLB PREB VSS VSS RET RVDD VDD VSS awahold_colperi"
 puts $out "XCWRBLB RBLB VSS cparasitic c=[wire 40]"
 puts $out ""
 puts $out "* control wires across 16 columns, 40 um each"
-foreach net {PREB WDRV SAE} {
+foreach net {PREB WDRV SAE ISO} {
     puts $out "XCW$net $net VSS cparasitic c=[wire 40]"
 }
 puts $out ""

@@ -1,0 +1,23 @@
+* ==============================================================================
+* awahold_saiso.spice : sense amplifier input isolation
+* ==============================================================================
+* ISO rises once the wordline has fallen and ahead of SAE, and falls once the
+* precharge has restored the replica bitline, so the input pair takes its
+* channel charge at SAE from the isolated gate nodes and returns it there at
+* reset, never from the bitlines. An isolated gate node follows the tail down
+* by about half a volt, and the drawn amplifier still decides within 80 ps of
+* its time with the gates on the bitlines at ss. A common-mode lift from SAE
+* took the higher gate node above VDD + 0.1 V at ff even at the smallest MIM
+* capacitor, so there is none.
+
+.subckt awahold_saiso BL BLB ISO SAE INP INN VDD VSS
+
+* pass devices
+XPL  INP  ISO  BL   VDD  sg13_lv_pmos w=0.80u l=0.13u    $ turn-off lifts the gate nodes 80 mV at ff, 1 um 90 mV
+XPR  INN  ISO  BLB  VDD  sg13_lv_pmos w=0.80u l=0.13u
+
+* gate wires, 5 um each
+XCWL INP  VSS  cparasitic c=1f
+XCWR INN  VSS  cparasitic c=1f
+
+.ends awahold_saiso
