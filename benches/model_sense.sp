@@ -30,6 +30,10 @@ VWLC wlc_src 0 pwl(0 0 {t2 + 0.5 * wl_lead} 0 {t2 + 0.5 * wl_lead + 0.1n} {vdd} 
 + {t2 + wl_lead + 0.6n} 0)
 VSAE sae_src 0 pwl(0 {vdd} {t1 + wl_lead} {vdd} {t1 + wl_lead + 0.1n} 0 {t1 + wl_lead + 1.5n} 0
 + {t1 + wl_lead + 1.6n} {vdd} {t2 + wl_lead} {vdd} {t2 + wl_lead + 0.1n} 0)
+* ISO isolates the amplifier inputs from 0.15 ns before SAE's source until
+* the precharge is back on, as the control does.
+VISO iso_src 0 pwl(0 0 {t1 + wl_lead - 0.15n} 0 {t1 + wl_lead - 0.05n} {vdd} {t1 + wl_lead + 1.8n} {vdd}
++ {t1 + wl_lead + 1.9n} 0 {t2 + wl_lead - 0.15n} 0 {t2 + wl_lead - 0.05n} {vdd})
 VLOW low_src 0 0
 VHI  hi_src  0 {vdd}
 
@@ -39,6 +43,8 @@ XBwlp  enp     wlp_src vio 0 sg13g2_buf_4
 XBwla  ena     wla_src vio 0 sg13g2_buf_4
 XBwlc  enc     wlc_src vio 0 sg13g2_buf_4
 XBsae  saeb    sae_src vio 0 sg13g2_buf_4
+XBiso  iso     iso_src vio 0 sg13g2_buf_4
+XCWISO iso 0 cparasitic c=8f
 XBlow  low     low_src vio 0 sg13g2_buf_4
 XBretr retr    hi_src  vio 0 sg13g2_buf_4
 
@@ -83,9 +89,9 @@ XLWLA vdd_pin wla vdd_pin 0 sg13_lv_nmos w=5.6u l=0.13u ng=28
 XLWLC vdd_pin wlc vdd_pin 0 sg13_lv_nmos w=6.0u l=0.13u ng=30
 
 * columns, trim codes at 0
-XCOLA bla blba preb low low low sae 0 0 0 0 0 0 0 0 qa vdda vdd_pin 0 awahold_col
-XCOLB blb blbb preb low low low sae 0 0 0 0 0 0 0 0 qb vdda vdd_pin 0 awahold_col
-XCOLC blc blbc preb low low low sae 0 0 0 0 0 0 0 0 qc vdda vdd_pin 0 awahold_col
+XCOLA bla blba preb low low low sae iso 0 0 0 0 0 0 0 0 qa vdda vdd_pin 0 awahold_col
+XCOLB blb blbb preb low low low sae iso 0 0 0 0 0 0 0 0 qb vdda vdd_pin 0 awahold_col
+XCOLC blc blbc preb low low low sae iso 0 0 0 0 0 0 0 0 qc vdda vdd_pin 0 awahold_col
 
 * bitlines: rows 0 and 15 read, fourteen held cells, 40 um of wire
 XCa0  bla blba wlp vdda vssa 0 awahold_cell

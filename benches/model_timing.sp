@@ -38,7 +38,7 @@ XCTRL clk ce we a0 a1 a2 a3
 + dlow dlow dlow dlow dlow dlow dlow dlow dlow dlow dlow dlow dlow dlow dlow dlow
 + ret trim rbl aq0 aq1 aq2 aq3
 + dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
-+ wlen preb wdrv sae retv retr vdd_pin 0 awahold_ctrl
++ wlen preb wdrv sae iso retv retr vdd_pin 0 awahold_ctrl
 
 * row decoder
 XDEC aq0 aq1 aq2 aq3 wlen ret
@@ -108,12 +108,15 @@ XCWVSSA vssa 0 cparasitic c=96f
 XCWPREB preb 0 cparasitic c=8f
 XCWWDRV wdrv 0 cparasitic c=8f
 XCWSAE  sae  0 cparasitic c=8f
+XCWISO  iso  0 cparasitic c=8f
 
 * Gate loads of the 16 columns, each device the sum of one gate per column:
 * PREB on the precharge and equaliser PMOS (0.4 + 0.4 + 0.3 um), WDRV on the
 * two write enables (2 x 0.6 um).
 XLPREB vdda preb vdda vdda sg13_lv_pmos w=17.6u l=0.13u ng=16
 XLWDRV vdda wdrv vdda 0    sg13_lv_nmos w=19.2u l=0.13u ng=16
+* ISO on the 32 input pass devices (0.8 um each)
+XLISO  vdda iso  vdda vdda sg13_lv_pmos w=25.6u l=0.13u ng=32
 
 * SAE drives the 16 amplifiers themselves, so an extracted amplifier brings
 * its own wiring. Each decides a full input between the supply pin and the
@@ -139,7 +142,7 @@ XSA15 vdd_pin vssa sae outp15 outn15 0 0 0 0 0 0 0 0 vdd_pin 0 awahold_sa
 .tran 1n 18n 0 5n
 
 .control
-save v(clk) v(vio) v(wlen) v(wl15) v(rwl) v(rbl) v(sae) v(preb) v(vdda)
+save v(clk) v(vio) v(wlen) v(wl15) v(rwl) v(rbl) v(iso) v(sae) v(preb) v(vdda)
 run
 rusage time
 set wr_singlescale

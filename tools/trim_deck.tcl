@@ -62,13 +62,16 @@ set trim_on [expr {$trim_start * $period + $read_at}]
 line "VTEN TRIMI 0 pwl(0 0 [format %.4g $trim_on] 0 [format %.4g [expr {$trim_on + $edge}]] {vdd})"
 line "VLOW LOWI  0 0"
 line "XBC  CLK   CLKI  VDD VSS sg13g2_buf_4"
-line "XBS  SAE   CLK   VDD VSS sg13g2_buf_4"
+# In trim mode the control raises ISO with the clock and SAE after it.
+line "XBI  ISO   CLK   VDD VSS sg13g2_buf_4"
+line "XBS  SAE   ISO   VDD VSS sg13g2_buf_4"
+line "XCWI ISO   VSS   cparasitic c=8f    \$ 40 um across 16 columns"
 line "XBP  PREB  LOWI  VDD VSS sg13g2_buf_4"
 line "XBW  WDRV  LOWI  VDD VSS sg13g2_buf_4"
 line "XBD  D     LOWI  VDD VSS sg13g2_buf_4"
 line ""
 line "* ------------------------------------------------------------------------------"
-line "* Columns: precharge on, bitlines shorted, input step in series"
+line "* Columns: precharge on, bitlines shorted, input step in series, isolation"
 line "* ------------------------------------------------------------------------------"
 for {set c 0} {$c < $columns} {incr c} {
   set tcs {}
@@ -78,7 +81,8 @@ for {set c 0} {$c < $columns} {incr c} {
   line "XCWB$c  BLB$c VSS cparasitic c=8f"
   line "VIP$c   INP$c BL$c  dc 0"
   line "VIN$c   INN$c BLB$c dc 0"
-  line "XSA$c   INP$c INN$c SAE OUTP$c OUTN$c [join $tcs] VDD VSS awahold_sa"
+  line "XIS$c   INP$c INN$c ISO SAE GP$c GN$c VDD VSS awahold_saiso"
+  line "XSA$c   GP$c GN$c SAE OUTP$c OUTN$c [join $tcs] VDD VSS awahold_sa"
   line "XOL$c   OUTP$c OUTN$c Q$c VDD VSS awahold_outlatch"
   line "XLQ$c   QL$c Q$c VDD VSS sg13g2_inv_1    \$ heavier than a flip-flop D input"
   line "XCWQ$c  Q$c VSS cparasitic c=10f"
