@@ -176,7 +176,7 @@ XDA2 ACTD2 ACTD1 VDD VSS awahold_ctrl_inv wp=0.3u wn=0.15u l=0.26u
 XDA3 ACTD3 ACTD2 VDD VSS awahold_ctrl_inv wp=0.3u wn=0.15u l=0.26u
 XDA4 ACTDB ACTD3 VDD VSS awahold_ctrl_inv wp=0.3u wn=0.15u l=0.26u
 XNPI  PIL  SAE  TRIMB VDD VSS awahold_ctrl_nand2                     $ low only for a read's SAE
-XNPR  PREB ACTB ACTDB PIL VDD VSS awahold_ctrl_nand3 wp=4u wn=6u     $ never while a read's SAE is high
+XNPR  PREB ACTB ACTDB PIL VDD VSS awahold_ctrl_nand3 wp=4u wn=1u     $ never while a read's SAE is high; slow fall spreads the refill
 
 * write drive
 XNWD  WDRV ACTB WEQB VDD VSS awahold_ctrl_nor2 wp=4u wn=1u
@@ -202,7 +202,7 @@ XIRQ  REQ  SAEB VDD VSS awahold_ctrl_inv wp=1u wn=0.5u
 * WLEN stays low and ISO follows the clock.
 XNIS  ISOA SAEB WLEN VDD VSS awahold_ctrl_nor2
 XII1  ISON ISOA VDD VSS awahold_ctrl_inv wp=0.8u wn=0.4u
-XII2  ISO  ISON VDD VSS awahold_ctrl_inv wp=2u wn=1u          $ 32 pass gates and 40 um of wire
+XII2  ISO  ISON VDD VSS awahold_ctrl_inv wp=2u wn=0.15u       $ 32 pass gates and 40 um of wire; slow fall, so the gate nodes refill over about 1 ns
 
 * SAE as a pulse as long as seven slow stages, started by ISO so the pass
 * devices are off before the tails turn on. The output latch keeps the
