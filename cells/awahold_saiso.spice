@@ -5,16 +5,23 @@
 * precharge has restored the replica bitline, so the input pair takes its
 * channel charge at SAE from the isolated gate nodes and returns it there at
 * reset, never from the bitlines. An isolated gate node follows the tail down
-* by about half a volt, and the drawn amplifier still decides within 80 ps of
+* by about half a volt, and the drawn amplifier still decides within 90 ps of
 * its time with the gates on the bitlines at ss. A common-mode lift from SAE
 * took the higher gate node above VDD + 0.1 V at ff even at the smallest MIM
-* capacitor, so there is none.
+* capacitor, so there is none. With only the pair's gate on it, an isolated
+* gate node is dragged by the pair's gate-drain capacitance as X and Y part,
+* which undoes most of the trim bank's imbalance, so each gate node carries a
+* fixed capacitor.
 
 .subckt awahold_saiso BL BLB ISO SAE INP INN VDD VSS
 
 * pass devices
 XPL  INP  ISO  BL   VDD  sg13_lv_pmos w=0.80u l=0.13u    $ turn-off lifts the gate nodes 80 mV at ff, 1 um 90 mV
 XPR  INN  ISO  BLB  VDD  sg13_lv_pmos w=0.80u l=0.13u
+
+* gate node load
+XCGL INP  VSS  cap_cmim w=3.60u l=3.60u                  $ 20 fF: bank range 26 mV at ss, 6 to 9 mV with the wire alone
+XCGR INN  VSS  cap_cmim w=3.60u l=3.60u
 
 * gate wires, 5 um each
 XCWL INP  VSS  cparasitic c=1f
