@@ -4,19 +4,17 @@
 * ISO rises once the wordline has fallen and ahead of SAE, and falls once the
 * precharge has restored the replica bitline, so the input pair takes its
 * channel charge at SAE from the isolated gate nodes and returns it there at
-* reset, never from the bitlines. An isolated gate node follows the tail down
-* by about half a volt, and the drawn amplifier still decides within 90 ps of
-* its time with the gates on the bitlines at ss. A common-mode lift from SAE
-* took the higher gate node above VDD + 0.1 V at ff even at the smallest MIM
-* capacitor, so there is none. With only the pair's gate on it, an isolated
-* gate node is dragged by the pair's gate-drain capacitance as X and Y part,
-* which undoes most of the trim bank's imbalance, so each gate node carries a
-* fixed capacitor.
+* reset, never from the bitlines. With only the pair's gate and its wire on it,
+* an isolated gate node follows the tail down by about half a volt and is
+* dragged by the pair's gate-drain capacitance as X and Y part, which undoes
+* most of the trim bank's imbalance, so each gate node carries a fixed
+* capacitor. A common-mode lift from SAE took the higher gate node above
+* VDD + 0.1 V at ff even at the smallest MIM capacitor, so there is none.
 
 .subckt awahold_saiso BL BLB ISO SAE INP INN VDD VSS
 
 * pass devices
-XPL  INP  ISO  BL   VDD  sg13_lv_pmos w=0.80u l=0.13u    $ turn-off lifts the gate nodes 80 mV at ff, 1 um 90 mV
+XPL  INP  ISO  BL   VDD  sg13_lv_pmos w=0.80u l=0.13u    $ turn-off lifts both sides; 1 um took an unloaded gate 92 mV over VDD at ff
 XPR  INN  ISO  BLB  VDD  sg13_lv_pmos w=0.80u l=0.13u
 
 * gate node load

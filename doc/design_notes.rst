@@ -1319,3 +1319,234 @@ band at the corners run, and no run stopped, but with the retention runs above
 the 8-minute line and kick_mv and vdda_droop_mv still missed they are not in
 this design. The patterns 0 of sf and 1 of ss, tt and ff, and the access,
 model, trim, trimmode and wake benches were not run on that tree.
+
+57. Amplifier inputs isolated on the tree with the wordline enable straight to the rows
+=======================================================================================
+
+On the tree of note 56 (the light amplifier with its eight-bit bank, WLEN
+straight to the rows) each column now reaches its amplifier through
+awahold_saiso, a 0.8 um PMOS pass device from BL to INP and from BLB to INN
+with its gate on ISO. ISO is a NOR of SAEB and WLEN followed by two
+inverters, so it rises only once the detector has tripped and the wordline
+enable has fallen, and SAE is started by ISO through a NAND of REQ, ISO and the
+pulse's delayed end, with the pulse's delay chain fed from ISO. ISO falls when
+the detector resets after the replica bitline is precharged, so the amplifier
+resets with its gates still isolated. In trim mode WLEN stays low, ISO follows
+the trim clock and SAE follows ISO, so the amplifier decides on gate nodes
+that hold the precharged, shorted bitlines, and the trim search sees the pass
+devices' own offset. The trim deck (tools/trim_deck.tcl) places the isolation
+between the series sources and the amplifier and drives ISO from the clock and
+SAE from ISO in the same order.
+
+The timing deck (benches/model_timing.sp with ISO and its 32 pass gates
+added, run by hand in ngspice with each corner's models, supply and
+temperature, 16 to 20 s of CPU a run) gives the order in a read of word 15.
+ISO passes 50 % after the data wordline has fallen through 10 % at every
+corner, so the pass devices never cut a bitline off while its cell still
+pulls it. The runs were made before ISO's fall was slowed (below), which does
+not touch its rise.
+
+====== ========= =============== =============== ==========
+Corner WL15 on   WL15 10 % fall  ISO 50 % to     CLK to
+       (50 %)    to ISO 50 %     SAE 50 %        SAE 50 %
+====== ========= =============== =============== ==========
+tt     235 ps    100 ps          252 ps          1.417 ns
+ss     395 ps    160 ps          395 ps          2.285 ns
+ff     160 ps    68 ps           181 ps          1.005 ns
+sf     300 ps    115 ps          299 ps          1.747 ns
+fs     202 ps    92 ps           231 ps          1.255 ns
+====== ========= =============== =============== ==========
+
+The gate nodes were sized in a one-column deck outside the project (16
+schematic cells, the bitline wires, colperi, the isolation, the extracted
+amplifier, the output latch, the control's ISO and SAE inverters loaded by the
+other 15 columns, two reads of opposite data, about 25 to 34 s of CPU a run).
+Turning the pass devices off lifts both the bitlines and the gate nodes. With
+1 um devices the higher gate node reached 1.412 V at ff before any lift, and
+the MIM lift of the earlier tree (note 53) added to it: 1.454, 1.470 and
+1.491 V at ff with capacitors of 1.0, 1.2 and 1.5 um a side, against 1.42 V
+(VDD + 0.1 V at 1.32 V). The kit's smallest MIM width is 1.14 um (Mim.a), so
+no drawable lift meets the limit. Without a lift the drawn amplifier decided
+every read right, at most 88 ps slower than with its gates tied to the
+bitlines (ss), so there is no lift. The pass device's width sets the rest of
+the peak: 1.412 V at 1 um, 1.400 V at 0.8 um, 1.394 V at 0.7 um and 1.383 V at
+0.5 um, while the gates held 96, 93, 89 and 80 % of the bitline split at ff.
+0.8 um is kept. The table gives the deck's figures with 0.8 um pass devices
+and no lift against the gates tied to the bitlines, the wordline on for
+300 ps and ISO 100 ps after the wordline's end, the worse of the two reads.
+
+====== ============= ========== ========= ========= ==========
+Corner Gate split    Gate peak  Lowest    Decision  Decision
+       tied, isol.   isolated   gate      tied      isolated
+====== ============= ========== ========= ========= ==========
+tt     421.8, 374.8  1.289 V    0.387 V   289 ps    320 ps
+ss     189.4, 165.2  1.175 V    0.524 V   488 ps    576 ps
+ff     658.6, 586.0  1.400 V    0.277 V   209 ps    221 ps
+sf     235.4, 212.4  1.175 V    0.461 V   401 ps    469 ps
+fs     587.3, 506.3  1.400 V    0.317 V   237 ps    252 ps
+====== ============= ========== ========= ========= ==========
+
+Splits are in mV. With the gates tied the free bitline fell 333 to 533 mV
+during SAE in this deck, and with the isolation at most 1.5 mV.
+
+In the macro the isolation alone met kick_mv but not vdda_droop_mv. The
+retention runs below (first step) fell 43.0 to 50.4 mV after a read. The
+saved VDDA of the tt run shows two dips after each read: one when the
+precharge turns on after CLK falls and refills the pulled bitlines (the free
+ones stand about 50 mV over VDDA, lifted by the pass devices' turn-off), and
+a second, 15 to 30 mV, when ISO falls and the gate nodes, left low by the
+pair after the reset, refill from the bitlines. Copies of the access deck
+that `signoff sim signoff/awahold.toml access --corner ss` wrote (ss 1.08 V
+85 C, six reads, one change a copy, the droop taken as the retention bench
+takes it) gave:
+
+========================================== ================ ========
+Copy of the access deck                    Droop, six reads CPU
+========================================== ================ ========
+as built                                   38.2 to 50.8 mV  263 s
+MPV2 72 um                                 27.1 to 33.1 mV  267 s
+ISO's fall and the precharge's turn-on     36.0 to 38.0 mV  259 s
+slowed
+both, MPV2 72 um                           22.7 to 24.5 mV  237 s
+both, MPV2 90 um                           19.4 to 21.1 mV  241 s
+========================================== ================ ========
+
+Most of the dip is the header's on-resistance: the refill of 16 bitlines
+flows through MPV from VDD. MPV2 is now 90 um (94 um with MPV1, about 0.3 kohm
+at ss 85 C) and its gate inverter 5/2.5 um for the wider gate. ISO's inverter
+NMOS is 0.15 um, so ISO falls over about a nanosecond and the gate nodes
+refill slowly, and the precharge NAND's NMOS are 1 um, so the precharge turns
+on over about 0.7 ns at ss. Both changes act only on the edges that end a
+read. The leakage run at ff (`signoff sim signoff/awahold.toml leakage
+--corner ff`, 223 s of CPU) gave an off-current of 0.851 nA for both MPV
+stages (mpv_off_current, 1 nA), a sleep gap of 1.413 ns (header_gap_sleep,
+1 ns) and a hold leakage of 97.01 nA, against 0.363 nA and 1.456 ns with 40 um
+in the release figures of the README.
+
+The table gives every retention run on this tree (`signoff sim
+signoff/awahold.toml retention --corner C --at pattern=P -j 1`, up to three
+side by side beside other work on the machine). The first step is commit
+76ab530, the isolation alone, and its tt run with 1 um pass devices and the
+1.5 um lift of note 53 was made on the way there. The second step is commit
+bbe5fcc, the header and the slowed edges. Each run read 256 of 256 held bits
+and 16 of 16 after the write, with a kick of 0 mV, and none stopped.
+
+============ ====== ======= =============== ======= ======== ======== ======== ========
+Step         Corner Pattern Split at SAE    Droop   Droop    Wake     Analysis CPU
+                                                    (write)
+============ ====== ======= =============== ======= ======== ======== ======== ========
+1 um, lift   tt     0       202.5-216.9 mV  47.1 mV 226.6 mV 9.73 ns  550.7 s  561.0 s
+isolation    tt     0       229.6-246.7 mV  48.7 mV 224.6 mV 9.49 ns  548.3 s  553.3 s
+isolation    ff     0       179.8-228.9 mV  43.0 mV 263.9 mV 5.88 ns  498.0 s  503.5 s
+isolation    ss     0       207.6-215.9 mV  50.4 mV 196.9 mV 15.62 ns 556.5 s  567.3 s
+isolation    sf     0       169.7-196.2 mV  43.2 mV 204.9 mV 10.86 ns 517.3 s  527.9 s
+isolation    fs     0       226.7-269.5 mV  47.2 mV 248.2 mV 8.32 ns  493.7 s  503.8 s
+header       tt     0       231.9-245.8 mV  20.1 mV 134.1 mV 7.91 ns  519.5 s  529.8 s
+header       ss     0       212.2-220.7 mV  21.3 mV 119.2 mV 13.20 ns 471.6 s  482.0 s
+header       ff     0       194.3-222.9 mV  20.0 mV 151.5 mV 4.86 ns  459.8 s  469.7 s
+header       sf     0       176.8-196.2 mV  17.5 mV 120.1 mV 9.09 ns  474.6 s  484.2 s
+header       fs     0       239.4-278.8 mV  23.8 mV 148.0 mV 6.84 ns  461.8 s  471.0 s
+header       sf     1       176.8-196.2 mV  17.5 mV 120.1 mV 9.09 ns  472.0 s  481.1 s
+============ ====== ======= =============== ======= ======== ======== ======== ========
+
+With the second step every retention row is met at the corners run, kick_mv
+at 0 mV and vdda_droop_mv at 17.5 to 23.8 mV. The sf run of pattern 1 gave
+the figures of pattern 0 to the digit. The runs took 7.8 to 9.5 minutes of
+wall time each, 459.8 to 556.5 s of analysis, so retention_run_time stays
+missed. The patterns 1 of tt, ss, ff and fs were not run.
+
+The other benches were run once each on the second step, beside the runs
+above:
+
+============================== ========================================== ========
+Bench (`signoff sim ... -j 1`) Figures                                    CPU
+============================== ========================================== ========
+access, ss 85 C, first step    96 of 96 bits, access time 3.258 ns        251.0 s
+access, ss 85 C                stopped: time step too small at vdd_pin    228.9 s
+                               at 128.1 ns, no figures
+leakage, ff                    0.851 nA MPV off, 1.413 ns sleep gap,      223.4 s
+                               97.01 nA hold leakage
+trimmode, ff                   80 of 80 decisions, 32 of 32 bits, highest 134.5 s
+                               wordline 0.61 mV
+trim, ss, 6 samples            trimmed 0.0625 to 8.0625 mV, untrimmed     1220.1 s
+                               6.05 to 12.30 mV, range 5.80 to 9.33 mV
+wake, ss                       256 of 256 bits, 16 of 16, wake 13.6 ns,   403.3 s
+                               wake gap 4.879 ns
+============================== ========================================== ========
+
+The access time was 2.838 ns at ss before the isolation, so ISO and the two
+gates it adds before SAE cost 0.42 ns, within the 4 ns of access_time. The
+access run of the second step stopped in the last read, after both timed
+reads, as the runs of notes 53 to 55 did. A copy of its deck with only the
+header's stage-2 gate inverter at its earlier 2/1 um, a device that does not
+switch in this bench, ran through in ngspice alone (220.6 s of analysis) and
+read 96 of 96 bits with an access time of 3.295 ns. The stop is therefore
+taken to be the solver's, as in note 55, and access_time stays unmeasured on
+this commit. trimmode reads the right figures, but signoff takes a highest
+wordline of 0.61 mV against 100 mV for a misprinted unit and does not measure
+trim_mode_wordlines, as it did with 1.11 mV on this tree before the
+isolation; the bench's as_printed list was not changed.
+
+The trim search misses offset_trimmed at ss (8.0625 mV in three of six
+samples against 1.5 mV): through the isolation the bank moves the trip point
+only 5.8 to 9.3 mV end to end, against 43.5 mV for this amplifier without it
+(note 52). An isolated gate node carries little more than the pair's own
+gate, so as X and Y fall at different rates the pair's gate-drain capacitance
+drags the gates apart and undoes most of the bank's imbalance. More
+capacitance on the gate nodes restores the bank. Copies of the six trim
+decks that signoff wrote, with 20 fF of wire capacitance on each gate node in
+place of 1 fF, run in ngspice alone, gave:
+
+====== ========= ========= =========== ========
+Sample Range     Trimmed   Untrimmed   CPU
+====== ========= ========= =========== ========
+1      26.27 mV  0.1875 mV 11.91 mV    212.5 s
+2      25.90 mV  0.6875 mV 12.30 mV    212.6 s
+3      22.16 mV  0.1875 mV 12.30 mV    202.6 s
+4      23.77 mV  0.3125 mV 11.91 mV    202.2 s
+5      25.56 mV  0.0625 mV 13.09 mV    209.0 s
+6      26.33 mV  0.0625 mV 12.30 mV    225.9 s
+====== ========= ========= =========== ========
+
+With 10 fF the first sample gave 16.02 mV of range and 0.9375 mV trimmed
+(209.5 s). A copy of the tt retention deck of the second step with the same
+20 fF read 256 of 256 and 16 of 16 with splits of 143.4 to 154.1 mV, a kick
+of 0 mV, a read droop of 16.1 mV, a write droop of 130.9 mV and a wake of
+8.71 ns (520.0 s of analysis, 526.9 s of CPU), the split smaller because the
+gate nodes load the bitline until ISO. Each gate node now carries a 3.6 by
+3.6 um MIM capacitor (about 20 fF, commit b988901).
+
+The third step's runs through signoff, beside other work on the machine:
+
+============================== ========================================== ========
+Run of commit b988901          Figures                                    CPU
+============================== ========================================== ========
+retention, ff, pattern 0       256 of 256, 16 of 16, split 119.3 to       488.6 s
+                               137.4 mV, kick 0 mV, droop 16.7 mV, write
+                               droop 153.0 mV, wake 5.45 ns
+retention, sf, pattern 0       256 of 256, 16 of 16, split 107.2 to       484.5 s
+                               119.3 mV, kick 0 mV, droop 14.8 mV, write
+                               droop 118.6 mV, wake 9.93 ns
+access, ss 85 C                96 of 96 bits, access time 3.307 ns        246.0 s
+retention, ss, pattern 0       stopped: time step too small at vdd_pin    393.1 s
+                               at 1.318 us, in the reads, no figures
+============================== ========================================== ========
+
+The ff and sf retention runs took 478.3 and 473.8 s of analysis. The ss run
+stopped as the runs of notes 53 to 55 and the access run of the second step
+did, while the ss run of the second step had gone through, so the stop
+moves with the circuit's step sequence. It was not followed further.
+The tt, fs and pattern 1 retention runs, trimmode and wake were not run on
+this commit. In the one-column deck
+the 20 fF took the highest gate node at ff from 1.400 to 1.366 V and the
+lowest from 0.277 to 0.588 V, and the decisions to 211 to 214 ps at ff and
+481 to 501 ps at ss, within 25 ps of the gates tied to the bitlines, while
+the gates held 83 % of the bitline split at ss.
+
+The bank's range through the isolation and its gate capacitors, 22 to 30 mV
+at ss in the trim runs, is below the 41.54 mV of trim_range. That row is
+measured by the trimrange bench, which still drives the amplifier without the
+isolation and was not run here. retention_run_time stays missed (459.8 to
+556.5 s of analysis a run). The model bench's decks carry ISO but its column
+model still takes the split to grow until SAE, and the model, noise and
+trimrange benches were not run on this tree.
