@@ -1530,6 +1530,8 @@ retention, sf, pattern 0       256 of 256, 16 of 16, split 107.2 to       484.5 
 access, ss 85 C                96 of 96 bits, access time 3.307 ns        246.0 s
 retention, ss, pattern 0       stopped: time step too small at vdd_pin    393.1 s
                                at 1.318 us, in the reads, no figures
+trim, ss, 6 samples            trimmed 0.0625 to 0.4375 mV, untrimmed     1279.3 s
+                               11.13 to 18.95 mV, range 25.96 to 30.09 mV
 ============================== ========================================== ========
 
 The ff and sf retention runs took 478.3 and 473.8 s of analysis. The ss run
