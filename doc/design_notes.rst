@@ -1370,7 +1370,8 @@ without a larger input queue (queue_size 512), whatever node the fuse bits
 shared. A bench module (benches/trim_logic_bench.sv on that tree, commit 0112f94)
 that ties the fuse inputs low inside leaves 19 inputs, and the six runs at ss
 then trimmed largest untrimmed offsets of 7.62 to 18.16 mV to 0.0625 to 0.4375
-mV (row offset_trimmed, at most 1.5 mV), on the amplifier's drawing of note 52.
+mV (row offset_trimmed, at most 1.5 mV), on the amplifier's drawing of note 52,
+with the bench's own range figure at 33.14 to 36.17 mV.
 
 58. Trim bank switched at its gate node
 =======================================
