@@ -1370,17 +1370,16 @@ without a larger input queue (queue_size 512), whatever node the fuse bits
 shared. A bench module (benches/trim_logic_bench.sv on that tree, commit 0112f94)
 that ties the fuse inputs low inside leaves 19 inputs, and the six runs at ss
 then trimmed largest untrimmed offsets of 7.62 to 18.16 mV to 0.0625 to 0.4375
-mV (row offset_trimmed, at most 1.5 mV), on the amplifier's drawing of note 52,
-with the bench's own range figure at 33.14 to 36.17 mV.
+mV (row offset_trimmed, at most 1.5 mV), on the amplifier's drawing of note 52.
 
-58. Trim bank switched at its gate node
-=======================================
+58. Trim bank switched at its gate node, not kept yet
+=====================================================
 
 The bank of note 52 spent 44 of the amplifier's 73 devices on the drivers of
 its 14 channel lines, and every PSP device adds to the cost of an iteration in
 the macro's runs (note 57). On a tree of its own (the eight-bit tree of note
-56 with the trim bench of note 57, commits a2694af and 6286ea7) the amplifier
-has one bank of 127 unit fingers
+56 with the trim bench of note 57, commits a2694af and 6286ea7; not in this
+design) the amplifier has one bank of 127 unit fingers
 (0.15/0.58 um, bit k of 2^k fingers) with its gates on a node BANK, and a
 matching load of 127 fingers of the same unit, channels on VDD, on a node
 DUMMY. Four PMOS switches of 24/0.13 um connect BANK to X and DUMMY to Y with
@@ -1534,14 +1533,17 @@ tools/retention_post.tcl were splits at SAE of 251.0 to 264.7 mV, a kick of
 option stays open as in note 55, and the other corners and pattern 1 were not
 run.
 
-With the isolation of note 59 the amplifier joined the macro (note 60).
+This amplifier is not in this design: it needs the eight-bit code of note 52
+and the row decoder of note 56, whose retention runs stop without a changed
+charge tolerance (note 55), and the other corners and benches of the macro
+were not run with it.
 
-59. Amplifier inputs isolated on the tree with the wordline enable straight to the rows
-=======================================================================================
+59. Amplifier inputs isolated on the tree with the wordline enable straight to the rows, not kept yet
+=====================================================================================================
 
 On the tree of note 56 (the light amplifier of note 52 with its eight-bit
-bank, WLEN straight to the rows; commits 76ab530 to dab3254) each column
-reaches its amplifier through
+bank, WLEN straight to the rows; commits 76ab530 to dab3254 on a tree of its
+own, not in this design) each column reaches its amplifier through
 awahold_saiso, a 0.8 um PMOS pass device from BL to INP and from BLB to INN
 with its gate on ISO. ISO is a NOR of SAEB and WLEN followed by two
 inverters, so it rises only once the detector has tripped and the wordline
@@ -1770,28 +1772,25 @@ isolation and was not run here. retention_run_time stays missed (459.8 to
 model still takes the split to grow until SAE, and the model, noise and
 trimrange benches were not run on this tree.
 
-The isolation and the header of this note met kick_mv and vdda_droop_mv at
-the five corners run (pattern 0, and pattern 1 at sf). Through the isolated
-gates the transistor trim bench's own range figure was 22 to 30 mV at ss,
-against 33 to 36 mV on the same tree without the isolation (note 57), while
-the trimrange bench, which holds trim_range, drives the amplifier without the
-isolation. Some runs stopped at vdd_pin as the light amplifier's runs did
-(note 55). The bank of note 58 joined the isolation in note 60.
+The isolation and the header of this note meet kick_mv and vdda_droop_mv at
+the five corners run (pattern 0, and pattern 1 at sf), but they are not in
+this design yet: the trim bench's range through the isolated gates, 22 to 30
+mV at ss, is below the 41.54 mV of trim_range, the runs stop now and then at
+vdd_pin as the light amplifier's runs do (note 55), and every retention run
+took more than 8 minutes. The bank of note 58, with 32 fewer devices an
+amplifier, was not run with the isolation.
 
-60. The light amplifier, its eight-bit code and the isolated inputs in the macro
-================================================================================
+60. The switched bank with the isolated inputs in the macro, not kept yet
+=========================================================================
 
-The amplifier at the bitline's scale with the switched bank of note 58 (41
-devices), the eight-bit trim code of note 52, the row decoder and control of
-note 56, and the isolated inputs, the wider MPV2 and the slowed read edges of
-note 59 are now this design (the trees of notes 58 and 59 merged, commit
-c37422a). Notes 48 and 52 to 59 tell how each part was found and why none was
-kept alone. The macro has about 3,480 transistors, against about 3,960 on the
-tree of note 56, with 16 amplifiers of 41 devices.
-
-Eight runs side by side (`signoff sim signoff/awahold.toml BENCH --corner C
--j 1`, each one thread: the five retention runs of pattern 0, access, trimrange
-and trim), on the drawn amplifier's extraction:
+The trees of notes 58 and 59 were merged (the amplifier of 41 devices with its
+switched bank, the eight-bit code, the row decoder and control of note 56, the
+isolated inputs with 20 fF on each gate node, MPV2 at 90 um and the slowed
+read edges; commit c37422a, not in this design). The macro then has about
+3,480 transistors, against about 3,960 on the tree of note 56. Eight runs ran
+side by side (`signoff sim signoff/awahold.toml BENCH --corner C -j 1`, each
+one thread: the five retention runs of pattern 0, access, trimrange and trim),
+on the drawn amplifier's extraction:
 
 ====== ======== ============= ======= ======= ======== ======== ======== =========
 Corner Bits     Split at SAE  Kick    Droop   Wr droop Wake     Analysis Wall
@@ -1804,16 +1803,23 @@ fs     256, 16  154.9-167.5   0       17.9    143.0    7.60 ns  457.3 s  7 min 4
 ====== ======== ============= ======= ======= ======== ======== ======== =========
 
 Voltages are in mV; bits are the held bits read back and the bits read right
-after the write. No run stopped. Every retention row and kick_mv (50 mV) and
-vdda_droop_mv (30 mV) are met at these corners, and the runs took 434.1 to
-457.3 s of analysis, under the 8-minute line but above the 6 minutes of
-retention_run_time. The access run at ss 85 C read 96 of 96 bits with an
-access time of 3.379 ns (row 4 ns; 2.838 ns before the isolation, note 59),
-and the trimrange run at ss gave a range of 42.094 mV (row 41.54 mV), a
-largest step of 0.484 mV and no reversal, in 269.9 s. That bench drives the
-amplifier without the isolation through which the macro trims, so trim_range
-and trim_step stay in signoff/pending until it carries the isolation: through
-it the transistor trim bench's range figure is about a quarter smaller (note
-59). The other benches, corners and the pattern 1 runs are in the fresh-clone
-run of the README.
+after the write. No run stopped, and every retention row, kick_mv (50 mV) and
+vdda_droop_mv (30 mV) were met at these corners, in 434.1 to 457.3 s of
+analysis, under the 8-minute line with eight side by side (above the 6
+minutes of retention_run_time). The access run at ss 85 C read 96 of 96 bits
+in 3.379 ns (row 4 ns), and the trimrange run at ss, which drives the
+amplifier without the isolation, gave a range of 42.094 mV, a largest step of
+0.484 mV and no reversal (269.9 s).
+
+The transistor trim bench at ss, which carries the isolation, missed
+offset_trimmed: in the four samples that finished before the run was stopped,
+most columns ended at the edge of the bisection window (8.0625 mV after trim)
+with codes of 7 to 31, and the bench's own LSB figure was -0.186 to 0.197 mV
+(its range figure -23.6 to 25.0 mV), against 0.0625 to 0.4375 mV after trim
+with the 73-device bank behind the same isolation (note 59). The switched
+bank moves its charge through BANK and the switches while the isolated gates
+follow X and Y, and its effect through the isolation was not measured apart;
+the cause was not found. The model bench, wake, trimmode, the pattern 1 runs
+and the planted faults were not run on this tree, which is not in this design
+until the trim through the isolation works.
 

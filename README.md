@@ -4,7 +4,7 @@ awahold is a 16-word by 16-bit retentive SRAM hard macro on IHP SG13G2 for an
 ultra-low-power microcontroller whose deep sleep keeps all memory. Its 256 6T
 bitcells sit on an array rail (VDDA) that a PMOS header moves from the active
 supply (1.08 to 1.32 V) to a 0.5 V retention rail. Each column reads through a
-StrongARM sense amplifier with an 8-bit capacitive offset-trim bank, so the
+StrongARM sense amplifier with a 7-bit capacitive offset-trim bank, so the
 bitline split at sense time stays small. The bitcell is sized with the
 deterministic-plus-analytical hold method of "Analytical Prediction of
 Subthreshold SRAM Hold Failure Probability" (Van Brandt and Flandre, sections
@@ -21,7 +21,7 @@ and the top level are regular netlists typed out by `tools/gen_netlists.tcl`,
 and the bench stimuli and the trim bench deck are typed out by
 `tools/gen_stimulus.tcl`, `tools/gen_hold_stimulus.tcl` and
 `tools/trim_deck.tcl`; `make` rebuilds them. The sense amplifier with its trim
-bank is drawn by `layout/awahold_sa.py` from the kit's PCells (4,937 um2,
+bank is drawn by `layout/awahold_sa.py` from the kit's PCells (2,844 um2,
 doc/awahold_sa_layout.png) and passes DRC, LVS and extraction in its own
 configuration. Every macro bench simulates that extraction, with the parallel
 fingers of each transistor merged by `tools/merge_fingers.tcl` (`make pex`,
@@ -30,7 +30,7 @@ design note 35).
 ## 1. Block diagram
 
 ```
-            CLK CE WE A[3:0] D[15:0]     RET      TRIM_EN    TC[127:0]
+            CLK CE WE A[3:0] D[15:0]     RET      TRIM_EN    TC[111:0]
               |   |  |   |      |          |          |           |
         +-----v---v--v---v------v----------v----------v--+        |
         |  awahold_ctrl: input registers, dummy address |        |
@@ -128,8 +128,11 @@ of 41 devices, its bank switched between X and Y at the bank's gate node, met
 trim_range and trim_step on its extraction (42.094 mV at ss, 0.984 mV at
 ff); the two were not run together, the trim through the isolated gates
 spans only 22 to 30 mV at ss, some runs stop at vdd_pin, and the retention
-runs took 7.8 to 9.5 minutes (design notes 57 to 59). Each row above stays
-open in signoff/pending.
+runs took 7.8 to 9.5 minutes (design notes 57 to 59). Together (design note
+60) they met every retention row, kick_mv and vdda_droop_mv at the five
+corners of pattern 0 in 434.1 to 457.3 s a run, eight side by side, but the
+trim through the isolated gates missed offset_trimmed at ss. Each row above
+stays open in signoff/pending.
 
 The drawn amplifier's own configuration, signoff/awahold_sa.toml, passes DRC,
 LVS and a capacitance-only extraction; its noise row on the extraction alone
