@@ -239,8 +239,10 @@ and 262 s for its planted faults, and signoff/awahold_sa.toml (DRC, LVS,
 extraction, noise and its layout fault) ran beside it. The CI verdicts:
 SIGNOFF OPEN for awahold (all that failed is listed in signoff/pending: the
 kick, droop, trim range and trim step rows and the fault miss) and SIGNOFF
-PASS for awahold_sa. The design is that of commit faf9968, whose fresh-clone
-run took 1,982 s, so the two runs differ by the machine's spread.
+PASS for awahold_sa. The circuits and decks are those of commit faf9968,
+whose fresh-clone run took 1,982 s; between the two, only the documents and
+the trim flow bench's settings and failure code (now from tools/bench_run.tcl)
+changed.
 
 | Bench | Runs | Time of one run | Sum |
 |---|---|---|---|
