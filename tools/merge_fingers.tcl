@@ -3,16 +3,22 @@
 # ==============================================================================
 # Magic writes each gate stripe of a drawn transistor as a device of its own,
 # so a 24-finger input pair becomes 24 PSP instances. With capacitance-only
-# extraction the fingers of one transistor share every net, and a single
-# instance with w summed and ng the finger count is the same device to the
-# model: PSP evaluates one finger and multiplies it by ng. The junction
-# geometry is summed, so every diffusion keeps its area and perimeter as drawn.
+# extraction the fingers of one transistor share every net, and one instance
+# of the finger itself with the multiplier m set to the finger count is the
+# same circuit to the model, since PSP scales every current and charge of a
+# single finger by m. ng must stay 1: the kit's model divides part of the gate
+# fringe capacitance by ng, so a device of w summed and ng fingers carries
+# about a third less input capacitance on the pair than the fingers as
+# extracted. Each copy gets the mean of the fingers' junction areas and
+# perimeters, so every diffusion keeps its total as drawn.
 #
-# Fingers are merged when model, gate, bulk, L, the finger's own W and the
-# source-drain pair agree; drain and source may come in either order, and a
-# finger written the other way round brings its AS/PS as AD/PD. A device with
-# all four terminals on one net carries no current and couples no two nets, and
-# is dropped, as LVS drops it. Capacitors and every other line pass unchanged.
+# Fingers are merged when model, gate, bulk, L, W and the source-drain pair
+# agree; drain and source may come in either order, and a finger written the
+# other way round brings its AS/PS as AD/PD. A finger written with AS of zero
+# takes the kit's own junction geometry for its width, so such fingers merge
+# only with each other and keep AS of zero. A device with all four terminals
+# on one net carries no current and couples no two nets, and is dropped, as
+# LVS drops it. Capacitors and every other line pass unchanged.
 #
 #   tclsh tools/merge_fingers.tcl IN.spice OUT.spice
 
@@ -84,7 +90,9 @@ proc ::awahold::merge::merge_netlist {lines} {
                 error "device without $key: '$trimmed'"
             }
         }
-        set fingers [expr {[dict exists $params ng] ? int([dict get $params ng]) : 1}]
+        if {[dict exists $params ng] && [dict get $params ng] != 1} {
+            error "device with several fingers: '$trimmed'"
+        }
         if {[dict exists $params m] && [dict get $params m] != 1} {
             error "device with a multiplier: '$trimmed'"
         }
@@ -92,6 +100,7 @@ proc ::awahold::merge::merge_netlist {lines} {
             incr dropped
             continue
         }
+        set kit_geometry [expr {[dict get $params as] <= 1e-50}]
         # One orientation for the pair: the lower net name is the drain.
         if {[string compare $drain $source] > 0} {
             lassign [list $source $drain] drain source
@@ -102,18 +111,18 @@ proc ::awahold::merge::merge_netlist {lines} {
             dict set params pd $pd
             dict set params ps $ps
         }
-        set finger_w [format %.4g [expr {[dict get $params w] / $fingers}]]
+        set w [format %.4g [dict get $params w]]
         set l [format %.4g [dict get $params l]]
-        set key [list $model $drain $gate $source $bulk $l $finger_w $others]
+        set key [list $model $drain $gate $source $bulk $l $w $kit_geometry $others]
         if {![dict exists $groups $key]} {
             dict set groups $key [dict create name $name model $model \
                 terminals [list $drain $gate $source $bulk] l [dict get $params l] \
-                w 0.0 ng 0 ad 0.0 as 0.0 pd 0.0 ps 0.0 others $others]
+                w [dict get $params w] m 0 kit $kit_geometry \
+                ad 0.0 as 0.0 pd 0.0 ps 0.0 others $others]
             lappend order $key
         }
         set group [dict get $groups $key]
-        dict set group w [expr {[dict get $group w] + [dict get $params w]}]
-        dict incr group ng $fingers
+        dict incr group m
         foreach geometry {ad as pd ps} {
             dict set group $geometry [expr {[dict get $group $geometry] + [dict get $params $geometry]}]
         }
@@ -127,10 +136,16 @@ proc ::awahold::merge::merge_netlist {lines} {
 }
 
 proc ::awahold::merge::device_line {group} {
+    set copies [dict get $group m]
     set line "[dict get $group name] [join [dict get $group terminals]] [dict get $group model]"
-    append line [format " w=%.6g l=%.6g ng=%d" [dict get $group w] [dict get $group l] [dict get $group ng]]
-    append line [format " ad=%.6g as=%.6g pd=%.6g ps=%.6g" [dict get $group ad] [dict get $group as] \
-        [dict get $group pd] [dict get $group ps]]
+    append line [format " w=%.6g l=%.6g ng=1 m=%d" [dict get $group w] [dict get $group l] $copies]
+    if {[dict get $group kit]} {
+        append line " ad=0 as=0 pd=0 ps=0"
+    } else {
+        foreach geometry {ad as pd ps} {
+            append line [format " %s=%.6g" $geometry [expr {[dict get $group $geometry] / $copies}]]
+        }
+    }
     foreach other [dict get $group others] {
         append line " $other"
     }
@@ -153,7 +168,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 1
     }
     set header [list \
-        "* generated by tools/merge_fingers.tcl from $in_path: parallel fingers merged," \
+        "* generated by tools/merge_fingers.tcl from $in_path: parallel fingers merged by m," \
         "* $count_in devices in, $count_out out, $dropped with every terminal on one net dropped"]
     file mkdir [file dirname $out_path]
     set handle [open $out_path w]

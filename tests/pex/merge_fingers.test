@@ -51,9 +51,10 @@ test parse-2 {a garbled number fails} -body {
     parse_value 0.3x
 } -returnCodes error -match glob -result {not a SPICE number*}
 
-# Two fingers of one transistor with unequal geometry: w and the junctions add,
-# ng counts the fingers, and L stays. The lower net name, s, becomes the drain,
-# so AD collects the fingers' AS.
+# Two fingers of one transistor with unequal geometry: one device of the
+# finger's own W and L with m 2 and ng 1, each copy carrying the mean of the
+# junctions. The lower net name, s, becomes the drain, so AD collects the
+# fingers' AS.
 set two_fingers {
 .subckt t A B
 X0 x g s VSS sg13_lv_nmos ad=0.38p pd=2.38u as=0.68p ps=4.68u w=2u l=0.2u pre_layout=0
@@ -61,12 +62,13 @@ X1 x g s VSS sg13_lv_nmos ad=0.10p pd=1.00u as=0.20p ps=2.00u w=2u l=0.2u pre_la
 .ends t
 }
 
-test merge-1 {two fingers become one device with ng 2} -body {
+test merge-1 {two fingers become one finger with m 2} -body {
     set d [device $two_fingers]
-    list [dict get $d terminals] [near [dict get $d w] 4e-6] [near [dict get $d l] 0.2e-6] \
-        [dict get $d ng] [near [dict get $d ad] 0.88e-12] [near [dict get $d as] 0.48e-12] \
-        [near [dict get $d pd] 6.68e-6] [near [dict get $d ps] 3.38e-6] [dict get $d pre_layout]
-} -result {{s g x VSS} 1 1 2 1 1 1 1 0}
+    list [dict get $d terminals] [near [dict get $d w] 2e-6] [near [dict get $d l] 0.2e-6] \
+        [dict get $d ng] [dict get $d m] [near [dict get $d ad] 0.44e-12] \
+        [near [dict get $d as] 0.24e-12] [near [dict get $d pd] 3.34e-6] \
+        [near [dict get $d ps] 1.69e-6] [dict get $d pre_layout]
+} -result {{s g x VSS} 1 1 1 2 1 1 1 1 0}
 
 # The same two fingers, the second written source first: its AS/PS are the
 # drain's. Both orders of the unequal fingers give the same merged device.
@@ -86,9 +88,9 @@ X0 x g s VSS sg13_lv_nmos ad=0.38p pd=2.38u as=0.68p ps=4.68u w=2u l=0.2u
     set result {}
     foreach d [list $forward $backward] {
         # drain is s (the lower name): AD collects the source sides of x-first fingers
-        lappend result [dict get $d terminals] [dict get $d ng] \
-            [near [dict get $d ad] 0.88e-12] [near [dict get $d as] 0.48e-12] \
-            [near [dict get $d pd] 6.68e-6] [near [dict get $d ps] 3.38e-6]
+        lappend result [dict get $d terminals] [dict get $d m] \
+            [near [dict get $d ad] 0.44e-12] [near [dict get $d as] 0.24e-12] \
+            [near [dict get $d pd] 3.34e-6] [near [dict get $d ps] 1.69e-6]
     }
     set result
 } -result {{s g x VSS} 2 1 1 1 1 {s g x VSS} 2 1 1 1 1}
@@ -123,14 +125,41 @@ X1 A VSS A VSS sg13_lv_nmos w=2u l=0.2u
 }]
 } -result {1 {Cw0 A B 1e-15} {2 1 1}}
 
-test merge-5 {a multi-finger input device adds its own finger count} -body {
-    dict get [device {
+test merge-5 {a device of several fingers fails} -body {
+    merged {
 .subckt t A B
 X0 x g s VSS sg13_lv_nmos w=4u l=0.2u ng=2
-X1 x g s VSS sg13_lv_nmos w=2u l=0.2u
 .ends t
-}] ng
-} -result 3
+}
+} -returnCodes error -match glob -result {device with several fingers*}
+
+# Fingers written with AS of zero take the kit's junctions for their width,
+# so they merge apart from the finger that carries the net's diffusion and
+# keep AS of zero, in either order.
+test merge-6 {fingers with the kit's junctions merge apart and keep AS 0} -body {
+    set result {}
+    foreach text [list {
+.subckt t A B
+X0 c g c VSS sg13_lv_nmos ad=57f pd=0.68u as=5.13p ps=66.5u w=0.3u l=0.4u
+X1 c g c VSS sg13_lv_nmos ad=57f pd=0.68u as=0 ps=0 w=0.3u l=0.4u
+X2 c g c VSS sg13_lv_nmos ad=57f pd=0.68u as=0 ps=0 w=0.3u l=0.4u
+.ends t
+} {
+.subckt t A B
+X1 c g c VSS sg13_lv_nmos ad=57f pd=0.68u as=0 ps=0 w=0.3u l=0.4u
+X2 c g c VSS sg13_lv_nmos ad=57f pd=0.68u as=0 ps=0 w=0.3u l=0.4u
+X0 c g c VSS sg13_lv_nmos ad=57f pd=0.68u as=5.13p ps=66.5u w=0.3u l=0.4u
+.ends t
+}] {
+        set lines [lsort [lsearch -all -inline -regexp [merged $text] {^X}]]
+        foreach line $lines {
+            regexp { m=(\d+) ad=(\S+) as=(\S+)} $line -> copies ad as
+            lappend result $copies [near $ad [expr {$copies == 1 ? 57e-15 : 0}]] \
+                [expr {$copies == 1 ? [near $as 5.13e-12] : $as == 0}]
+        }
+    }
+    set result
+} -result {1 1 1 2 1 1 1 1 1 2 1 1}
 
 test garbled-1 {an unparsed parameter fails} -body {
     merged {
