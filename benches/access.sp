@@ -1,58 +1,78 @@
-awahold access: clock to Q on reads that move every output
+awahold access: clock to Q right after a burst of writes
 * ==============================================================================
-* access.sp : clock to Q, every output moving
+* access.sp : clock to Q right after a burst of writes
 * ==============================================================================
 * Cycles are 10 ns with CLK rising at 5 ns + 10 k; inputs move at 10 k.
-*   k  1 write 15 = FFFF   k  2 write 0 = 0000   k  3 read 0   k  4 read 15 (1s)
-*   k  5 write 15 = 0000   k  6 write 0 = FFFF   k  7 read 0   k  8 read 15 (0s)
-*   k  9 write 7 = 5555    k 10 write 8 = AAAA   k 11 read 7   k 12 read 8
-* Reads 4 and 8 are timed. Cycles 9 to 12 write neighbouring words with
-* inverse data back to back and read the first one again.
+*   k 0 to 5  write 0, 15, 10, 5, 12, 3 with the checkerboard (AAAA on even
+*             rows, 5555 on odd rows)
+*   k 6       read 0, the first read after the burst
+*   k 7       read 15, a read after a read
+* Both reads are timed. The precharge after each write refills a full-swing
+* bitline in every column from VDDA, so the burst leaves VDDA at its lowest
+* when the first read starts. Writes of inverse data to another row in the
+* next cycle also catch a row of the previous cycle still selected when the
+* new data arrives.
 
 .include $ROOT/benches/macro_harness.inc
 .include $ROOT/benches/q_load_flop.inc
 
-* power-up state: words 0, 7, 8 and 15 all hold bits that the first writes flip
+* power-up state: the array holds the inverse checkerboard, so every write
+* flips all 16 bits
 .param powerup=1
 .include $ROOT/benches/array_powerup.inc
 
+* The output latches power up in any state, and a Q that already holds the
+* word read would hide a stale read. Q starts at 5555, the inverse of word 0,
+* so both timed reads move every Q.
+.ic v(xdut.xcol0.xol.qt)={vdd}  v(xdut.xcol1.xol.qt)=0
+.ic v(xdut.xcol2.xol.qt)={vdd}  v(xdut.xcol3.xol.qt)=0
+.ic v(xdut.xcol4.xol.qt)={vdd}  v(xdut.xcol5.xol.qt)=0
+.ic v(xdut.xcol6.xol.qt)={vdd}  v(xdut.xcol7.xol.qt)=0
+.ic v(xdut.xcol8.xol.qt)={vdd}  v(xdut.xcol9.xol.qt)=0
+.ic v(xdut.xcol10.xol.qt)={vdd} v(xdut.xcol11.xol.qt)=0
+.ic v(xdut.xcol12.xol.qt)={vdd} v(xdut.xcol13.xol.qt)=0
+.ic v(xdut.xcol14.xol.qt)={vdd} v(xdut.xcol15.xol.qt)=0
+
 VCLK clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
-VCE  ce_src  0 pwl(0 0 10n 0 10.1n {vdd} 130n {vdd} 130.1n 0)
-VWE  we_src  0 pwl(0 0 10n 0 10.1n {vdd} 30n {vdd} 30.1n 0 50n 0 50.1n {vdd} 70n {vdd} 70.1n 0
-+ 90n 0 90.1n {vdd} 110n {vdd} 110.1n 0)
+VCE  ce_src  0 pwl(0 {vdd} 80n {vdd} 80.1n 0)
+VWE  we_src  0 pwl(0 {vdd} 60n {vdd} 60.1n 0)
 VRET ret_src 0 0
 VTRM trim_en_src 0 0
 
-* addresses 15 0 0 15 15 0 0 15 7 8 7 8
-VA0 a0_src 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 40n 0 40.1n {vdd} 60n {vdd} 60.1n 0
-+ 80n 0 80.1n {vdd} 100n {vdd} 100.1n 0 110n 0 110.1n {vdd} 120n {vdd} 120.1n 0)
-VA1 a1_src 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 40n 0 40.1n {vdd} 60n {vdd} 60.1n 0
-+ 80n 0 80.1n {vdd} 100n {vdd} 100.1n 0 110n 0 110.1n {vdd} 120n {vdd} 120.1n 0)
-VA2 a2_src 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 40n 0 40.1n {vdd} 60n {vdd} 60.1n 0
-+ 80n 0 80.1n {vdd} 100n {vdd} 100.1n 0 110n 0 110.1n {vdd} 120n {vdd} 120.1n 0)
-VA3 a3_src 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 40n 0 40.1n {vdd} 60n {vdd} 60.1n 0
-+ 80n 0 80.1n {vdd} 90n {vdd} 90.1n 0 100n 0 100.1n {vdd} 110n {vdd} 110.1n 0
-+ 120n 0 120.1n {vdd} 130n {vdd} 130.1n 0)
+* addresses 0 15 10 5 12 3 | 0 15
+VA0 a0_src 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 30n 0 30.1n {vdd} 40n {vdd} 40.1n 0
++ 50n 0 50.1n {vdd} 60n {vdd} 60.1n 0 70n 0 70.1n {vdd} 80n {vdd} 80.1n 0)
+VA1 a1_src 0 pwl(0 0 10n 0 10.1n {vdd} 30n {vdd} 30.1n 0 50n 0 50.1n {vdd} 60n {vdd} 60.1n 0
++ 70n 0 70.1n {vdd} 80n {vdd} 80.1n 0)
+VA2 a2_src 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 30n 0 30.1n {vdd} 50n {vdd} 50.1n 0
++ 70n 0 70.1n {vdd} 80n {vdd} 80.1n 0)
+VA3 a3_src 0 pwl(0 0 10n 0 10.1n {vdd} 30n {vdd} 30.1n 0 40n 0 40.1n {vdd} 50n {vdd} 50.1n 0
++ 70n 0 70.1n {vdd} 80n {vdd} 80.1n 0)
 
-* data FFFF 0000 . . 0000 FFFF . . 5555 AAAA
-VD0  d0_src  0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 60n 0 60.1n {vdd} 100n {vdd} 100.1n 0)
-VD1  d1_src  0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 60n 0 60.1n {vdd} 90n {vdd} 90.1n 0 100n 0 100.1n {vdd})
-VD2  d2_src  0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 60n 0 60.1n {vdd} 100n {vdd} 100.1n 0)
-VD3  d3_src  0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 60n 0 60.1n {vdd} 90n {vdd} 90.1n 0 100n 0 100.1n {vdd})
-VD4  d4_src  0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 60n 0 60.1n {vdd} 100n {vdd} 100.1n 0)
-VD5  d5_src  0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 60n 0 60.1n {vdd} 90n {vdd} 90.1n 0 100n 0 100.1n {vdd})
-VD6  d6_src  0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 60n 0 60.1n {vdd} 100n {vdd} 100.1n 0)
-VD7  d7_src  0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 60n 0 60.1n {vdd} 90n {vdd} 90.1n 0 100n 0 100.1n {vdd})
-VD8  d8_src  0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 60n 0 60.1n {vdd} 100n {vdd} 100.1n 0)
-VD9  d9_src  0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 60n 0 60.1n {vdd} 90n {vdd} 90.1n 0 100n 0 100.1n {vdd})
-VD10 d10_src 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 60n 0 60.1n {vdd} 100n {vdd} 100.1n 0)
-VD11 d11_src 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 60n 0 60.1n {vdd} 90n {vdd} 90.1n 0 100n 0 100.1n {vdd})
-VD12 d12_src 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 60n 0 60.1n {vdd} 100n {vdd} 100.1n 0)
-VD13 d13_src 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 60n 0 60.1n {vdd} 90n {vdd} 90.1n 0 100n 0 100.1n {vdd})
-VD14 d14_src 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 60n 0 60.1n {vdd} 100n {vdd} 100.1n 0)
-VD15 d15_src 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 60n 0 60.1n {vdd} 90n {vdd} 90.1n 0 100n 0 100.1n {vdd})
+* data AAAA 5555 AAAA 5555 AAAA 5555 in cycles 0 to 5, each source feeding
+* the buffers of eight pins
+VDE de_src 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 30n 0 30.1n {vdd} 40n {vdd} 40.1n 0
++ 50n 0 50.1n {vdd} 60n {vdd} 60.1n 0)
+VDO do_src 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 20n 0 20.1n {vdd} 30n {vdd} 30.1n 0
++ 40n 0 40.1n {vdd} 50n {vdd} 50.1n 0)
+RD0   d0_src de_src 1
+RD1   d1_src do_src 1
+RD2   d2_src de_src 1
+RD3   d3_src do_src 1
+RD4   d4_src de_src 1
+RD5   d5_src do_src 1
+RD6   d6_src de_src 1
+RD7   d7_src do_src 1
+RD8   d8_src de_src 1
+RD9   d9_src do_src 1
+RD10  d10_src de_src 1
+RD11  d11_src do_src 1
+RD12  d12_src de_src 1
+RD13  d13_src do_src 1
+RD14  d14_src de_src 1
+RD15  d15_src do_src 1
 
-.tran 1n 136n 0 5n
+.tran 1n 86n 0 5n
 
 .control
 save v(clk) v(ce) v(we) v(ret) v(vio) v(xdut.vdda)

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ==============================================================================
-# access_post.tcl : clock to Q of the timed reads
+# access_post.tcl : clock to Q of every read after the burst
 # ==============================================================================
 
 source [file join [file dirname [file normalize [info script]]] awahold_meas.tcl]
@@ -13,8 +13,8 @@ set table [read_table $path]
 set board [scoreboard $table vdda xdut.vdda]
 puts [format "access_bits_ok = %d" [dict get $board bits_ok]]
 puts [format "access_bits_read = %d" [dict get $board bits_read]]
-if {[dict get $board bits_read] != 96 || [dict get $board bits_ok] != 96} {
-    puts stderr "access: [dict get $board bits_ok] of 96 read bits right, so no access time is printed"
+if {[dict get $board bits_read] != 32 || [dict get $board bits_ok] != 32} {
+    puts stderr "access: [dict get $board bits_ok] of [dict get $board bits_read] read bits right, not 32 of 32, so no access time is printed"
     exit 1
 }
 
@@ -22,8 +22,7 @@ set outputs {}
 for {set bit 0} {$bit < 16} {incr bit} {
     lappend outputs q$bit
 }
-lassign [access_times $table {45e-9 85e-9} $outputs] ones zeros
-puts [format "t_access_1_ns = %.3f" [expr {1e9 * $ones}]]
-puts [format "t_access_0_ns = %.3f" [expr {1e9 * $zeros}]]
-puts [format "t_access_ns = %.3f" [expr {1e9 * max($ones, $zeros)}]]
+set reads [access_times $table {65e-9 75e-9} $outputs]
+puts [format "t_access_first_ns = %.3f" [expr {1e9 * [lindex $reads 0]}]]
+puts [format "t_access_ns = %.3f" [expr {1e9 * [tcl::mathfunc::max {*}$reads]}]]
 puts [format "vdda_min_mv = %.1f" [expr {1e3 * [dict get $board vdda_min]}]]
