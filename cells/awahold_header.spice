@@ -10,10 +10,12 @@
 * ------------------------------------------------------------------------------
 * Active header, staged
 * ------------------------------------------------------------------------------
-* Thick oxide keeps the retention off-current low (0.36 nA for both stages at
-* ff 1.32 V 85 C). Together 40 um for about 0.7 kohm at ss 1.08 V 85 C.
-XMPV1 VDDA RETV  VDD VDD sg13_hv_pmos w=4u  l=0.45u ng=1    $ tenth of the width: bounded in-rush
-XMPV2 VDDA RETV2 VDD VDD sg13_hv_pmos w=36u l=0.45u ng=8    $ the rest of the on-resistance
+* Thick oxide keeps the retention off-current low. Together 94 um for about
+* 0.3 kohm at ss 1.08 V 85 C: in a burst of writes the precharge refills a
+* full-swing bitline in every column each cycle through these devices, and
+* VDDA must start the read that follows near 1.0 V.
+XMPV1 VDDA RETV  VDD VDD sg13_hv_pmos w=4u  l=0.45u ng=1    $ small first stage: bounded in-rush
+XMPV2 VDDA RETV2 VDD VDD sg13_hv_pmos w=90u l=0.45u ng=20   $ the rest of the on-resistance
 
 * stage delay, RETV through an RC of about 50 kohm and 55 fF
 XPSD1 SD1  RETV VDD VDD sg13_lv_pmos w=0.4u l=0.13u
@@ -28,8 +30,8 @@ XPOA  OR1   RETV  VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XPOB  ORN   RETVD OR1 VDD sg13_lv_pmos w=0.8u l=0.13u
 XNOA  ORN   RETV  VSS VSS sg13_lv_nmos w=0.2u l=0.13u
 XNOB  ORN   RETVD VSS VSS sg13_lv_nmos w=0.2u l=0.13u
-XPOI  RETV2 ORN   VDD VDD sg13_lv_pmos w=2u   l=0.13u       $ 36 um of thick gate
-XNOI  RETV2 ORN   VSS VSS sg13_lv_nmos w=1u   l=0.13u
+XPOI  RETV2 ORN   VDD VDD sg13_lv_pmos w=2u   l=0.13u       $ 90 um of thick gate off within the sleep gap
+XNOI  RETV2 ORN   VSS VSS sg13_lv_nmos w=1u   l=0.13u       $ slow turn-on, a second bound on the in-rush
 
 * ------------------------------------------------------------------------------
 * Retention header

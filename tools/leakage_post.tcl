@@ -64,7 +64,9 @@ set i_clamp   [mean iclamp]
 set i_footer  [mean ifooter]
 set split [smallest_split [file join $folder splits.txt] 256]
 
-# what reaches VDDA and is not taken by the write paths or the replica rail
+# What reaches VDDA and is not taken by the write paths or the replica rail:
+# the cells, and the displacement current that the amplifiers' input pairs
+# draw from the bitlines while their floating tail nodes settle.
 set i_cells [expr {$i_vret + $i_mpv - $i_write - $i_replica}]
 
 puts [format "i_vret_na = %.2f" [expr {1e9 * $i_vret}]]
