@@ -18,8 +18,13 @@
 * retention runs with "time step too small" at the supply pin while the
 * bitlines were precharged after a read. A shunt of 1 Tohm on every node
 * (under 3 nA in all) lets the runs through the moments when hundreds of
-* devices switch together.
-.options method=gear reltol=1e-3 klu rshunt=1e12
+* devices switch together. The truncation tolerance is 5, not 7: after a
+* rejected step ngspice restarts the kit's OSDI devices from the last Newton
+* iterate, so an iterate that diverged while the sixteen latches regenerate
+* is never recovered and the run stops with "time step too small" at the
+* supply pin; the shorter steps into a regeneration avoid that (design
+* note 61).
+.options method=gear reltol=1e-3 klu rshunt=1e12 trtol=5
 
 * supplies through their source impedance
 VSUP  vdd_src  0 {vdd}

@@ -30,10 +30,10 @@ module awahold #(
   parameter real T_WAKE_NS       = 20.0,   // wake budget, RET falling to the first access
 
   // supply currents
-  parameter real Q_READ_PC       = 3.61,   // active bench, tt: mean VDD charge of a cycle, writes and reads alternating
-  parameter real Q_WRITE_PC      = 3.61,   // active bench, tt: as Q_READ_PC
+  parameter real Q_READ_PC       = 4.73,   // active bench, tt: mean VDD charge of a cycle, writes and reads alternating
+  parameter real Q_WRITE_PC      = 4.73,   // active bench, tt: as Q_READ_PC
   parameter real I_VDD_IDLE_UA   = 1.0,    // not characterised: VDD current with CE low
-  parameter real I_VRET_HOLD_NA  = 121.0   // leakage bench, ff 85 C: retention rail current of the held array
+  parameter real I_VRET_HOLD_NA  = 112.2   // leakage bench, ff 85 C: retention rail current of the held array
 ) (
   input  logic         CLK,
   input  logic         CE,
