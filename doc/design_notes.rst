@@ -1823,3 +1823,107 @@ the cause was not found. The model bench, wake, trimmode, the pattern 1 runs
 and the planted faults were not run on this tree, which is not in this design
 until the trim through the isolation works.
 
+
+61. Read right after a burst of writes lost on the extraction as written
+========================================================================
+
+The access bench now writes rows 0, 15, 10, 5, 12 and 3 back to back with the
+checkerboard over an array that holds its inverse, then reads rows 0 and 15,
+and times both reads; the output latches start at the inverse of row 0, so
+every Q must move. At ss, 1.08 V and 85 C the first read returned the old
+word in every column (16 of 32 bits, no access time) on the amplifier's
+extraction as written, every finger its own device (a copy of the deck that
+`signoff sim signoff/awahold.toml access --corner ss` wrote, with
+build/extracted/awahold_sa.spice in place of the merged netlist, 359 s of
+analysis with seven other runs on the machine). The same deck with the
+fingers merged as they were then, into one device of summed W and ng
+fingers, read all 32 bits in 3.124 ns. Earlier copies that read all six
+rows back after an idle first cycle lost 8 of 16 bits of the first read at
+85 C and at 0 C (the other 8 already held the word), with the fingers as
+extracted and with them merged by m as below.
+
+In such a copy with column 1 saved (merged by m, 85 C), VDDA stood at 804 mV
+at the read's clock edge, 276 mV under VDD. Each write of the burst leaves a
+full-swing bitline in every column, and the precharge refills all 16 from
+VDDA through the VDD header (40 um, about 0.7 kohm at ss 85 C), so VDDA
+sagged to about 0.80 V at every edge of the burst. The precharge of the read
+ended with the bitlines at 833 and 834 mV, the input pair's channel charge
+took them to 322 and 241 mV while SAE was high, and the pair, near its
+threshold, had not decided when the SAE pulse ended about 2.5 ns later: OUTN was at
+0.50 V, above the output latch's trip, so Q kept its old value. This is the
+chain of notes 34 and 38 and of design review D12, at the corner where the
+access row binds.
+
+The project's benches passed because of the merge. The kit's sg13_lv model
+divides part of the gate's fringe capacitance by ng, so one device of ng
+fingers is not the fingers side by side. One amplifier deciding a split that
+a 10 uA cell current builds on two 14 fF bitlines at 0.85 V, ss 85 C
+(tests/pex/merge_equivalence.test), decided 333 ps earlier merged that way
+than as extracted, with its free bitline falling 34 mV less. The merge now
+writes one instance of the finger itself with m set to the finger count and
+ng 1, each copy carrying the mean of the junctions; PSP scales a single
+finger by m. Fingers that the extractor wrote with AS of zero take the kit's
+own junction geometry for their width, so they are merged apart and keep AS
+of zero, which leaves 48 devices instead of 42. The same case then agrees
+with the extraction within 0.002 ps and 0.0003 mV at code 0 and at the full
+code. The mismatch of a merged group keeps the threshold sigma of its whole
+area (the kit divides by the square root of m W L), while its 4 nm and 2 nm
+sigmas of W and L apply to every copy alike, as they applied to the whole
+device before.
+
+MPV2 is now 90 um (94 um with MPV1, about 0.29 kohm at ss 85 C, DC at 50 mV
+across it). VDDA then stands at 994 to 998 mV at the burst's clock edges at
+ss 85 C and 977 to 981 mV at 0 C. The access bench (`signoff sim
+signoff/awahold.toml access --corner C`, up to ten runs on the machine) read
+32 of 32 bits at every corner:
+
+====== ====== =========== =========== =========== ========
+Corner Temp   First read  Second read VDDA, first Analysis
+====== ====== =========== =========== =========== ========
+ss     85 C   3.235 ns    2.952 ns    995 mV      250.6 s
+ss     0 C    3.677 ns    3.018 ns    978 mV      254.2 s
+tt     25 C   1.890 ns    1.813 ns    1196 mV     234.3 s
+ff     85 C   1.286 ns    1.264 ns    1322 mV     246.1 s
+sf     0 C    2.510 ns    2.310 ns    1065 mV     246.9 s
+fs     85 C   1.588 ns    1.561 ns    1319 mV     263.4 s
+====== ====== =========== =========== =========== ========
+
+On the extraction as written (`signoff sim signoff/awahold_fingers.toml
+access --corner ss`) the first read took 3.182 ns and the second 2.912 ns,
+with 494.1 s of analysis. The 53 ps between the two netlists is the
+integration error of the bench's relative tolerance of 1e-3: copies of both
+decks at 1e-4, run in ngspice alone, gave 3.189 ns as extracted and 3.193 ns
+merged.
+
+With MPV2's gate inverter at 5/2.5 um, sized for the wider gate, the run on
+the extraction as written stopped with a time step too small at vdd_pin at
+77.75 ns, while the sixteen latches regenerated in the second read. It
+stopped at the same instant when rerun, and with the supply's source
+resistance at 0.5001 ohm. With the inverter at 2/1 um, as for 36 um, it ran
+through, as did every run above; the inverter does not switch in this bench,
+so the stop is taken to be the solver's, as in note 59. The 2/1 um inverter
+turns MPV2 off within a sleep gap of 1.314 ns at ff (header_gap_sleep, 1 ns)
+and on slowly at wake (15.37 ns at ss, 5.87 ns at ff, vdda_wake 20 ns; wake
+gap 1.607 ns at ff). MPV's off-current is 0.851 nA at ff 85 C
+(mpv_off_current, 1 nA).
+
+The hold leakage at ff 85 C rose from 103.87 to 112.16 nA: 0.49 nA more
+through MPV, and 8.7 nA from the merge by m (the same bench with the header
+of 40 um gave 112.58 nA, with the old merge and 94 um 103.37 nA). In
+retention the amplifiers' tail node floats and settles over microseconds, and
+the input pair's gate capacitance couples its drift onto the bitlines, which
+sit at VDDA. One amplifier at ff 85 C, its inputs taken from 1.32 to 0.5 V
+after two decisions, drew 0.91 nA into each input 1.5 to 2.5 us later as
+extracted and merged by m, and 0.75 nA merged by ng. The part of the VRET
+current that the leakage bench calls cells therefore holds about 29 nA that
+the amplifiers' inputs draw while they settle.
+
+The amplifier's real gate capacitance also moved the rows that use it. The
+trim range of the trimrange bench fell to 11.719 mV at ss and 25.594 mV at ff
+(14.281 and 29.125 mV before), and its largest step to 0.906 mV at ff (1.031
+mV before), so trim_step is met at every corner and trim_range stays missed;
+no step reversed. The trim bench at ss (six samples) trimmed untrimmed
+offsets of 6.05 to 12.31 mV to 0.0625 to 0.9375 mV. The active current at tt
+is 472.7 uA (430.3 uA before), and the retention runs at tt and sf of pattern
+0 read every bit with a read droop of 89.4 and 88.6 mV (vdda_droop_mv, 30 mV)
+and a write droop of 222.1 and 208.3 mV, with the inverter at 5/2.5 um.

@@ -435,6 +435,12 @@ work that follows.
        run by more than 4 % without moving the splits (note 49).
      - The run-time table of the README; retention_run_time in
        signoff/pending.
+   * - D21
+     - At ss 1.08 V, the read right after six writes returned the old word
+       on the extraction as written; fingers merged by ng hid it.
+     - High
+     - MPV 94 um; fingers merged by m (note 61).
+     - access_time_fingers; read_after_burst; tests/pex.
 
 6. Review of the input isolation and the eight-bit trim code
 =============================================================
