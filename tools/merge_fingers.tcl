@@ -14,11 +14,13 @@
 #
 # Fingers are merged when model, gate, bulk, L, W and the source-drain pair
 # agree; drain and source may come in either order, and a finger written the
-# other way round brings its AS/PS as AD/PD. A finger written with AS of zero
-# takes the kit's own junction geometry for its width, so such fingers merge
-# only with each other and keep AS of zero. A device with all four terminals
-# on one net carries no current and couples no two nets, and is dropped, as
-# LVS drops it. Capacitors and every other line pass unchanged.
+# other way round brings its AS/PS as AD/PD. The kit's sg13_lv subcircuits
+# replace both junctions of a finger written with AS of zero by their own
+# geometry for its width (AS = AD = max(W, 0.15 um) x 0.34 um, PS = PD =
+# 2 (max(W, 0.15 um) + 0.34 um) at ng 1), so such a finger brings that
+# geometry to the sums. A device with all four terminals on one net carries
+# no current and couples no two nets, and is dropped, as LVS drops it.
+# Capacitors and every other line pass unchanged.
 #
 #   tclsh tools/merge_fingers.tcl IN.spice OUT.spice
 
@@ -100,7 +102,14 @@ proc ::awahold::merge::merge_netlist {lines} {
             incr dropped
             continue
         }
-        set kit_geometry [expr {[dict get $params as] <= 1e-50}]
+        if {[dict get $params as] <= 1e-50} {
+            if {$model ni {sg13_lv_nmos sg13_lv_pmos}} {
+                error "no kit junction geometry known for $model: '$trimmed'"
+            }
+            set width [expr {max([dict get $params w], 0.15e-6)}]
+            foreach side {as ad} { dict set params $side [expr {$width * 0.34e-6}] }
+            foreach side {ps pd} { dict set params $side [expr {2 * ($width + 0.34e-6)}] }
+        }
         # One orientation for the pair: the lower net name is the drain.
         if {[string compare $drain $source] > 0} {
             lassign [list $source $drain] drain source
@@ -113,11 +122,11 @@ proc ::awahold::merge::merge_netlist {lines} {
         }
         set w [format %.4g [dict get $params w]]
         set l [format %.4g [dict get $params l]]
-        set key [list $model $drain $gate $source $bulk $l $w $kit_geometry $others]
+        set key [list $model $drain $gate $source $bulk $l $w $others]
         if {![dict exists $groups $key]} {
             dict set groups $key [dict create name $name model $model \
                 terminals [list $drain $gate $source $bulk] l [dict get $params l] \
-                w [dict get $params w] m 0 kit $kit_geometry \
+                w [dict get $params w] m 0 \
                 ad 0.0 as 0.0 pd 0.0 ps 0.0 others $others]
             lappend order $key
         }
@@ -139,12 +148,8 @@ proc ::awahold::merge::device_line {group} {
     set copies [dict get $group m]
     set line "[dict get $group name] [join [dict get $group terminals]] [dict get $group model]"
     append line [format " w=%.6g l=%.6g ng=1 m=%d" [dict get $group w] [dict get $group l] $copies]
-    if {[dict get $group kit]} {
-        append line " ad=0 as=0 pd=0 ps=0"
-    } else {
-        foreach geometry {ad as pd ps} {
-            append line [format " %s=%.6g" $geometry [expr {[dict get $group $geometry] / $copies}]]
-        }
+    foreach geometry {ad as pd ps} {
+        append line [format " %s=%.6g" $geometry [expr {[dict get $group $geometry] / $copies}]]
     }
     foreach other [dict get $group others] {
         append line " $other"

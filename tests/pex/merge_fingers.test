@@ -133,10 +133,10 @@ X0 x g s VSS sg13_lv_nmos w=4u l=0.2u ng=2
 }
 } -returnCodes error -match glob -result {device with several fingers*}
 
-# Fingers written with AS of zero take the kit's junctions for their width,
-# so they merge apart from the finger that carries the net's diffusion and
-# keep AS of zero, in either order.
-test merge-6 {fingers with the kit's junctions merge apart and keep AS 0} -body {
+# Fingers written with AS of zero take the kit's junctions for their width
+# (0.3 um: AS = AD = 0.102 pm2, PS = PD = 1.28 um), in either order, and a
+# finger narrower than 0.15 um takes those of 0.15 um.
+test merge-6 {fingers with AS 0 bring the kit's junctions to the mean} -body {
     set result {}
     foreach text [list {
 .subckt t A B
@@ -151,15 +151,26 @@ X2 c g c VSS sg13_lv_nmos ad=57f pd=0.68u as=0 ps=0 w=0.3u l=0.4u
 X0 c g c VSS sg13_lv_nmos ad=57f pd=0.68u as=5.13p ps=66.5u w=0.3u l=0.4u
 .ends t
 }] {
-        set lines [lsort [lsearch -all -inline -regexp [merged $text] {^X}]]
-        foreach line $lines {
-            regexp { m=(\d+) ad=(\S+) as=(\S+)} $line -> copies ad as
-            lappend result $copies [near $ad [expr {$copies == 1 ? 57e-15 : 0}]] \
-                [expr {$copies == 1 ? [near $as 5.13e-12] : $as == 0}]
-        }
+        set d [device $text]
+        lappend result [dict get $d m] [near [dict get $d as] 1.778e-12] \
+            [near [dict get $d ad] 0.087e-12] [near [dict get $d ps] 23.02e-6] \
+            [near [dict get $d pd] 1.08e-6]
     }
-    set result
-} -result {1 1 1 2 1 1 1 1 1 2 1 1}
+    set narrow [device {
+.subckt t A B
+X0 c g d VSS sg13_lv_pmos as=0 ps=0 w=0.1u l=0.13u
+.ends t
+}]
+    lappend result [near [dict get $narrow as] 0.051e-12] [near [dict get $narrow ps] 0.98e-6]
+} -result {3 1 1 1 1 3 1 1 1 1 1 1}
+
+test merge-7 {a finger of another model written with AS 0 fails} -body {
+    merged {
+.subckt t A B
+X0 c g d VDD sg13_hv_pmos as=0 ps=0 w=1u l=0.45u
+.ends t
+}
+} -returnCodes error -match glob -result {no kit junction geometry known*}
 
 test garbled-1 {an unparsed parameter fails} -body {
     merged {
