@@ -62,7 +62,7 @@ build/gds/awahold_sa.gds: layout/awahold_sa.py cells/awahold_sa.spice
 	$(KLAYOUT) -zz -r layout/awahold_sa.py -rd netlist=cells/awahold_sa.spice -rd gds=$@
 
 # The macro benches simulate the drawn amplifier: signoff's extraction with its
-# parallel fingers merged (tools/merge_fingers.tcl says why).
+# parallel fingers merged by m (tools/merge_fingers.tcl says why).
 pex: build/pex/awahold_sa.spice
 
 build/pex/awahold_sa.spice: build/gds/awahold_sa.gds tools/merge_fingers.tcl signoff/awahold_sa.toml

@@ -43,7 +43,7 @@ edge of CLK unless stated otherwise.
    * - CLK
      - in
      - 1
-     - clock, 100 MHz at most, 40 to 60 % duty
+     - clock, 100 MHz at most, 40 to 50 % duty (high)
    * - CE
      - in
      - 1
@@ -141,7 +141,8 @@ wordline. The sense amplifier resolves and an SR latch holds Q until the next
 read. In a write, the write drivers pull BL or BLB of every column to VSS
 while the wordline is high, and the wordline falls at the falling edge of
 CLK. Precharge restores both bitlines to VDDA while CLK is low. Q keeps the
-last read data through writes.
+last read data through writes. With CLK 60 % high, the first read after a
+burst of writes returns the old word at ss, 1.08 V, 0 C.
 
 3.2 Retention entry and wake
 ----------------------------
@@ -187,22 +188,25 @@ through the whole macro.
 ==========
 
 Every figure below is from the release run of commit 48afc6e (`signoff run
-signoff/awahold.toml --release`, fresh clone, empty HOME, 8 cores,
-2026-12-25; verdict SIGNOFF FAIL, on the one planted fault listed as a
-miss, section 7), at the corners of signoff/awahold.limits.toml: tt 1.2 V 25 C; ss
-1.08 V 0 C with worst-case resistors and capacitors; ff 1.32 V 85 C with
-best-case ones; sf 1.08 V 0 C; fs 1.32 V 85 C; VRET 0.5 V at every corner.
+signoff/awahold.toml --release`, fresh clone, empty HOME, 8 cores, 2026-12-25;
+verdict SIGNOFF FAIL, on the one planted fault listed as a miss, section 7),
+except in the rows whose place reads "note 61": those come from design note
+61's single runs of the present 94 um VDD header, which the release run
+predates. All are at the corners of signoff/awahold.limits.toml: tt 1.2 V
+25 C; ss 1.08 V 0 C with worst-case resistors and capacitors; ff 1.32 V 85 C
+with best-case ones; sf 1.08 V 0 C; fs 1.32 V 85 C; VRET 0.5 V at every corner.
 Rows with "at 85 C" or "0 and 85 C" move the temperature as the row names;
 trim rows run six mismatch samples a corner, sixteen amplifiers a sample.
-Worst is the worst figure over every corner, temperature and sample; margin
-is its distance to the limit. The netlist column says what was simulated:
+Worst is the worst figure over every corner, temperature and sample; margin is
+its distance to the limit. The netlist column says what was simulated:
 "schematic, extracted amplifier" is the macro's hand-written netlists with
-estimated wire loads and the drawn sense amplifier's extraction (fingers
-merged) in place of its schematic; the hold rows come from the calculator on
-the schematic cell and clamp; the model row compares the model with such a
-transistor run; the trim logic's rows come from its RTL and its routed
-netlist. Rows marked project are the project's own, the rest the
-specification's.
+estimated wire loads and the drawn sense amplifier's extraction in place of
+its schematic, its parallel fingers merged by m (design note 61; the release
+run merged them into one device of ng fingers, design note 35); the hold rows
+come from the calculator on the schematic cell and clamp; the model row
+compares the model with such a transistor run; the trim logic's rows come from
+its RTL and its routed netlist. Rows marked project are the project's own, the
+rest the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -230,11 +234,11 @@ specification's.
      - 0
      - schematic, extracted amplifier
    * - access_time
-     - CLK rising to the last Q valid
+     - CLK rising to the last Q valid, first read after six writes
      - at most 4 ns
-     - 2.799 ns
-     - ss, 85 C
-     - 1.201 ns
+     - 3.235 ns
+     - ss, 85 C, note 61
+     - 0.765 ns
      - schematic, extracted amplifier
    * - offset_trimmed
      - largest residual offset of 16 amplifiers after the trim search
@@ -274,16 +278,16 @@ specification's.
    * - hold_leakage
      - current from the retention rail, whole macro
      - at most 150 nA
-     - 103.87 nA
-     - ff, 85 C
-     - 46.1 nA
+     - 112.16 nA
+     - ff, 85 C, note 61
+     - 37.84 nA
      - schematic, extracted amplifier
    * - active_current
      - mean VDD current at 100 MHz
      - at most 600 uA
-     - 430.3 uA
-     - tt
-     - 169.7 uA
+     - 472.7 uA
+     - tt, note 61
+     - 127.3 uA
      - schematic, extracted amplifier
    * - model_access
      - model's access time against the transistors
@@ -358,23 +362,23 @@ specification's.
    * - vdda_wake (project)
      - wake time from the settled retention state
      - at most 20 ns
-     - 18.69 ns
-     - ss
-     - 1.31 ns
+     - 15.37 ns
+     - ss, note 61
+     - 4.63 ns
      - schematic, extracted amplifier
    * - header_gap_wake (project)
      - MPR off to the first MPV stage on at wake
      - at least 1 ns
-     - 1.628 ns
-     - ff
-     - 0.628 ns
+     - 1.607 ns
+     - ff, note 61
+     - 0.607 ns
      - schematic, extracted amplifier
    * - header_gap_sleep (project)
      - MPV off to MPR on at retention entry
      - at least 1 ns
-     - 1.456 ns
-     - ff
-     - 0.456 ns
+     - 1.314 ns
+     - ff, note 61
+     - 0.314 ns
      - schematic, extracted amplifier
    * - vssa_retention (project)
      - array ground in retention
@@ -386,9 +390,9 @@ specification's.
    * - mpv_off_current (project)
      - off-current of the VDD header into VDDA in retention
      - at most 1 nA
-     - 0.363 nA
-     - ff, 85 C
-     - 0.637 nA
+     - 0.851 nA
+     - ff, 85 C, note 61
+     - 0.149 nA
      - schematic, extracted amplifier
    * - trim_mode_decisions (project)
      - decisions in trim mode that follow a full code
@@ -411,6 +415,20 @@ specification's.
      - all corners
      - 0
      - schematic, extracted amplifier
+   * - read_after_burst (project)
+     - bits of the two reads right after six writes, access bench
+     - at least 32 bits
+     - 32 of 32
+     - all corners and ss 85 C, note 61
+     - 0
+     - schematic, extracted amplifier
+   * - access_time_fingers (project)
+     - access_time on the amplifier's extraction as written, every finger its own device
+     - at most 4 ns
+     - 3.182 ns
+     - ss, 85 C, note 61
+     - 0.818 ns
+     - schematic, extracted amplifier as written
 
 
 The drawn amplifier's own configuration (signoff/awahold_sa.toml) passes the
@@ -424,18 +442,22 @@ at ff, so the trim range (63 steps) is 9.8 to 14.8 mV at ss and up to 34.6 mV
 at ff; the wake bench's peak in-rush current is 1.43 to 3.70 mA, with VDD
 at the macro's pin falling at most 1.9 mV (ff, 1318.1 mV); the
 whole VDD current in retention is 1.47 uA at ff 85 C; the VRET current of
-103.87 nA at ff 85 C splits into 97.73 nA of cells, 6.51 nA of write paths,
-0.36 nA through the VDD header and none into the replica column, with VSSA at
-92.13 mV.
+103.87 nA at ff 85 C split into 97.73 nA of cells, 6.51 nA of write paths,
+0.36 nA through the 40 um VDD header and none into the replica column, with
+VSSA at 92.13 mV. With the 94 um header and the fingers merged by m, the VRET
+current at ff 85 C is 112.16 nA, of which 0.851 nA flows through the VDD
+header and about 29 nA, counted with the cells, into the amplifiers' inputs
+while their tail nodes settle (design note 61).
 
-The project rows of the read path were added after that run and stand open
-(section 7). A code found at 25 C and 1.2 V on each corner's process, as the
-tester will, leaves a residual of at most 2.922 mV at the corner's own
-temperature and supply (ff sample 3, against 0.516 mV at the tester's own
-point), about 0.07 of the untrimmed offset plus 0.47 mV over all columns
-(`make fused-drift`, runs/fused_drift.txt, 29 of 30 samples; design note 46).
-Twice that plus 5 sigma of noise is 6.91 mV, under the 50 mV of
-sae_split_min.
+The project rows of the read path were added after that run: kick_mv,
+vdda_droop_mv and trim_range stand open (section 7), and trim_step is met with
+a largest step of 0.906 mV at ff (trimrange bench, design note 61). A code
+found at 25 C and 1.2 V on each corner's process, as the tester will, leaves a
+residual of at most 2.922 mV at the corner's own temperature and supply (ff
+sample 3, against 0.516 mV at the tester's own point), about 0.07 of the
+untrimmed offset plus 0.47 mV over all columns (`make fused-drift`,
+runs/fused_drift.txt, 29 of 30 samples; design note 46). Twice that plus 5
+sigma of noise is 6.91 mV, under the 50 mV of sae_split_min.
 
 Planted faults (signoff's faults check, same run): a digit dropped from the
 retention clamp's width (vssa_retention), the last vote of the trim logic's
@@ -498,8 +520,9 @@ from the kit's PCells: 35.66 x 79.76 um (2,844 um2), common-centroid input pair
 with dummies, mirrored X and Y nodes, bank and dummy bank mirrored on both
 sides, substrate and well ties. It passes the kit's DRC, LVS and a
 capacitance-only extraction in signoff/awahold_sa.toml, and every macro bench
-simulates that extraction with the parallel fingers merged. The rest of the
-macro is not drawn yet; its netlists carry estimated wire loads.
+simulates that extraction with the parallel fingers merged by m (design note
+61). The rest of the macro is not drawn yet; its netlists carry estimated
+wire loads.
 
 .. image:: awahold_sa_layout.png
 
@@ -512,14 +535,16 @@ The items below stand in signoff/pending with their figures.
   cell does not pull down by 611.4 to 868.4 mV (kick_mv, 50 mV row), and
   VDDA falls 120.3 to 136.5 mV after a read (vdda_droop_mv, 30 mV row) and
   286.7 to 373.7 mV after a write (printed, no row), over the ten retention
-  runs (design notes 44 and 50). The bitlines hold about 12 fF of their own
-  (design note 47).
-* The trim range is 14.3 mV at ss to 29.1 mV at ff against the 41.54 mV of
-  trim_range, and the largest trim step is 1.031 mV at ff against 1 mV
-  (trimrange bench, design note 45). The codes are monotonic at every corner.
-* A retention run of the signoff bench takes 418.1 to 447.3 s of analysis
+  runs with the 40 um VDD header (design notes 44 and 50). The bitlines hold
+  about 12 fF of their own (design note 47).
+* The trim range is 11.719 mV at ss to 25.594 mV at ff against the 41.54 mV
+  of trim_range (trimrange bench, design notes 45 and 61). The codes are
+  monotonic at every corner.
+* A retention run of the signoff bench took 418.1 to 447.3 s of analysis
   with eight runs side by side (fresh-clone CI of commit de39a06), under the
-  8-minute line and above the 6-minute aim (design note 49).
+  8-minute line and above the 6-minute aim (design note 49), before the macro
+  benches moved to a truncation tolerance of 5, which takes shorter steps
+  (design note 61).
 * The planted fault that types the replica bitline's wire tenfold moves the
   model's agreement to 9.58 % at ss, under the 10 % bar, so it is not caught
   (design note 43).

@@ -24,8 +24,11 @@ and the bench stimuli and the trim bench deck are typed out by
 bank is drawn by `layout/awahold_sa.py` from the kit's PCells (2,844 um2,
 doc/awahold_sa_layout.png) and passes DRC, LVS and extraction in its own
 configuration. Every macro bench simulates that extraction, with the parallel
-fingers of each transistor merged by `tools/merge_fingers.tcl` (`make pex`,
-design note 35).
+fingers of each transistor merged by `tools/merge_fingers.tcl` (`make pex`)
+into one instance of the finger with m copies, which the kit's model takes as
+the same circuit (tests/pex, design note 61). The access bench also runs on
+the extraction as signoff writes it, every finger its own device
+(signoff/awahold_fingers.toml).
 
 ## 1. Block diagram
 
@@ -57,14 +60,17 @@ design note 35).
 
 Every figure below is from the release run of commit 48afc6e, `signoff run
 signoff/awahold.toml --release` on a fresh clone with an empty HOME and 8
-cores on 2026-12-25, at the corners of signoff/awahold.limits.toml. Its
+cores on 2026-12-25, at the corners of signoff/awahold.limits.toml, except
+where a row names design note 61: that note's single runs of the present
+94 um VDD header, which the release run predates, give those. Its
 verdict: SIGNOFF FAIL. The lock and all 26 spec items passed; the faults check
 failed on the one planted fault listed as a miss in signoff/pending
 (replica_bitline_wire_tenfold, design note 43), since a release takes no open
 item. The fresh-clone CI of section 6 ran the same
 benches. "Schematic" below means the macro's hand-written netlists with
-estimated wire loads, with the drawn sense amplifier's extraction (fingers
-merged, design note 35) in place of its schematic in every macro bench; the
+estimated wire loads, with the drawn sense amplifier's extraction in place of
+its schematic in every macro bench, its fingers merged by m (design note 61;
+the release run merged them by ng, design note 35); the
 hold rows come from the calculator on the schematic cell and clamp. Rows
 still open are listed in signoff/pending with their reason. doc/datasheet.rst
 section 4 gives each row's margin and the figures behind it.
@@ -73,14 +79,14 @@ section 4 gives each row's margin and the figures behind it.
 |---|---|---|---|---|
 | retention_tt | 256 bits | 256 bits, both patterns | tt | schematic |
 | retention | 256 bits | 256 bits in all ten runs | all | schematic |
-| access_time | at most 4 ns | 2.799 ns | ss, 85 C | schematic |
+| access_time | at most 4 ns | 3.235 ns, first read after six writes (note 61) | ss, 85 C | schematic |
 | offset_trimmed | at most 1.5 mV | 0.8125 mV (0.1875 to 0.8125) | ff sample 3, 30 runs | schematic (trim bench) |
 | offset_untrimmed (reported) | none | 11.52 mV (5.66 to 11.52) | ff sample 4, 30 runs | schematic (trim bench) |
 | sa_noise | at most 0.8 mV | 0.2131 mV (0.1245 to 0.2131) | ff 85 C, all at 0 and 85 C | extracted amplifier |
 | hold_pfail | at most 1 ppm | 4.5e-42 ppm | sf, 0 C | calculator |
 | hold_pfail_0v4 (stretch) | at most 1 ppm | 9.3e-17 ppm | sf, 85 C | calculator |
-| hold_leakage | at most 150 nA | 103.87 nA | ff, 85 C | schematic |
-| active_current | at most 600 uA | 430.3 uA | tt | schematic |
+| hold_leakage | at most 150 nA | 112.16 nA (note 61) | ff, 85 C | schematic |
+| active_current | at most 600 uA | 472.7 uA (note 61) | tt | schematic |
 | model_access | at most 10 % | 0.75 % (0.05 to 0.75) | sf, all | model against schematic |
 | trim_logic | 0 failures | 0 | Icarus | RTL |
 | trim_setup_slack | at least 0 ns | 0.8794 ns | flow's slow corner | routed |
@@ -89,23 +95,26 @@ section 4 gives each row's margin and the figures behind it.
 | vdda_retention (project) | at most 5 mV | 0.20 mV | fs | schematic |
 | sae_split_min, sae_split_max (project) | 50 to 350 mV | 191.5 to 337.8 mV | sf, fs | schematic |
 | wake_time (project) | at most 20 ns | 17.42 ns (7.11 to 17.42) | ss | schematic |
-| retention_wake, vdda_wake, header_gap_wake (project) | 256 bits, 20 ns, 1 ns | 256 bits, 18.69 ns, 1.628 ns | all; ss; ff | schematic |
-| header_gap_sleep (project) | at least 1 ns | 1.456 ns | ff, 85 C | schematic |
+| retention_wake, vdda_wake, header_gap_wake (project) | 256 bits, 20 ns, 1 ns | 256 bits; 15.37 ns, 1.607 ns (note 61) | all; ss; ff | schematic |
+| header_gap_sleep (project) | at least 1 ns | 1.314 ns (note 61) | ff, 85 C | schematic |
 | vssa_retention (project) | at most 150 mV | 116.53 mV (60.77 to 116.53) | sf 85 C, all at 0 and 85 C | calculator |
-| mpv_off_current (project) | at most 1 nA | 0.363 nA | ff, 85 C | schematic |
+| mpv_off_current (project) | at most 1 nA | 0.851 nA (note 61) | ff, 85 C | schematic |
 | trim_mode_decisions, trim_mode_wordlines, trim_mode_reads (project) | 80, 100 mV, 32 bits | 80, 7.42 mV, 32 bits | all | schematic |
+| read_after_burst (project) | 32 bits | 32 bits (note 61) | all, and ss 85 C | schematic |
+| access_time_fingers (project) | at most 4 ns | 3.182 ns (note 61) | ss, 85 C | schematic, amplifier's extraction as written |
 
-The project rows of the read path below were added after that run. All but
-the read after a write are open in signoff/pending. The figures are from
-single runs (`signoff sim signoff/awahold.toml BENCH --corner C`, eight side
-by side for retention and wake; design notes 44, 45 and 50).
+The project rows of the read path below were added after that run. kick_mv,
+vdda_droop_mv and trim_range are open in signoff/pending. The figures are
+from single runs (`signoff sim signoff/awahold.toml BENCH --corner C`, eight
+side by side for retention and wake; design notes 44, 45, 50 and 61), those
+of kick_mv and vdda_droop_mv with the 40 um VDD header.
 
 | Row | Limit | Figure (worst) | Where | Netlist |
 |---|---|---|---|---|
 | kick_mv (project) | at most 50 mV | 868.4 mV (611.4 to 868.4) | ff, all | schematic, extracted amplifier |
 | vdda_droop_mv (project) | at most 30 mV | 136.5 mV (120.3 to 136.5; 286.7 to 373.7 mV after a write, no row) | fs, all | schematic, extracted amplifier |
-| trim_range (project) | at least 41.54 mV | 14.281 mV (14.281 to 29.125) | ss, all | extracted amplifier |
-| trim_step (project) | at most 1 mV | 1.031 mV (0.500 to 1.031) | ff, all | extracted amplifier |
+| trim_range (project) | at least 41.54 mV | 11.719 mV (11.719 to 25.594) | ss, all | extracted amplifier |
+| trim_step (project) | at most 1 mV | 0.906 mV | ff, all | extracted amplifier |
 | trim_monotonic (project) | 0 reversals | 0 | all | extracted amplifier |
 | read_after_write, read_after_write_wake (project) | 16 bits | 16 bits in all ten retention and five wake runs | all | schematic, extracted amplifier |
 
@@ -131,8 +140,8 @@ spans only 22 to 30 mV at ss, some runs stop at vdd_pin, and the retention
 runs took 7.8 to 9.5 minutes (design notes 57 to 59). Together (design note
 60) they met every retention row, kick_mv and vdda_droop_mv at the five
 corners of pattern 0 in 434.1 to 457.3 s a run, eight side by side, but the
-trim through the isolated gates missed offset_trimmed at ss. Each row above
-stays open in signoff/pending.
+trim through the isolated gates missed offset_trimmed at ss. kick_mv,
+vdda_droop_mv and trim_range stay open in signoff/pending.
 
 The drawn amplifier's own configuration, signoff/awahold_sa.toml, passes DRC,
 LVS and a capacitance-only extraction; its noise row on the extraction alone
