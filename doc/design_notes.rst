@@ -1844,38 +1844,38 @@ extracted and with them merged by m as below.
 
 In such a copy with column 1 saved (merged by m, 85 C), VDDA stood at 804 mV
 at the read's clock edge, 276 mV under VDD. Each write of the burst leaves a
-full-swing bitline in every column, and the precharge refills all 16 from
-VDDA through the VDD header (40 um, about 0.7 kohm at ss 85 C), so VDDA
-sagged to about 0.80 V at every edge of the burst. The precharge of the read
-ended with the bitlines at 833 and 834 mV, the input pair's channel charge
-took them to 322 and 241 mV while SAE was high, and the pair, near its
-threshold, had not decided when the SAE pulse ended about 2.5 ns later: OUTN was at
-0.50 V, above the output latch's trip, so Q kept its old value. This is the
-chain of notes 34 and 38 and of design review D12, at the corner where the
-access row binds.
+full-swing bitline in every column, and the precharge refills all 16 from VDDA
+through the VDD header (40 um, about 0.7 kohm at ss 85 C), so VDDA sagged to
+about 0.80 V at every edge of the burst. The precharge of the read ended with
+the bitlines at 833 and 834 mV, the input pair's channel charge took them to
+322 and 241 mV while SAE was high, and the pair, near its threshold, had not
+decided when the SAE pulse ended about 2.5 ns later: OUTN was at 0.50 V, above
+the output latch's trip, so Q kept its old value. This is the chain of notes
+34 and 38 and of design review D12, at the corner where the access row binds.
 
 The project's benches passed because of the merge. The kit's sg13_lv model
 divides part of the gate's fringe capacitance by ng, so one device of ng
-fingers is not the fingers side by side. One amplifier deciding a split that
-a 10 uA cell current builds on two 14 fF bitlines at 0.85 V, ss 85 C
+fingers is not the fingers side by side. One amplifier deciding a split that a
+10 uA cell current builds on two 14 fF bitlines at 0.85 V, ss 85 C
 (tests/pex/merge_equivalence.test), decided 333 ps earlier merged that way
 than as extracted, with its free bitline falling 34 mV less. The merge now
-writes one instance of the finger itself with m set to the finger count and
-ng 1, each copy carrying the mean of the junctions; PSP scales a single
-finger by m. Fingers that the extractor wrote with AS of zero take the kit's
-own junction geometry for their width, so they are merged apart and keep AS
-of zero, which leaves 48 devices instead of 42. The same case then agrees
-with the extraction within 0.002 ps and 0.0003 mV at code 0 and at the full
-code. The mismatch of a merged group keeps the threshold sigma of its whole
-area (the kit divides by the square root of m W L), while its 4 nm and 2 nm
-sigmas of W and L apply to every copy alike, as they applied to the whole
-device before.
+writes one instance of the finger itself with m set to the finger count and ng
+1, each copy carrying the mean of the junctions; PSP scales a single finger by
+m. The kit replaces both junctions of a finger written with AS of zero by its
+own geometry for the finger's width, and the merge adds that geometry to the
+sums, so the merged amplifier keeps 42 devices. The same case then agrees with
+the extraction within 0.002 ps and 0.0003 mV at code 0 and at the full code.
+The mismatch of a merged group keeps the threshold sigma of its whole area
+(the kit divides by the square root of m W L), while its 4 nm and 2 nm sigmas
+of W and L apply to every copy alike, as they applied to the whole device
+before.
 
 MPV2 is now 90 um (94 um with MPV1, about 0.29 kohm at ss 85 C, DC at 50 mV
 across it). VDDA then stands at 994 to 998 mV at the burst's clock edges at
 ss 85 C and 977 to 981 mV at 0 C. The access bench (`signoff sim
 signoff/awahold.toml access --corner C`, up to ten runs on the machine) read
-32 of 32 bits at every corner:
+32 of 32 bits at every corner. These runs were made at a truncation
+tolerance of 7, with the fingers of AS zero merged apart (48 devices):
 
 ====== ====== =========== =========== =========== ========
 Corner Temp   First read  Second read VDDA, first Analysis
@@ -1903,9 +1903,28 @@ resistance at 0.5001 ohm. With the inverter at 2/1 um, as for 36 um, it ran
 through, as did every run above; the inverter does not switch in this bench,
 so the stop is taken to be the solver's, as in note 59. The 2/1 um inverter
 turns MPV2 off within a sleep gap of 1.314 ns at ff (header_gap_sleep, 1 ns)
-and on slowly at wake (15.37 ns at ss, 5.87 ns at ff, vdda_wake 20 ns; wake
-gap 1.607 ns at ff). MPV's off-current is 0.851 nA at ff 85 C
-(mpv_off_current, 1 nA).
+and on slowly at wake (vdda_wake 15.37 ns at ss and 5.87 ns at ff against
+20 ns; header_gap_wake 1.607 ns at ff). MPV's off-current is 0.851 nA at
+ff 85 C (mpv_off_current, 1 nA).
+
+The same design stopped both ss retention runs (`signoff sim
+signoff/awahold.toml retention --corner ss --at pattern=0,1`) with a time
+step too small at vdd_pin at 1.40774 us, during the sixteen latches'
+regeneration in the read right after a write. Copies of the deck stopped at
+the same instant with 10 pF from vdd_pin to ground, with gmin at 1e-11,
+with 50 iterations a time point, without the node shunt, with a relative
+pivot tolerance of 0.1 or 1, and with MPV2's gate inverter at 5/2.5 um;
+with MPV2 at 72 um the stop moved to 1.29759 us, a read after the wake.
+The copies with MPV2 at 36 um, or with the fingers merged by ng, ran
+through. ngspice cuts the step after a failed Newton solve but starts the
+retry from the last iterate, and the kit's OSDI devices evaluate at that
+iterate (no prediction from the accepted states, as the built-in devices
+have), so once the iterate has diverged in a regeneration every smaller
+step fails too. A truncation tolerance of 5 instead of 7 keeps the steps
+into a regeneration shorter: the ss deck then ran through in 615.6 s of
+analysis, and the deck on the extraction as written with the 5/2.5 um
+inverter in 418.4 s (364.5 s to its stop at 7). The macro benches now run
+at trtol=5 (benches/macro_drivers.inc).
 
 The hold leakage at ff 85 C rose from 103.87 to 112.16 nA: 0.49 nA more
 through MPV, and 8.7 nA from the merge by m (the same bench with the header
@@ -1927,3 +1946,20 @@ offsets of 6.05 to 12.31 mV to 0.0625 to 0.9375 mV. The active current at tt
 is 472.7 uA (430.3 uA before), and the retention runs at tt and sf of pattern
 0 read every bit with a read droop of 89.4 and 88.6 mV (vdda_droop_mv, 30 mV)
 and a write droop of 222.1 and 208.3 mV, with the inverter at 5/2.5 um.
+
+62. CLK 60 % high loses the read after a burst of writes at ss 0 C
+==================================================================
+
+The precharge refills VDDA while CLK is low, so CLK 60 % high leaves it 4 ns
+a cycle instead of 5. A copy of the access bench with CLK 60 % high, on the
+amplifier's extraction as written, at ss with worst-case passives, 1.08 V and
+0 C, wrote rows 0, 15, 10, 5, 12 and 3 back to back over an array holding
+their inverse and read them back in the same order, every output latch
+starting at the inverse of row 0. The first read returned the old word in
+all 16 columns: VDDA stood at 911 mV at its clock edge (983 mV with CLK 50 %
+high), and in column 1 OUTP and OUTN were still at 896 and 604 mV when SAE
+fell, so the output latch kept its bit. The same copy with the time step
+bound halved gave the same. With CLK 40 % and 50 % high every read was right
+at ss 0 C and 85 C, and with 60 % at ss 85 C. The datasheet's pin table
+therefore allows 40 to 50 % duty (high), where it allowed 60 %; the
+project's benches run CLK at 50 %.
