@@ -532,19 +532,19 @@ wire loads.
 The items below stand in signoff/pending with their figures.
 
 * At every read the input pair's channel charge pulls the bitline that the
-  cell does not pull down by 611.4 to 868.4 mV (kick_mv, 50 mV row), and
-  VDDA falls 120.3 to 136.5 mV after a read (vdda_droop_mv, 30 mV row) and
-  286.7 to 373.7 mV after a write (printed, no row), over the ten retention
-  runs with the 40 um VDD header (design notes 44 and 50). The bitlines hold
-  about 12 fF of their own (design note 47).
+  cell does not pull down by 650.1 to 932.4 mV (kick_mv, 50 mV row), and
+  VDDA falls 76.4 to 97.4 mV after a read (vdda_droop_mv, 30 mV row) and
+  195.8 to 250.7 mV after a write (printed, no row), over the ten retention
+  runs of the fresh-clone CI of commit 1733e8d (design notes 44, 50 and 61).
+  The bitlines hold about 12 fF of their own (design note 47).
 * The trim range is 11.719 mV at ss to 25.594 mV at ff against the 41.54 mV
   of trim_range (trimrange bench, design notes 45 and 61). The codes are
   monotonic at every corner.
-* A retention run of the signoff bench took 418.1 to 447.3 s of analysis
-  with eight runs side by side (fresh-clone CI of commit de39a06), under the
-  8-minute line and above the 6-minute aim (design note 49), before the macro
-  benches moved to a truncation tolerance of 5, which takes shorter steps
-  (design note 61).
+* A retention run of the signoff bench takes 458.7 to 554.0 s of analysis
+  with eight runs side by side (fresh-clone CI of commit 1733e8d), eight of
+  the ten over the 8-minute line and all above the 6-minute aim, at the
+  truncation tolerance of 5 that the 94 um header's regenerations need
+  (design notes 49 and 61).
 * The planted fault that types the replica bitline's wire tenfold moves the
   model's agreement to 9.58 % at ss, under the 10 % bar, so it is not caught
   (design note 43).

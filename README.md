@@ -66,8 +66,8 @@ where a row names design note 61: that note's single runs of the present
 verdict: SIGNOFF FAIL. The lock and all 26 spec items passed; the faults check
 failed on the one planted fault listed as a miss in signoff/pending
 (replica_bitline_wire_tenfold, design note 43), since a release takes no open
-item. The fresh-clone CI of section 6 ran the same
-benches. "Schematic" below means the macro's hand-written netlists with
+item. Section 6 gives the present benches' run times from a fresh-clone
+CI. "Schematic" below means the macro's hand-written netlists with
 estimated wire loads, with the drawn sense amplifier's extraction in place of
 its schematic in every macro bench, its fingers merged by m (design note 61;
 the release run merged them by ng, design note 35); the
@@ -104,15 +104,16 @@ section 4 gives each row's margin and the figures behind it.
 | access_time_fingers (project) | at most 4 ns | 3.182 ns (note 61) | ss, 85 C | schematic, amplifier's extraction as written |
 
 The project rows of the read path below were added after that run. kick_mv,
-vdda_droop_mv and trim_range are open in signoff/pending. The figures are
-from single runs (`signoff sim signoff/awahold.toml BENCH --corner C`, eight
-side by side for retention and wake; design notes 44, 45, 50 and 61), those
-of kick_mv and vdda_droop_mv with the 40 um VDD header.
+vdda_droop_mv and trim_range are open in signoff/pending. The figures of
+kick_mv and vdda_droop_mv are from the retention runs of the fresh-clone CI
+of section 6, the others from single runs (`signoff sim signoff/awahold.toml
+BENCH --corner C`, eight side by side for retention and wake; design notes
+44, 45, 50 and 61).
 
 | Row | Limit | Figure (worst) | Where | Netlist |
 |---|---|---|---|---|
-| kick_mv (project) | at most 50 mV | 868.4 mV (611.4 to 868.4) | ff, all | schematic, extracted amplifier |
-| vdda_droop_mv (project) | at most 30 mV | 136.5 mV (120.3 to 136.5; 286.7 to 373.7 mV after a write, no row) | fs, all | schematic, extracted amplifier |
+| kick_mv (project) | at most 50 mV | 932.4 mV (650.1 to 932.4) | ff, all | schematic, extracted amplifier |
+| vdda_droop_mv (project) | at most 30 mV | 97.4 mV (76.4 to 97.4; 195.8 to 250.7 mV after a write, no row) | ss, all | schematic, extracted amplifier |
 | trim_range (project) | at least 41.54 mV | 11.719 mV (11.719 to 25.594) | ss, all | extracted amplifier |
 | trim_step (project) | at most 1 mV | 0.906 mV | ff, all | extracted amplifier |
 | trim_monotonic (project) | 0 reversals | 0 | all | extracted amplifier |
@@ -239,41 +240,44 @@ drawn amplifier itself.
 ## 6. Bench run times
 
 Each run is one ngspice process on one core. The figures are from `bash
-.ci/run` on a fresh clone of commit 6ef588a with an empty HOME on 8 cores on
-2026-12-25, with eight runs side by side: ngspice's analysis time where it
-prints one, otherwise the run folder's wall time (for trim, from the run's
-command to its post-processing). `make test` took 2,138 s (35.6 minutes,
-against its 40-minute line); signoff/awahold.toml took 1,840 s for its rows
-and 262 s for its planted faults, and signoff/awahold_sa.toml (DRC, LVS,
-extraction, noise and its layout fault) ran beside it. The CI verdicts:
-SIGNOFF OPEN for awahold (all that failed is listed in signoff/pending: the
-kick, droop, trim range and trim step rows and the fault miss) and SIGNOFF
-PASS for awahold_sa. The circuits and decks are those of commit faf9968,
-whose fresh-clone run took 1,982 s; between the two, only the documents and
-the trim flow bench's settings and failure code (now from tools/bench_run.tcl)
-changed.
+.ci/run` on a fresh clone of commit 1733e8d with an empty HOME on 8 cores on
+2026-12-26, with eight runs side by side: ngspice's analysis time where it
+prints one (for model, the sum of its three decks), otherwise the run
+folder's wall time (for trim, from the run's command to its post-processing).
+`make test` took 2,308 s (38.5 minutes, against its 40-minute line); the
+three configurations ran side by side, signoff/awahold.toml taking 2,000 s
+for its rows and 265 s for its planted faults, signoff/awahold_fingers.toml
+398 s for its row and signoff/awahold_sa.toml (DRC, LVS, extraction, noise
+and its layout fault) 47 s. The CI verdicts: SIGNOFF OPEN for awahold (all
+that failed is listed in signoff/pending: the kick, droop and trim range rows
+and the fault miss) and SIGNOFF PASS for awahold_fingers and awahold_sa.
+Between that run and this text only the README, the datasheet's known
+limits and signoff/pending's figures of run time, kick and droop changed.
 
 | Bench | Runs | Time of one run | Sum |
 |---|---|---|---|
-| retention | 10 | 424.1 to 488.7 s (analysis) | 4,699 s |
-| trim | 30 | 133 to 180 s | 4,575 s |
-| wake | 5 | 349.4 to 385.4 s (analysis) | 1,870 s |
-| trimrange | 5 | 141.6 to 173.5 s (analysis) | 779 s |
-| trimmode | 5 | 120.8 to 135.8 s (analysis) | 663 s |
-| model | 5 | 67.3 to 82.0 s (analysis) | 434 s |
-| active | 1 | 350.3 s (analysis) | 357 s |
-| leakage | 1 | 234.4 s (analysis) | 241 s |
-| access | 1 | 217.5 s (analysis) | 225 s |
-| trimflow | 1 | 182 s | 182 s |
-| holdfail | 20 | 6 to 10 s | 157 s |
-| noise | 10 | 2 s | 21 s |
+| retention | 10 | 458.7 to 554.0 s (analysis) | 5,283 s |
+| trim | 30 | 115 to 160 s | 4,117 s |
+| wake | 5 | 374.0 to 414.5 s (analysis) | 1,984 s |
+| access | 6 | 140.2 to 170.6 s (analysis) | 1,003 s |
+| trimrange | 5 | 141.8 to 162.5 s (analysis) | 759 s |
+| trimmode | 5 | 119.3 to 135.4 s (analysis) | 671 s |
+| model | 5 | 70.1 to 76.3 s (analysis) | 427 s |
+| access, extraction as written (awahold_fingers) | 1 | 371.6 s (analysis) | 397 s |
+| active | 1 | 363.3 s (analysis) | 370 s |
+| leakage | 1 | 236.2 s (analysis) | 244 s |
+| trimflow | 1 | 178 s | 178 s |
+| holdfail | 20 | 6 to 10 s | 163 s |
+| noise | 10 | 2 s | 20 s |
 | trimlogic | 1 | 1 s | 1 s |
 
-The sums are the run folders' wall times. The retention runs took 424.1 (fs
-pattern 1) to 488.7 s (tt pattern 0); that one run was 8.7 s over the
-8-minute line and the other nine were under it, and all ten are above the 6
+The sums are the run folders' wall times. The retention runs took 458.7 (fs
+pattern 1) to 554.0 s (ss pattern 1); eight of the ten were over the
+8-minute line (only both fs runs were under it), and all ten are above the 6
 minutes that the modes after this one need (signoff/pending, design notes 41,
-49, 51 and 57). In the fresh-clone run of commit faf9968 the same deck took
-383.0 to 485.2 s. The tree of design note 60, not in this design, took 434.1
-to 457.3 s a retention run eight side by side. `make fused-drift`,
+49, 51, 57 and 61). The macro benches now run at a truncation tolerance of 5,
+which the 94 um header's regenerations need (design note 61); in the
+fresh-clone run of commit 6ef588a, at 7 and with the 40 um header, the same
+deck took 424.1 to 488.7 s. The tree of design note 60, not in this design,
+took 434.1 to 457.3 s a retention run eight side by side. `make fused-drift`,
 outside CI, took 4,235 s of CPU for its 30 runs, one at a time.
